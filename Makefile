@@ -1,0 +1,53 @@
+# ==============================================================================
+# Makefile    Benches, corners and tests of the track-and-hold
+# ==============================================================================
+
+CONFIG  := signoff/track_hold.toml
+CORNER  ?= tt
+BENCHES := sfdr track hold noise function startup input_buffer clock_buffer bias_cell
+PYTHON  ?= python3
+
+.PHONY: setup probes typical corners mismatch test table $(BENCHES)
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+
+probes:
+	$(PYTHON) scripts/probes.py
+
+# ------------------------------------------------------------------------------
+# Benches, one corner at a time
+# ------------------------------------------------------------------------------
+
+$(BENCHES): setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Whole circuit at the typical corner
+typical: setup
+	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) sfdr --corner tt
+
+corners: setup
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    signoff sim $(CONFIG) sfdr --corner $$corner || exit 1; \
+	done
+
+mismatch: setup
+	signoff sim $(CONFIG) sfdr --corner tt --samples 5
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+table:
+	$(PYTHON) scripts/results_table.py build/signoff/track_hold/spec/table.md README.md

@@ -1,0 +1,51 @@
+* hold.sp    Hold-mode feedthrough at 484.375 MHz
+
+.include $ROOT/spice/track_hold.spice
+
+* ------------------------------------------------------------------------------
+* Supply, input and clock
+* ------------------------------------------------------------------------------
+
+Vcc   vcc 0 {vdd}
+
+Vcm   cm  0 {vdd-1.10}
+Vsp   sp  cm dc 0 ac 0.5 sin(0 0.25 484.375e6)
+Esn   sn  cm cm sp 1
+Rsp   sp  inp 50
+Rsn   sn  inn 50
+
+* Two clock periods, then the clock stops in hold at 2 ns
+Vckcm ckcm 0 {vdd-0.30}
+Vck   ckd  0 pwl(0 -0.2 0.485n -0.2 0.515n 0.2 0.985n 0.2 1.015n -0.2
++                1.485n -0.2 1.515n 0.2 1.985n 0.2 2.015n -0.2)
+Ecp   cpi ckcm ckd 0 1
+Ecn   cni ckcm ckd 0 -1
+Rcp   cpi clkp 50
+Rcn   cni clkn 50
+Vtm   tm  0 {vdd}
+
+Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
+Cop   outp 0 150f
+Con   outn 0 150f
+
+.save v(inp) v(inn) v(outp) v(outn) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+
+* ------------------------------------------------------------------------------
+* Track gain at the tone, then the held run
+* ------------------------------------------------------------------------------
+
+* The held output is referred to the track-mode gain at the same frequency,
+* taken with TM high so that the switch is on.
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 484.375e6 484.375e6
+let track_gain = mag(v(outp) - v(outn))/mag(v(inp) - v(inn))
+echo "track_gain = $&track_gain"
+
+alter vtm dc=0
+tran 2p 12.5n 0 2p
+wrdata hold_tran.dat all
+.endc
+
+.end

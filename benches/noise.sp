@@ -1,0 +1,73 @@
+* noise.sp    Hold-mode output noise estimate from .noise
+
+.include $ROOT/spice/track_hold.spice
+
+* ------------------------------------------------------------------------------
+* Supply, input and clock
+* ------------------------------------------------------------------------------
+
+Vcc   vcc 0 {vdd}
+
+Vcm   cm  0 {vdd-1.10}
+Vsp   sp  cm dc 0 ac 1
+Esn   sn  cm cm sp 1
+Rsp   sp  inp 50
+Rsn   sn  inn 50
+
+Vckcm ckcm 0 {vdd-0.30}
+Vcp   cpi ckcm -0.2
+Vcn   cni ckcm 0.2
+Rcp   cpi clkp 50
+Rcn   cni clkn 50
+Vtm   tm  0 {vdd}
+
+Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
+Cop   outp 0 150f
+Con   outn 0 150f
+
+* Probe of the sampling capacitance, with no AC drive of its own in noise
+Iprobe 0 xdut.hp dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Track noise at the hold capacitors, hold noise at the outputs
+* ------------------------------------------------------------------------------
+
+* ngspice has no periodic noise analysis, so the held noise is estimated:
+* track-mode noise at the hold nodes without the SEF and R_d (sampled, so
+* folded into the first Nyquist zone whole), 2kT/C_h for the sampling
+* itself, and the hold-mode output noise to 5 GHz.
+.control
+set wr_singlescale
+set wr_vecnames
+save @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+tran 1n 2u
+let bias = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+let bias_ua = bias[length(bias)-1]*1e6
+echo "bias_ua = $&bias_ua"
+
+save all
+noise v(xdut.hp, xdut.hn) vsp dec 20 1e6 50e9 1
+setplot noise1
+let sef = onoise_q.xdut.xsw.xqsp1.qnpn13g2^2 + onoise_q.xdut.xsw.xqsp2.qnpn13g2^2
+let sef = sef + onoise_q.xdut.xsw.xqsp3.qnpn13g2^2 + onoise_q.xdut.xsw.xqsp4.qnpn13g2^2
+let sef = sef + onoise_q.xdut.xsw.xqsn1.qnpn13g2^2 + onoise_q.xdut.xsw.xqsn2.qnpn13g2^2
+let sef = sef + onoise_q.xdut.xsw.xqsn3.qnpn13g2^2 + onoise_q.xdut.xsw.xqsn4.qnpn13g2^2
+let rd = onoise_n.xdut.xsw.xrdp.nr1^2 + onoise_n.xdut.xsw.xrdn.nr1^2
+let total = onoise_spectrum
+let sampled = sqrt(total^2 - sef - rd)
+wrdata noise_track.dat total sampled
+
+alter vtm dc=0
+alter iprobe acmag=1
+ac dec 5 1e8 1e9
+let c_hold = mag(1/(2*pi*frequency*v(xdut.hp)))
+let c_hold_ff = c_hold[2]*1e15
+echo "c_hold_ff = $&c_hold_ff"
+alter iprobe acmag=0
+
+noise v(outp, outn) vsp dec 20 1e6 5e9
+setplot noise3
+wrdata noise_hold.dat onoise_spectrum
+.endc
+
+.end

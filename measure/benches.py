@@ -1,0 +1,183 @@
+# ==============================================================================
+# benches.py    Figures of the track-and-hold benches
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.netlist import hbts
+from measure.noise import hold_noise_uv, integrate_density
+from measure.report import main
+from measure.sampling import fit_sine, held_samples, hold_change_pct, sample_error_pct, sfdr_db
+from measure.spicedata import column, read_table, voltage
+from measure.transfer import gain_error_pct, input_offset_mv, testmode_gain
+from measure.vce import largest_vce
+
+# ------------------------------------------------------------------------------
+# Sampling grid
+# ------------------------------------------------------------------------------
+
+# Track-to-hold edges fall on whole nanoseconds at the clock pins. The first
+# 16 periods let the bias and the hold nodes settle.
+PERIOD       = 1e-9
+FIRST_EDGE   = 16e-9
+READ_DELAY   = 0.375e-9
+EARLY_READ   = 0.275e-9
+LATE_READ    = 0.425e-9
+SAMPLES      = 64
+NYQUIST_BIN  = 31
+SLOW_TONE    = 15.625e6
+NYQUIST_TONE = 484.375e6
+
+TOP       = "track_hold"
+TOP_NETS  = ["vcc", "0", "inp", "inn", "clkp", "clkn", "tm", "outp", "outn"]
+BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_hv_nmos[ids]"
+
+
+def macro_hbts(folder):
+    root = Path(__file__).resolve().parent.parent
+    return hbts([folder / "cells.spice", root / "spice" / "track_hold.spice"], TOP, "xdut", TOP_NETS)
+
+
+def differential(names, table, positive, negative):
+    return voltage(names, table, positive) - voltage(names, table, negative)
+
+
+def bias_ua(names, table):
+    return float(column(names, table, BIAS_PROBE)[-1]) * 1e6
+
+
+def supply_power_mw(names, table, vdd, start):
+    time = table[:, 0]
+    current = -column(names, table, "vcc#branch")
+    window = time >= start
+    if window.sum() < 2:
+        raise MeasureError("supply record ends before the measuring window")
+    energy = np.trapezoid(current[window], time[window])
+    return vdd * energy / (time[window][-1] - time[window][0]) * 1e3
+
+
+def corner_value(name):
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if text is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_{name} is {text!r}") from None
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def sfdr(folder):
+    names, table = read_table(folder / "sfdr_tran.dat")
+    time = table[:, 0]
+    output = differential(names, table, "outp", "outn")
+
+    samples = held_samples(time, output, FIRST_EDGE, PERIOD, READ_DELAY, SAMPLES)
+    instants = FIRST_EDGE + np.arange(SAMPLES) * PERIOD + READ_DELAY
+    amplitude = fit_sine(instants, samples, NYQUIST_TONE)[0]
+    vce, _ = largest_vce(names, table, macro_hbts(folder))
+
+    return {
+        "sfdr_db":         sfdr_db(samples, NYQUIST_BIN, SAMPLES),
+        "hold_change_pct": hold_change_pct(time, output, FIRST_EDGE, PERIOD, EARLY_READ, LATE_READ,
+                                           SAMPLES, 2 * amplitude),
+        "output_vpp":      2 * amplitude,
+        "vce_max_v":       vce,
+        "power_mw":        supply_power_mw(names, table, corner_value("VDD"), FIRST_EDGE),
+        "bias_ua":         bias_ua(names, table),
+    }
+
+
+def function(folder):
+    names, table = read_table(folder / "function_dc.dat")
+    vin = differential(names, table, "inp", "inn")
+    vout = differential(names, table, "outp", "outn")
+    gain_dc = testmode_gain(vin, vout)
+    offset = input_offset_mv(vin, vout)
+    vce_dc, _ = largest_vce(names, table, macro_hbts(folder))
+
+    names, table = read_table(folder / "function_tran.dat")
+    time = table[:, 0]
+    instants = FIRST_EDGE + np.arange(SAMPLES) * PERIOD + READ_DELAY
+    held = held_samples(time, differential(names, table, "outp", "outn"),
+                        FIRST_EDGE, PERIOD, READ_DELAY, SAMPLES)
+    applied = held_samples(time, differential(names, table, "inp", "inn"),
+                           FIRST_EDGE, PERIOD, READ_DELAY, SAMPLES)
+    gain_sampled = fit_sine(instants, held, SLOW_TONE)[0] / fit_sine(instants, applied, SLOW_TONE)[0]
+    vce_tran, _ = largest_vce(names, table, macro_hbts(folder))
+
+    return {
+        "sample_error_pct": sample_error_pct(instants, held, SLOW_TONE),
+        "gain_error_pct":   gain_error_pct(gain_dc, gain_sampled),
+        "testmode_gain":    gain_dc,
+        "sampled_gain":     gain_sampled,
+        "offset_mv":        offset,
+        "vce_max_v":        max(vce_dc, vce_tran),
+        "bias_ua":          bias_ua(names, table),
+    }
+
+
+def hold(folder):
+    # Four tone periods from 2 ns after the clock stops in hold at 2 ns
+    start = 4e-9
+    stop = start + 4 / NYQUIST_TONE
+    log = (folder / "run.log").read_text()
+    track_gain = figure_from_log(log, "track_gain")
+
+    names, table = read_table(folder / "hold_tran.dat")
+    time = table[:, 0]
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 20:
+        raise MeasureError("hold record does not cover the feedthrough window")
+    output = fit_sine(time[window], differential(names, table, "outp", "outn")[window], NYQUIST_TONE)[0]
+    applied = fit_sine(time[window], differential(names, table, "inp", "inn")[window], NYQUIST_TONE)[0]
+
+    return {
+        "feedthrough_db": 20 * np.log10(output / (applied * track_gain)),
+        "bias_ua":        bias_ua(names, table),
+    }
+
+
+def noise(folder):
+    log = (folder / "run.log").read_text()
+    c_hold = figure_from_log(log, "c_hold_ff") * 1e-15
+    temp_c = corner_value("TEMP")
+
+    names, table = read_table(folder / "noise_track.dat")
+    track = integrate_density(table[:, 0], column(names, table, "sampled"), 50e9)
+    names, table = read_table(folder / "noise_hold.dat")
+    held = integrate_density(table[:, 0], column(names, table, "onoise_spectrum"), 5e9)
+
+    return {
+        "hold_noise_uv":  hold_noise_uv(track, c_hold, temp_c, held),
+        "track_noise_uv": track * 1e6,
+        "output_noise_uv": held * 1e6,
+    }
+
+
+def figure_from_log(log, name):
+    values = [line.split("=", 1)[1] for line in log.splitlines()
+              if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(values) != 1:
+        raise MeasureError(f"run.log has {len(values)} lines for {name}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise MeasureError(f"run.log: {name} is {values[0].strip()!r}") from None
+
+
+BENCHES = {"sfdr": sfdr, "function": function, "hold": hold, "noise": noise}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"usage: python3 -m measure.benches {'|'.join(BENCHES)}", file=sys.stderr)
+        sys.exit(2)
+    main(BENCHES[sys.argv[1]])

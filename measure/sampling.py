@@ -1,0 +1,85 @@
+# ==============================================================================
+# sampling.py    Held-sample reading, SFDR and sine fit
+# ==============================================================================
+
+import numpy as np
+
+from measure import MeasureError
+
+
+def _finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a non-finite value")
+    return values
+
+
+def held_samples(time, value, first_edge, period, delay, count):
+    time = _finite("time", time)
+    value = _finite("value", value)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value must be equal-length records of two points or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if period <= 0 or count < 1:
+        raise MeasureError(f"bad sampling grid: period {period}, count {count}")
+
+    instants = first_edge + np.arange(count) * period + delay
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(
+            f"sample instants {instants[0]:.4g} s to {instants[-1]:.4g} s "
+            f"fall outside the record {time[0]:.4g} s to {time[-1]:.4g} s")
+    return np.interp(instants, time, value)
+
+
+def sfdr_db(samples, signal_bin, length):
+    samples = _finite("samples", samples)
+    if len(samples) != length:
+        raise MeasureError(f"{len(samples)} samples, expected {length}")
+    if not 1 <= signal_bin <= length // 2 - 1:
+        raise MeasureError(f"signal bin {signal_bin} outside 1 to {length // 2 - 1}")
+
+    # Bins below Nyquist are doubled to one-sided amplitude and the Nyquist bin
+    # is not, so a spur there reads at its true size.
+    spectrum = np.abs(np.fft.rfft(samples)) / length
+    spectrum[1:length // 2] *= 2
+    fundamental = spectrum[signal_bin]
+    spurs = np.delete(spectrum[1:], signal_bin - 1)
+    spur = spurs.max()
+    if fundamental == 0 or spur == 0:
+        raise MeasureError(f"no signal or no spur (fundamental {fundamental:.3g}, spur {spur:.3g})")
+    return float(20 * np.log10(fundamental / spur))
+
+
+def fit_sine(times, samples, frequency):
+    times = _finite("times", times)
+    samples = _finite("samples", samples)
+    if len(times) != len(samples) or len(times) < 3:
+        raise MeasureError("a sine fit needs at least three samples with equal-length times")
+    if not frequency > 0:
+        raise MeasureError(f"bad fit frequency {frequency}")
+
+    angle = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    residuals = samples - basis @ np.array([a, b, offset])
+    return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(offset), residuals
+
+
+def sample_error_pct(times, samples, frequency):
+    amplitude, _, _, residuals = fit_sine(times, samples, frequency)
+
+    # Rounding leaves a flat record a tiny amplitude, so zero is judged against the samples
+    if not (np.isfinite(amplitude) and amplitude > 1e-9 * np.max(np.abs(samples))):
+        raise MeasureError(f"fitted amplitude {amplitude} cannot set the full scale")
+    return float(100 * np.max(np.abs(residuals)) / (2 * amplitude))
+
+
+def hold_change_pct(time, value, first_edge, period, early, late, count, full_scale):
+    if not early < late:
+        raise MeasureError(f"early reading {early} must come before late reading {late}")
+    if not full_scale > 0:
+        raise MeasureError(f"bad full scale {full_scale}")
+    first = held_samples(time, value, first_edge, period, early, count)
+    second = held_samples(time, value, first_edge, period, late, count)
+    return float(100 * np.max(np.abs(second - first)) / full_scale)

@@ -1,0 +1,95 @@
+* ==============================================================================
+* clock_buffer.spice    CML clock buffer with test-mode override
+* ==============================================================================
+
+.subckt clock_buffer vcc vss clkp clkn tm ck_track ck_hold vbn
+
+* ------------------------------------------------------------------------------
+* Bias filter
+* ------------------------------------------------------------------------------
+
+* The sinks take their gate bias through an RC filter, so that clock edges
+* coupled through their gate-drain capacitance stay off the shared vbn line.
+XRBF  vbn      vbf      vss rppd w=1u l=62u        ; 16 kohm
+XCBF  vbf      vss      cap_cmim w=20u l=20u       ; 0.6 pF, 10 ns with XRBF
+
+* ------------------------------------------------------------------------------
+* Stage 1
+* ------------------------------------------------------------------------------
+
+* loads
+* The common resistor drops stage 2's bases by 0.1 V. That raises the Vce of
+* the conducting stage 2 device, which is only Vbe - 0.4 V when hot.
+XR1C  vcc      n1c      vss rppd w=4u l=2.3u       ; 167 ohm, 0.1 V at 0.6 mA
+XR1P  n1c      n1p      vss rppd w=2u l=4.0u       ; 550 ohm, 0.33 V swing at 0.6 mA
+XR1N  n1c      n1n      vss rppd w=2u l=4.0u       ; as XR1P
+
+* pair
+XQ1P  n1p      clkp     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.6 mA, below peak fT
+XQ1N  n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
+
+* Test mode steers the tail from the pair into the n1p load. XMS1 takes its
+* gate from a fixed reference, not from an inverted TM, to keep the sink drain
+* from collapsing while TM changes, which would kick the pair on release.
+XMS1  e1       vsteer   t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; t1 above 0.5 V at ss_cold
+XMTM  n1p      tm       t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; low Vgs keeps XMS1 off in test mode
+XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; dummy, matches XMTM drain on n1p
+
+* tail, 12 units
+XM1   t1       vbf      s1  vss sg13_hv_nmos w=24u l=1u ng=12 as=12p ad=12p ps=49u pd=49u   ; 0.6 mA
+XRS1  s1       vss      vss rppd w=12u l=15.4u     ; unit degeneration over 12
+
+* ------------------------------------------------------------------------------
+* Stage 2
+* ------------------------------------------------------------------------------
+
+* loads
+XR2T  vcc      n2t      vss rppd w=2u l=3.6u       ; 500 ohm, 0.4 V swing at 0.8 mA
+XR2H  vcc      n2h      vss rppd w=2u l=3.6u       ; as XR2T
+
+* pair
+XQ2T  n2t      n1p      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.8 mA, near peak fT
+XQ2H  n2h      n1n      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ2T
+
+* tail, 16 units
+XM2   e2       vbf      s2  vss sg13_hv_nmos w=32u l=1u ng=16 as=16p ad=16p ps=65u pd=65u   ; 0.8 mA
+XRS2  s2       vss      vss rppd w=16u l=15.4u     ; unit degeneration over 16
+
+* ------------------------------------------------------------------------------
+* Output followers and level shift
+* ------------------------------------------------------------------------------
+
+* The collector resistors take 0.15 V off the follower Vce, which is
+* Vbe + 0.4 V in the low state and otherwise nears 1.5 V when cold.
+XRC3T vcc      c3t      vss rppd w=4u l=1.3u       ; 100 ohm
+XRC3H vcc      c3h      vss rppd w=4u l=1.3u       ; as XRC3T
+
+XQ3T  c3t      n2t      e3t vss npn13G2 Nx=2 le=0.9u we=0.07u  ; 1.5 mA, 0.75 mA per stripe
+XQ3H  c3h      n2h      e3h vss npn13G2 Nx=2 le=0.9u we=0.07u  ; as XQ3T
+
+* level shift
+XR3T  e3t      ck_track vss rppd w=2u l=2.3u       ; 330 ohm, 0.5 V at 1.5 mA
+XR3H  e3h      ck_hold  vss rppd w=2u l=2.3u       ; as XR3T
+XC3T  e3t      ck_track cap_cmim w=26u l=26u       ; 1 pF, keeps most of the edge on the line
+XC3H  e3h      ck_hold  cap_cmim w=26u l=26u       ; as XC3T
+
+* tails, 30 units each
+XM3T  ck_track vbf      s3t vss sg13_hv_nmos w=60u l=1u ng=30 as=30p ad=30p ps=121u pd=121u  ; 1.5 mA, sets the fall edge
+XRS3T s3t      vss      vss rppd w=30u l=15.4u     ; unit degeneration over 30
+XM3H  ck_hold  vbf      s3h vss sg13_hv_nmos w=60u l=1u ng=30 as=30p ad=30p ps=121u pd=121u  ; as XM3T
+XRS3H s3h      vss      vss rppd w=30u l=15.4u     ; as XRS3T
+
+* ------------------------------------------------------------------------------
+* Test mode
+* ------------------------------------------------------------------------------
+
+* pull-down
+XRTM  tm       vss      vss rhigh w=0.5u l=31u     ; 100 kohm, 33 uA with TM high
+
+* steering reference, VCC - 0.8 V
+XRST  vcc      vsteer   vss rppd w=1u l=62u        ; 16 kohm at one unit
+XMST  vsteer   vbf      sst vss sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u  ; one unit, 50 uA
+XRSS  sst      vss      vss rppd w=1u l=15.4u      ; unit degeneration
+XCST  vcc      vsteer   cap_cmim w=15u l=15u       ; 0.34 pF, holds vsteer to VCC
+
+.ends clock_buffer

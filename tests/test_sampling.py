@@ -1,0 +1,170 @@
+# ==============================================================================
+# test_sampling.py    Tests of held samples, SFDR and sine fit
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.sampling import fit_sine, held_samples, hold_change_pct, sample_error_pct, sfdr_db
+
+# ------------------------------------------------------------------------------
+# Coherent record
+# ------------------------------------------------------------------------------
+
+LENGTH     = 64
+SIGNAL_BIN = 31
+PERIOD     = 1e-9
+INDEX      = np.arange(LENGTH)
+
+
+def tone(bin_number, amplitude, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * bin_number * INDEX / LENGTH + phase)
+
+
+def dbc(level):
+    return 10 ** (level / 20)
+
+
+def track_and_hold(time, signal, first_edge, period):
+    phase = (time - first_edge) % period
+    holding = (phase < period / 2) & (time >= first_edge)
+    return np.where(holding, signal(time - phase), signal(time))
+
+
+# ------------------------------------------------------------------------------
+# Held samples
+# ------------------------------------------------------------------------------
+
+def test_held_samples_read_at_edge_plus_delay():
+    time = np.linspace(0, 20e-9, 2001)
+    samples = held_samples(time, time, 2e-9, PERIOD, 0.3e-9, 5)
+    assert samples == pytest.approx([2.3e-9, 3.3e-9, 4.3e-9, 5.3e-9, 6.3e-9], abs=1e-15)
+
+
+def test_held_samples_interpolate_between_points():
+    samples = held_samples([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 0.25, 1.0, 0.0, 2)
+    assert samples.tolist() == [2.5, 15.0]
+
+
+@pytest.mark.parametrize("first_edge, count", [(-0.1e-9, 3), (2e-9, 19)])
+def test_held_samples_outside_record_raise(first_edge, count):
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError, match="outside the record"):
+        held_samples(time, time, first_edge, PERIOD, 0.0, count)
+
+
+# ------------------------------------------------------------------------------
+# SFDR
+# ------------------------------------------------------------------------------
+
+def test_sfdr_of_folded_third_harmonic():
+    samples = tone(SIGNAL_BIN, 0.5, 0.2) + tone(3 * SIGNAL_BIN % LENGTH, 0.5 * dbc(-60), 1.1) + 0.3
+    assert sfdr_db(samples, SIGNAL_BIN, LENGTH) == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("harmonic, other", [(-55, -62), (-62, -55)])
+def test_sfdr_picks_largest_spur_either_order(harmonic, other):
+    samples = tone(SIGNAL_BIN, 0.5) + tone(29, 0.5 * dbc(harmonic)) + tone(5, 0.5 * dbc(other), 0.7)
+    assert sfdr_db(samples, SIGNAL_BIN, LENGTH) == pytest.approx(55.0, abs=0.1)
+
+
+def test_sfdr_reads_nyquist_spur_at_its_amplitude():
+    samples = tone(SIGNAL_BIN, 0.5) + 0.5 * dbc(-60) * (-1.0) ** INDEX
+    assert sfdr_db(samples, SIGNAL_BIN, LENGTH) == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("signal_bin, length, samples", [
+    (0, LENGTH, LENGTH),
+    (32, LENGTH, LENGTH),
+    (-1, LENGTH, LENGTH),
+    (SIGNAL_BIN, LENGTH, LENGTH - 1),
+])
+def test_sfdr_bad_bin_or_length_raises(signal_bin, length, samples):
+    with pytest.raises(MeasureError):
+        sfdr_db(tone(SIGNAL_BIN, 0.5)[:samples], signal_bin, length)
+
+
+def test_sfdr_non_finite_sample_raises():
+    samples = tone(SIGNAL_BIN, 0.5)
+    samples[3] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        sfdr_db(samples, SIGNAL_BIN, LENGTH)
+
+
+# ------------------------------------------------------------------------------
+# Sine fit and sample error
+# ------------------------------------------------------------------------------
+
+FREQUENCY = 15.625e6
+TIMES     = INDEX * PERIOD
+
+
+def test_fit_sine_recovers_amplitude_phase_offset():
+    samples = 0.4 * np.sin(2 * np.pi * FREQUENCY * TIMES + 0.3) - 0.05
+    amplitude, phase, offset, residuals = fit_sine(TIMES, samples, FREQUENCY)
+    assert amplitude == pytest.approx(0.4, rel=1e-9)
+    assert phase == pytest.approx(0.3, abs=1e-9)
+    assert offset == pytest.approx(-0.05, abs=1e-12)
+    assert np.max(np.abs(residuals)) < 1e-12
+
+
+def test_sample_error_of_one_bad_sample():
+    samples = 0.5 * np.sin(2 * np.pi * FREQUENCY * TIMES + 0.3)
+    samples[17] += 0.01
+    # The fit takes up 3/N of a lone error, and full scale is 1 V peak-to-peak
+    expected = 100 * 0.01 * (1 - 3 / LENGTH) / 1.0
+    assert sample_error_pct(TIMES, samples, FREQUENCY) == pytest.approx(expected, rel=2e-3)
+
+
+def test_sample_error_of_flat_samples_raises():
+    with pytest.raises(MeasureError, match="amplitude"):
+        sample_error_pct(TIMES, np.full(LENGTH, 0.2), FREQUENCY)
+
+
+def test_fit_sine_too_few_samples_raises():
+    with pytest.raises(MeasureError):
+        fit_sine(TIMES[:2], TIMES[:2], FREQUENCY)
+
+
+# ------------------------------------------------------------------------------
+# Hold change
+# ------------------------------------------------------------------------------
+
+FIRST_EDGE = 2e-9
+EARLY      = 275e-12
+LATE       = 425e-12
+RECORD     = np.arange(0, 70e-9, 1e-12)
+
+
+def sine(time):
+    return 0.5 * np.sin(2 * np.pi * FREQUENCY * time)
+
+
+def test_hold_change_of_clean_hold_is_zero():
+    value = track_and_hold(RECORD, sine, FIRST_EDGE, PERIOD)
+    figure = hold_change_pct(RECORD, value, FIRST_EDGE, PERIOD, EARLY, LATE, LENGTH, 1.0)
+    assert figure == pytest.approx(0.0, abs=1e-9)
+
+
+def test_hold_change_with_edge_off_by_half_period():
+    value = track_and_hold(RECORD, sine, FIRST_EDGE, PERIOD)
+    figure = hold_change_pct(RECORD, value, FIRST_EDGE + PERIOD / 2, PERIOD, EARLY, LATE, LENGTH, 1.0)
+    assert figure > 0.5
+
+
+def test_hold_change_of_ramp_that_never_holds():
+    value = 1e8 * RECORD
+    figure = hold_change_pct(RECORD, value, FIRST_EDGE, PERIOD, EARLY, LATE, LENGTH, 2.0)
+    assert figure == pytest.approx(100 * 1e8 * 150e-12 / 2.0, rel=1e-6)
+
+
+def test_hold_change_of_sine_that_never_holds():
+    figure = hold_change_pct(RECORD, sine(RECORD), FIRST_EDGE, PERIOD, EARLY, LATE, LENGTH, 1.0)
+    slope = 0.5 * 2 * np.pi * FREQUENCY
+    assert figure == pytest.approx(100 * slope * 150e-12, rel=5e-3)
+
+
+def test_hold_change_swapped_readings_raise():
+    with pytest.raises(MeasureError, match="before"):
+        hold_change_pct(RECORD, sine(RECORD), FIRST_EDGE, PERIOD, LATE, EARLY, LENGTH, 1.0)
