@@ -1,6 +1,7 @@
 * function.sp    Test-mode transfer and clocked sampling at 15.625 MHz
 
 .include $ROOT/spice/track_hold.spice
+.include $ROOT/benches/nodesets.inc
 .include $ROOT/benches/hbt_probes.inc
 
 * ------------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 * hold.sp    Hold-mode feedthrough at 484.375 MHz
 
 .include $ROOT/spice/track_hold.spice
+.include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------
 * Supply, input and clock

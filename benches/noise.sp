@@ -1,6 +1,7 @@
 * noise.sp    Hold-mode output noise estimate from .noise
 
 .include $ROOT/spice/track_hold.spice
+.include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------
 * Supply, input and clock
@@ -46,7 +47,7 @@ let bias_ua = bias[length(bias)-1]*1e6
 echo "bias_ua = $&bias_ua"
 
 save all
-noise v(xdut.hp, xdut.hn) vsp dec 20 1e6 50e9 1
+noise v(xdut.hp, xdut.hn) vsp dec 20 1e6 60e9 1
 setplot noise1
 let sef = onoise_q.xdut.xsw.xqsp1.qnpn13g2^2 + onoise_q.xdut.xsw.xqsp2.qnpn13g2^2
 let sef = sef + onoise_q.xdut.xsw.xqsp3.qnpn13g2^2 + onoise_q.xdut.xsw.xqsp4.qnpn13g2^2
@@ -65,7 +66,7 @@ let c_hold_ff = c_hold[2]*1e15
 echo "c_hold_ff = $&c_hold_ff"
 alter iprobe acmag=0
 
-noise v(outp, outn) vsp dec 20 1e6 5e9
+noise v(outp, outn) vsp dec 20 1e6 6e9
 setplot noise3
 wrdata noise_hold.dat onoise_spectrum
 .endc

@@ -1,6 +1,7 @@
 * sfdr.sp    Clocked full-scale run at 484.375 MHz
 
 .include $ROOT/spice/track_hold.spice
+.include $ROOT/benches/nodesets.inc
 .include $ROOT/benches/hbt_probes.inc
 
 * ------------------------------------------------------------------------------

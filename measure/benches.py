@@ -14,7 +14,7 @@ from measure.noise import hold_noise_uv, integrate_density
 from measure.report import main
 from measure.sampling import fit_sine, held_samples, hold_change_pct, sample_error_pct, sfdr_db
 from measure.spicedata import column, read_table, voltage
-from measure.transfer import gain_error_pct, input_offset_mv, testmode_gain
+from measure.transfer import gain_error_pct, harmonic_dbc, input_offset_mv, testmode_gain
 from measure.vce import largest_vce
 
 # ------------------------------------------------------------------------------
@@ -32,6 +32,7 @@ SAMPLES      = 64
 NYQUIST_BIN  = 31
 SLOW_TONE    = 15.625e6
 NYQUIST_TONE = 484.375e6
+FULL_SCALE   = 0.5
 
 TOP       = "track_hold"
 TOP_NETS  = ["vcc", "0", "inp", "inn", "clkp", "clkn", "tm", "outp", "outn"]
@@ -174,7 +175,24 @@ def figure_from_log(log, name):
         raise MeasureError(f"run.log: {name} is {values[0].strip()!r}") from None
 
 
-BENCHES = {"sfdr": sfdr, "function": function, "hold": hold, "noise": noise}
+def input_buffer(folder):
+    figures = {}
+    for name, temperature in (("dc", ""), ("cold", "_cold"), ("hot", "_hot")):
+        names, table = read_table(folder / f"input_buffer_{name}.dat")
+        vin = differential(names, table, "inp", "inn")
+        vout = differential(names, table, "outp", "outn")
+        figures[f"hd3{temperature}_dbc"] = harmonic_dbc(vin, vout, FULL_SCALE, 3)
+        if name == "dc":
+            full = np.abs(vin) <= FULL_SCALE
+            tails = [voltage(names, table, f"xdut.{node}") for node in ("sa1", "sa2", "sb1", "sb2")]
+            cascodes = [column(names, table, side) for side in ("cascp", "cascn")]
+            figures["gain"] = testmode_gain(vin, vout)
+            figures["tail_min_v"] = float(min(tail.min() for tail in tails))
+            figures["cascode_min_ma"] = float(min(current[full].min() for current in cascodes)) * 1e3
+    return figures
+
+
+BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "function": function, "hold": hold, "noise": noise}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

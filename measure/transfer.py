@@ -43,3 +43,25 @@ def gain_error_pct(testmode, sampled):
     if not (np.isfinite(testmode) and np.isfinite(sampled)) or sampled == 0:
         raise MeasureError(f"cannot compare test-mode gain {testmode} with sampled gain {sampled}")
     return float(100 * abs(testmode / sampled - 1))
+
+
+def harmonic_dbc(vin, vout, amplitude, order, points=64):
+    # A full-scale sine read through the static transfer curve
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(vin) != len(vout) or len(vin) < 3:
+        raise MeasureError("transfer curve needs equal-length records of three points or more")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise MeasureError("non-finite value in the transfer curve")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("transfer input must rise monotonically")
+    if amplitude <= 0 or -amplitude < vin[0] or amplitude > vin[-1]:
+        raise MeasureError(f"amplitude {amplitude} V lies outside the sweep {vin[0]} to {vin[-1]} V")
+    if not 2 <= order < points // 2:
+        raise MeasureError(f"harmonic {order} outside 2 to {points // 2 - 1}")
+
+    phase = 2 * np.pi * np.arange(points) / points
+    spectrum = np.abs(np.fft.rfft(np.interp(amplitude * np.cos(phase), vin, vout)))
+    if spectrum[1] == 0:
+        raise MeasureError("no fundamental through the transfer curve")
+    return float(20 * np.log10(max(spectrum[order], 1e-300) / spectrum[1]))

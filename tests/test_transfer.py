@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError
 # Called through its module, because pytest would collect a bare testmode_gain
 from measure import transfer
-from measure.transfer import gain_error_pct, input_offset_mv, line_fit
+from measure.transfer import gain_error_pct, input_offset_mv, line_fit, harmonic_dbc
 
 SWEEP = np.linspace(-1.0, 1.0, 201)
 
@@ -43,3 +43,46 @@ def test_gain_error_is_absolute(testmode):
 def test_gain_error_against_zero_sampled_gain_raises():
     with pytest.raises(MeasureError):
         gain_error_pct(1.0, 0.0)
+
+
+def test_harmonic_of_known_cubic():
+    # y = x - c x^3 gives HD3 = (c A^2 / 4) / (1 - 3 c A^2 / 4) for amplitude A
+    x = np.linspace(-0.75, 0.75, 301)
+    c, amplitude = 0.04, 0.5
+    expected = 20 * np.log10((c * amplitude**2 / 4) / (1 - 3 * c * amplitude**2 / 4))
+    assert harmonic_dbc(x, x - c * x**3, amplitude, 3) == pytest.approx(expected, abs=0.05)
+
+
+def test_harmonic_ignores_sign_and_scale_of_gain():
+    x = np.linspace(-0.75, 0.75, 301)
+    y = 0.6 * (x - 0.04 * x**3)
+    assert harmonic_dbc(x, -y, 0.5, 3) == pytest.approx(harmonic_dbc(x, y, 0.5, 3), abs=1e-9)
+
+
+def test_harmonic_doubles_with_amplitude_squared():
+    # Twice the amplitude gives four times the cubic term, 12 dB more
+    x = np.linspace(-1.0, 1.0, 2001)
+    y = x - 1e-3 * x**3
+    assert harmonic_dbc(x, y, 0.5, 3) - harmonic_dbc(x, y, 0.25, 3) == pytest.approx(12.04, abs=0.05)
+
+
+def test_harmonic_second_order_from_square_term():
+    x = np.linspace(-0.75, 0.75, 301)
+    assert harmonic_dbc(x, x + 0.02 * x**2, 0.5, 2) == pytest.approx(20 * np.log10(0.02 * 0.5 / 2), abs=0.05)
+    assert harmonic_dbc(x, x + 0.02 * x**2, 0.5, 3) < -200
+
+
+def test_harmonic_refuses_amplitude_beyond_sweep():
+    x = np.linspace(-0.5, 0.5, 101)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(x, x, 0.75, 3)
+
+
+def test_harmonic_refuses_garbled_input():
+    x = np.linspace(-0.75, 0.75, 101)
+    y = x.copy()
+    y[10] = np.nan
+    with pytest.raises(MeasureError):
+        harmonic_dbc(x, y, 0.5, 3)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(x[::-1], x, 0.5, 3)
