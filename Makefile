@@ -49,5 +49,6 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
+# RUN names the run that made the table, for example RUN="CI run of 2026-12-19"
 table:
-	$(PYTHON) scripts/results_table.py build/signoff/track_hold/spec/table.md README.md
+	$(PYTHON) scripts/results_table.py build/signoff/track_hold/spec/table.md README.md --run "$(RUN)"

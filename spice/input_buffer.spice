@@ -34,10 +34,10 @@ XRBD sb1 sb2 vss rppd w=2u l=10.6u                   ; 1.41 kohm, gain 0.6 with 
 * Half-tail sinks, 1.1 mA each
 * ------------------------------------------------------------------------------
 
-XMA1 sa1 vbn ta1 vss sg13_hv_nmos w=44u l=1u ng=4 as=22e-12 ad=22e-12 ps=90u pd=90u   ; 22 units
-XMA2 sa2 vbn ta2 vss sg13_hv_nmos w=44u l=1u ng=4 as=22e-12 ad=22e-12 ps=90u pd=90u   ; 22 units
-XMB1 sb1 vbn tb1 vss sg13_hv_nmos w=44u l=1u ng=4 as=22e-12 ad=22e-12 ps=90u pd=90u   ; 22 units
-XMB2 sb2 vbn tb2 vss sg13_hv_nmos w=44u l=1u ng=4 as=22e-12 ad=22e-12 ps=90u pd=90u   ; 22 units
+XMA1 sa1 vbn ta1 vss sg13_hv_nmos w=44u l=1u ng=22 as=11e-12 ad=11e-12 ps=66u pd=66u   ; 22 units
+XMA2 sa2 vbn ta2 vss sg13_hv_nmos w=44u l=1u ng=22 as=11e-12 ad=11e-12 ps=66u pd=66u   ; 22 units
+XMB1 sb1 vbn tb1 vss sg13_hv_nmos w=44u l=1u ng=22 as=11e-12 ad=11e-12 ps=66u pd=66u   ; 22 units
+XMB2 sb2 vbn tb2 vss sg13_hv_nmos w=44u l=1u ng=22 as=11e-12 ad=11e-12 ps=66u pd=66u   ; 22 units
 XRA1S ta1 vss vss rppd w=4u l=2.53u                  ; 4k/22 ohm
 XRA2S ta2 vss vss rppd w=4u l=2.53u                  ; 4k/22 ohm
 XRB1S tb1 vss vss rppd w=4u l=2.53u                  ; 4k/22 ohm
@@ -51,8 +51,8 @@ XRB2S tb2 vss vss rppd w=4u l=2.53u                  ; 4k/22 ohm
 * noise of a 1 kohm resistor in the 1.15 V left above the cascode emitter.
 XQCP outn vcasc xn vss npn13G2 Nx=4 le=0.9u we=0.07u ; 1.4 mA, low r_e at X
 XQCN outp vcasc xp vss npn13G2 Nx=4 le=0.9u we=0.07u ; 1.4 mA, low r_e at X
-XRBP vcc xn vss rppd w=1u l=5.27u                    ; bleed, 0.8 mA at VCC - 1.15 V
-XRBN vcc xp vss rppd w=1u l=5.27u                    ; bleed, 0.8 mA at VCC - 1.15 V
+XRBP vcc xn vss rppd w=1u l=5.9u                     ; bleed 1.6 kohm, 0.72 mA at VCC - 1.15 V
+XRBN vcc xp vss rppd w=1u l=5.9u                     ; bleed 1.6 kohm, 0.72 mA at VCC - 1.15 V
 XRLP vcc outn vss rppd w=4u l=3.88u                  ; R_L 270 ohm, L at VCC - 0.38 V
 XRLN vcc outp vss rppd w=4u l=3.88u                  ; R_L 270 ohm, L at VCC - 0.38 V
 

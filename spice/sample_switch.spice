@@ -18,7 +18,7 @@ XQSP1 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u   ; Nx 8 in all keeps self-hea
 XQSP2 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQSP3 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQSP4 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
-XRDP  ep  holdp vss rppd w=2u l=1.1u                 ; R_d 170 ohm, track pole near 1.9 GHz
+XRDP  ep  holdp vss rppd w=2u l=0.88u                ; R_d 150 ohm, track pole near 1.9 GHz
 XCHP  holdp vss cap_cmim w=18.3u l=18.3u             ; C_h 500 fF
 
 * Slows the emitter's fall at the hold-to-track edge until L has left its
@@ -46,7 +46,7 @@ XQFP4 holdp holdp inn vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQEP  cp  vstop ep vss npn13G2 Nx=1 le=0.9u we=0.07u   ; smallest device, least C_je on ep
 
 * Sinks
-XMTP  tp  vbn stp vss sg13_hv_nmos w=128u l=1u ng=8 as=64e-12 ad=64e-12 ps=260u pd=260u   ; 64 units, 3.2 mA
+XMTP  tp  vbn stp vss sg13_hv_nmos w=128u l=1u ng=64 as=32e-12 ad=32e-12 ps=192u pd=192u   ; 64 units, 3.2 mA
 XRTP  stp vss vss rppd w=8u l=1.65u                  ; 4k/64 ohm
 XMKP  hp  vbn skp vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u             ; keep-alive, 50 uA
 XRKP  skp vss vss rppd w=1u l=15.3u                  ; 4 kohm
@@ -69,7 +69,7 @@ XQSN1 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQSN2 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQSN3 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQSN4 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
-XRDN  en  holdn vss rppd w=2u l=1.1u
+XRDN  en  holdn vss rppd w=2u l=0.88u
 XCHN  holdn vss cap_cmim w=18.3u l=18.3u
 XCEN  vcc en cap_cmim w=20u l=20u
 
@@ -85,7 +85,7 @@ XQFN4 holdn holdn inp vss npn13G2 Nx=2 le=0.9u we=0.07u
 
 XQEN  cn  vstop en vss npn13G2 Nx=1 le=0.9u we=0.07u
 
-XMTN  tn  vbn stn vss sg13_hv_nmos w=128u l=1u ng=8 as=64e-12 ad=64e-12 ps=260u pd=260u
+XMTN  tn  vbn stn vss sg13_hv_nmos w=128u l=1u ng=64 as=32e-12 ad=32e-12 ps=192u pd=192u
 XRTN  stn vss vss rppd w=8u l=1.65u
 XMKN  hn  vbn skn vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u
 XRKN  skn vss vss rppd w=1u l=15.3u

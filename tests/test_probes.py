@@ -55,3 +55,8 @@ def test_missing_source_fails_clearly(tmp_path):
     assert result.returncode != 0
     assert "tiny_top.spice: no such file" in result.stderr
     assert not output.exists()
+
+
+def test_committed_probe_file_matches_the_blocks():
+    check = subprocess.run([sys.executable, SCRIPT, "--check"], capture_output=True, text=True)
+    assert check.returncode == 0, check.stderr

@@ -1,0 +1,146 @@
+============
+Design notes
+============
+
+Each entry gives a failure met while the first cut was designed, its cause
+and its fix. Figures are from ngspice 45 on the schematic with the kit's
+models, at the corner named.
+
+1 Signal path
+=============
+
+1.1 SEF over 1.5 V at the hold-to-track edge
+--------------------------------------------
+
+The function bench at tt showed 1.65 V across the SEF about 30 ps after each
+hold-to-track edge. The steering current pulls the SEF emitter down as soon
+as the track device turns on, while L is still rising out of its clamp near
+VCC - 0.9 V, so the SEF conducts with its base low and its collector at VCC.
+A 600 fF capacitor on the SEF emitter slowed the fall and brought the peak
+to 1.54 V. A 78 ohm collector resistor, which drops 0.25 V while the SEF
+conducts, brought it to 1.50 V at ss_cold. The clamp's collector was then
+moved to the same node, so the clamp current holds that node down through
+hold, and a 1 pF capacitor keeps it down through the edge. The peak is now
+1.48 V at ss_cold.
+
+1.2 SEF over 1.5 V after a long hold
+------------------------------------
+
+When the clock rests in hold, the output buffer's base current (about 4 uA)
+discharges the hold node until the SEF conducts it again. The SEF then sits
+at a few microamperes with its emitter near L - 0.67 V and its collector at
+VCC, 1.63 V at ss_cold. Every clocked bench starts from such a state, because
+its operating point is solved with the clock in hold. A follower with its
+base at VCC - 0.70 V now catches the SEF emitter near VCC - 1.45 V, below the
+lowest held value, and carries under 1 uA in normal hold. Its first level
+was taken from vcasc_hold through a 2 kohm resistor, which loaded the bias
+cell's string by 50 uA and moved vcasc_hold by 60 mV. The level now has its
+own resistor from VCC.
+
+1.3 Sampled gain 1.7 % below the test-mode gain
+-----------------------------------------------
+
+With C_ff made of dummy junctions of Nx 4 against the SEF's Nx 8, the pedestal
+was under-cancelled and the sampled gain was 1.7 % below the test-mode gain at
+tt. The dummies were raised to Nx 8 (four unit instances each side), which
+gave 0.03 %. The 600 fF on the SEF emitter also shares the pedestal charge.
+
+1.4 Doublet degeneration and headroom
+-------------------------------------
+
+Degeneration in series with each emitter would need about 0.9 V of standing
+drop for a gain of 0.6, which collapses the tail sinks at 3.135 V and -20 C.
+Each pair instead has two half-tail sinks with its degeneration resistor
+between the emitter nodes, so the resistor carries only signal current. The
+resistor was first 1.55 kohm, which gave a gain of 0.557, and is now
+1.41 kohm (gain 0.600 at tt).
+
+1.5 Bleeds are resistors
+------------------------
+
+A degenerated hv PMOS bleed cannot reach the noise of a 1 kohm resistor in
+the 1.15 V left above the cascode emitter node, because the PMOS needs about
+0.9 V of source-gate voltage. The bleeds are 1.44 kohm rppd resistors to VCC,
+quieter than 1 kohm, and their current moves about 7 % over temperature with
+the cascode's Vbe.
+
+2 Bias cell
+===========
+
+2.1 Junction areas in the wrong unit
+------------------------------------
+
+Junction areas written as as=4u (square metres) made every junction 4 mm2.
+The core crawled for 20 us and settled at three times its current. The areas
+are now given in p (w times 0.5 um).
+
+2.2 Unit sink 2 % low
+---------------------
+
+With the reference diode at exactly 50 uA, a unit sink with its drain at
+1.0 V carried 49.1 uA because of channel-length modulation (1.54 V on the
+diode). The PTAT and Vbe resistors were shortened by 2 %.
+
+2.3 Single-finger sinks low
+---------------------------
+
+A k-unit sink drawn as one wide finger carried 3 to 8 % less than k units,
+from the hv NMOS narrow-width effect. The level sink was redrawn with eight
+fingers of 2 um. The signal-path sinks still use fingers wider than 2 um and
+carry a few percent less than their nominal current.
+
+3 Clock buffer
+==============
+
+3.1 Test-mode switching of sinks
+--------------------------------
+
+With a series switch in the stage-2 tail and a second switched sink on the
+ck_hold side, each idle sink's drain fell to 0 V. When its switch closed, the
+charge kicked the pair and put 1.63 V on an output follower. Test mode now
+steers one stage-1 sink between the pair and the load.
+
+3.2 Both steering switches on TM
+--------------------------------
+
+With one switch on TM and the other on inverted TM, both were off for a
+moment at TM release. The sink drain collapsed to 0.2 V and the recovering
+tail pulled a follower to 1.59 V. The pair-side switch now sits on a fixed
+VCC - 0.8 V reference.
+
+3.3 Follower and stage-2 Vce
+----------------------------
+
+A follower in its low state sat at Vbe + 0.4 V plus 70 mV of undershoot,
+close to 1.5 V. A 100 ohm collector resistor per follower brought it to
+1.25 V at tt and 1.34 V at ss_cold. The conducting stage-2 device fell to
+0.34 V at ss_hot, so a shared 167 ohm resistor lowers the stage-2 bases by
+0.1 V and the stage-1 swing was cut to 0.33 V (0.44 V at ss_hot).
+
+3.4 Clock ripple on vbn
+-----------------------
+
+The clock buffer's tail currents put about 20 mV of clock-rate ripple on vbn.
+A local 16 kohm, 0.6 pF filter inside the block brings it under 0.3 mV.
+
+4 Simulation
+============
+
+4.1 Operating point unsolved
+----------------------------
+
+About one mismatch sample in five, and some corners of the clock buffer
+alone, left the operating point unsolved. Gmin and source stepping failed,
+the fallback transient stopped with a time step too small, and ngspice
+reported a NaN from the self-heating of the bias core's unit HBT. Partial
+nodesets and rshunt did not cure it. Nodesets on every node, generated by
+scripts/nodesets.py from a tt solve, together with gmin = 1e-15 solved all
+ten trial points (five samples, TM high and low).
+
+4.2 Noise contributions
+-----------------------
+
+ngspice writes each device's part of .noise only when the analysis is given
+a points-per-summary argument, and a .save line in the deck removes those
+vectors. The noise bench therefore saves nothing before .noise, and the
+frequency grid runs past 50 GHz so that the integral can stop there.
