@@ -13,10 +13,10 @@
 XQA1 xn  inp ea1 vss npn13G2 Nx=2 le=0.9u we=0.07u   ; unit cell, 0.55 mA
 XQA2 xn  inp ea2 vss npn13G2 Nx=2 le=0.9u we=0.07u   ; unit cell, 0.55 mA
 XQA3 xp  inn ea3 vss npn13G2 Nx=2 le=0.9u we=0.07u   ; unit cell, 1.1 mA
-XRA1 ea1 sa1 vss rppd w=2u l=1.27u                   ; unit ballast, 200 ohm
-XRA2 ea2 sa1 vss rppd w=2u l=1.27u                   ; unit ballast, 200 ohm
-XRA3 ea3 sa2 vss rppd w=2u l=1.27u                   ; unit ballast, 200 ohm
-XRAD sa1 sa2 vss rppd w=2u l=10.6u                   ; 1.41 kohm, gain 0.6 with R_L
+XRA1 ea1 sa1 vss rppd w=4u l=1.27u                   ; unit ballast, 100 ohm
+XRA2 ea2 sa1 vss rppd w=4u l=1.27u                   ; unit ballast, 100 ohm
+XRA3 ea3 sa2 vss rppd w=4u l=1.27u                   ; unit ballast, 100 ohm
+XRAD sa1 sa2 vss rppd w=2u l=11.7u                   ; 1.55 kohm, gain 0.6 with R_L
 
 * ------------------------------------------------------------------------------
 * Pair B, areas 1:2
@@ -25,10 +25,10 @@ XRAD sa1 sa2 vss rppd w=2u l=10.6u                   ; 1.41 kohm, gain 0.6 with 
 XQB1 xn  inp eb1 vss npn13G2 Nx=2 le=0.9u we=0.07u   ; unit cell, 1.1 mA
 XQB2 xp  inn eb2 vss npn13G2 Nx=2 le=0.9u we=0.07u   ; unit cell, 0.55 mA
 XQB3 xp  inn eb3 vss npn13G2 Nx=2 le=0.9u we=0.07u   ; unit cell, 0.55 mA
-XRB1 eb1 sb1 vss rppd w=2u l=1.27u                   ; unit ballast, 200 ohm
-XRB2 eb2 sb2 vss rppd w=2u l=1.27u                   ; unit ballast, 200 ohm
-XRB3 eb3 sb2 vss rppd w=2u l=1.27u                   ; unit ballast, 200 ohm
-XRBD sb1 sb2 vss rppd w=2u l=10.6u                   ; 1.41 kohm, gain 0.6 with R_L
+XRB1 eb1 sb1 vss rppd w=4u l=1.27u                   ; unit ballast, 100 ohm
+XRB2 eb2 sb2 vss rppd w=4u l=1.27u                   ; unit ballast, 100 ohm
+XRB3 eb3 sb2 vss rppd w=4u l=1.27u                   ; unit ballast, 100 ohm
+XRBD sb1 sb2 vss rppd w=2u l=11.7u                   ; 1.55 kohm, gain 0.6 with R_L
 
 * ------------------------------------------------------------------------------
 * Half-tail sinks, 1.1 mA each
@@ -51,8 +51,8 @@ XRB2S tb2 vss vss rppd w=4u l=2.53u                  ; 4k/22 ohm
 * noise of a 1 kohm resistor in the 1.15 V left above the cascode emitter.
 XQCP outn vcasc xn vss npn13G2 Nx=4 le=0.9u we=0.07u ; 1.4 mA, low r_e at X
 XQCN outp vcasc xp vss npn13G2 Nx=4 le=0.9u we=0.07u ; 1.4 mA, low r_e at X
-XRBP vcc xn vss rppd w=1u l=5.9u                     ; bleed 1.6 kohm, 0.72 mA at VCC - 1.15 V
-XRBN vcc xp vss rppd w=1u l=5.9u                     ; bleed 1.6 kohm, 0.72 mA at VCC - 1.15 V
+XRBP vcc xn vss rppd w=1u l=4.7u                     ; bleed 1.3 kohm, 0.88 mA, keeps L near VCC - 0.36 V
+XRBN vcc xp vss rppd w=1u l=4.7u                     ; bleed 1.3 kohm, 0.88 mA at VCC - 1.15 V
 XRLP vcc outn vss rppd w=4u l=3.88u                  ; R_L 270 ohm, L at VCC - 0.38 V
 XRLN vcc outp vss rppd w=4u l=3.88u                  ; R_L 270 ohm, L at VCC - 0.38 V
 
