@@ -64,6 +64,10 @@ def solve():
     if "could not be simulated" in run.stdout or run.returncode != 0:
         sys.exit("nodesets.py: the tt operating point did not solve")
     values = re.findall(r"^(xdut\.[\w.]+) = (\S+)$", run.stdout, re.MULTILINE)
+
+    # Nodes inside the kit's device subcircuits (thermal and contact nodes)
+    # are left free: guesses on them stopped the solve at some corners.
+    values = [(name, value) for name, value in values if not re.search(r"\.x[^.]+\.(t|dt|s1|1)$", name)]
     if not values:
         sys.exit("nodesets.py: ngspice printed no node voltages")
     return values
