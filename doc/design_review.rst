@@ -128,10 +128,11 @@ The following table gives the five cases of the second review.
        0.92 V of standing drop, which collapses the tail sinks at 3.135 V and
        -20 C; holding the drop to 0.5 V costs gain or clamp margin
      - fatal
-     - Held. Each pair now has two half-tail sinks with its 1.41 kohm
+     - Held. Each pair now has two half-tail sinks with its 1.55 kohm
        degeneration resistor between the emitter nodes, so the resistor carries
-       only signal current. Measured at ss_cold: lowest sink drain 0.68 V at
-       1.5 times full scale, HD3 -66.8 dBc at -20 C
+       only signal current. Measured at ss_cold on the input_buffer bench:
+       lowest sink drain 0.72 V at 1.5 times full scale, HD3 -63.8 dBc at
+       -20 C
      - Rows doublet_sinks, doublet_hd3_cold, doublet_hd3_hot
    * - 2
      - The SEF exceeds 1.5 V Vce at every hold-to-track edge when cold

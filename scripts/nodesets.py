@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["bias_cell", "clock_buffer", "input_buffer", "sample_switch", "output_buffer", "track_hold"]
+VDD = 3.3
 LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
              ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 
@@ -20,7 +21,7 @@ LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cor
 DECK = """* operating point for nodesets
 {libraries}
 .temp 27
-.param vdd=3.3
+.param vdd={vdd}
 .option reltol=1e-4 method=gear
 {blocks}
 Vcc   vcc 0 {{vdd}}
@@ -58,7 +59,7 @@ def solve():
     blocks = "\n".join(f".include {ROOT / 'spice' / block}.spice" for block in BLOCKS)
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text((models / ".spiceinit").read_text())
-        (Path(folder) / "op.sp").write_text(DECK.format(libraries=libraries, blocks=blocks))
+        (Path(folder) / "op.sp").write_text(DECK.format(libraries=libraries, blocks=blocks, vdd=VDD))
         run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
                              env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=600)
     if "could not be simulated" in run.stdout or run.returncode != 0:
@@ -78,7 +79,12 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "benches" / "nodesets.inc"))
     arguments = parser.parse_args()
 
-    lines = [f".nodeset v({name})={float(value):.4f}" for name, value in solve()]
+    # Nodes in the upper half follow the supply, the rest sit on sinks
+    lines = []
+    for name, value in solve():
+        volts = float(value)
+        guess = f"{{vdd-{VDD - volts:.4f}}}" if volts > VDD / 2 else f"{volts:.4f}"
+        lines.append(f".nodeset v({name})={guess}")
     Path(arguments.output).write_text(HEADER + "\n" + "\n".join(lines) + "\n")
     print(f"{len(lines)} nodesets written to {arguments.output}")
 
