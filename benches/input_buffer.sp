@@ -1,4 +1,7 @@
+Input buffer testbench
+* ==============================================================================
 * input_buffer.sp    Doublet transfer, HD3, tail nodes and cascode current
+* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Supply and stand-in bias

@@ -1,4 +1,7 @@
+SFDR testbench
+* ==============================================================================
 * sfdr.sp    Clocked full-scale run at 484.375 MHz
+* ==============================================================================
 
 .include $ROOT/spice/track_hold.spice
 .include $ROOT/benches/nodesets.inc

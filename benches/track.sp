@@ -1,4 +1,7 @@
+Track bandwidth testbench
+* ==============================================================================
 * track.sp    Track-mode bandwidth with TM high
+* ==============================================================================
 
 .include $ROOT/spice/track_hold.spice
 .include $ROOT/benches/nodesets.inc
