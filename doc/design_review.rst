@@ -77,7 +77,8 @@ The following table gives the twelve findings of the first review.
        budgeted)
      - fatal
      - Sampling counted once, output noise to 5 GHz, budget at ff_hot
-     - Row noise at every corner at 85 C; the bench prints each part
+     - Row noise at every corner at 85 C; the bench prints each part, and
+       row resistor_noise shows that the kit's resistors are noisy
    * - 8
      - Third-order terms land in one bin and add by amplitude
      - serious
