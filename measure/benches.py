@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -150,7 +151,7 @@ def hold(folder):
 def noise(folder):
     log = (folder / "run.log").read_text()
     c_hold = figure_from_log(log, "c_hold_ff") * 1e-15
-    temp_c = corner_value("TEMP")
+    temp_c = analysis_temperature(log)
 
     names, table = read_table(folder / "noise_track.dat")
     track = integrate_density(table[:, 0], column(names, table, "sampled"), 50e9)
@@ -162,6 +163,14 @@ def noise(folder):
         "track_noise_uv": track * 1e6,
         "output_noise_uv": held * 1e6,
     }
+
+
+def analysis_temperature(log):
+    # ngspice states the temperature of every analysis it runs
+    temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
+    if len(temperatures) != 1:
+        raise MeasureError(f"run.log names {len(temperatures)} analysis temperatures")
+    return float(temperatures.pop())
 
 
 def figure_from_log(log, name):
