@@ -161,7 +161,12 @@ scripts/nodesets.py from a tt solve, together with gmin = 1e-15 solved all
 ten trial points (five samples, TM high and low), but a later sign-off run
 still failed at one sample and one corner. Both solved once the guesses on
 the nodes inside the kit's device subcircuits (thermal and contact nodes)
-were dropped, so the generator now leaves those nodes free.
+were dropped, so the generator now leaves those nodes free. The next CI
+run still lost one operating point, at tt. The first NaN appears in the
+direct Newton iteration and then spoils every later method, so the direct
+iteration is now skipped (noopiter) and the solve starts with gmin stepping.
+That solved the operating points of all 35 bench runs of that CI run, where
+the previous options had failed one.
 
 4.2 Noise contributions
 -----------------------
