@@ -32,7 +32,8 @@ at a few microamperes with its emitter near L - 0.67 V and its collector at
 VCC, 1.63 V at ss_cold. Every clocked bench starts from such a state, because
 its operating point is solved with the clock in hold. A follower with its
 base at VCC - 0.70 V now catches the SEF emitter near VCC - 1.45 V, below the
-lowest held value, and carries under 1 uA in normal hold. Its first level
+lowest held value, and by hand calculation carries under 1 uA in normal
+hold. Its first level
 was taken from vcasc_hold through a 2 kohm resistor, which loaded the bias
 cell's string by 50 uA and moved vcasc_hold by 60 mV. The level now has its
 own resistor from VCC.
