@@ -41,8 +41,9 @@ XQFP4 holdp holdp inn vss npn13G2 Nx=2 le=0.9u we=0.07u
 * Emitter stop. After a long hold the output buffer's base current
 * discharges the hold node until the SEF conducts again with 1.6 V across
 * it. This follower catches the emitter near VCC - 1.45 V instead, below the
-* lowest held value, and by hand calculation stays under 1 uA in normal hold. Its collector
-* current also drops the SEF's collector when it catches an edge.
+* lowest held value, and by hand calculation stays under 1 uA in normal
+* hold. Its collector current also drops the SEF's collector when it
+* catches an edge.
 XQEP  cp  vstop ep vss npn13G2 Nx=1 le=0.9u we=0.07u   ; smallest device, least C_je on ep
 
 * Sinks
