@@ -10,13 +10,18 @@ TESTMODE_LOW  = -0.5
 TESTMODE_HIGH = 0.5
 
 
-def line_fit(x, y, low, high):
+def transfer_curve(x, y):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if len(x) != len(y):
         raise MeasureError(f"{len(x)} inputs against {len(y)} outputs")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise MeasureError("non-finite value in the transfer curve")
+    return x, y
+
+
+def line_fit(x, y, low, high):
+    x, y = transfer_curve(x, y)
 
     inside = (x >= low) & (x <= high)
     if np.count_nonzero(inside) < 3:
@@ -47,12 +52,9 @@ def gain_error_pct(testmode, sampled):
 
 def harmonic_dbc(vin, vout, amplitude, order, points=64):
     # A full-scale sine read through the static transfer curve
-    vin = np.asarray(vin, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if len(vin) != len(vout) or len(vin) < 3:
-        raise MeasureError("transfer curve needs equal-length records of three points or more")
-    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
-        raise MeasureError("non-finite value in the transfer curve")
+    vin, vout = transfer_curve(vin, vout)
+    if len(vin) < 3:
+        raise MeasureError("transfer curve needs three points or more")
     if np.any(np.diff(vin) <= 0):
         raise MeasureError("transfer input must rise monotonically")
     if amplitude <= 0 or -amplitude < vin[0] or amplitude > vin[-1]:

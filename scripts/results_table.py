@@ -18,6 +18,8 @@ def main():
     parser.add_argument("--run", required=True, help="words naming the run that made the table")
     arguments = parser.parse_args()
 
+    if not arguments.run.strip():
+        sys.exit("results_table.py: --run must name the run that made the table")
     table = Path(arguments.table).read_text().strip()
     if not table.startswith("| Row |"):
         sys.exit(f"results_table.py: {arguments.table} is not a signoff results table")
