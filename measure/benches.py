@@ -13,7 +13,8 @@ from measure import MeasureError
 from measure.netlist import hbts
 from measure.noise import hold_noise_uv, integrate_density
 from measure.report import main
-from measure.sampling import fit_sine, held_samples, hold_change_pct, sample_error_pct, sfdr_db
+from measure.sampling import (fit_sine, held_samples, hold_change_pct, read_spread_db, sample_error_pct,
+                               sfdr_db)
 from measure.spicedata import column, read_table, voltage
 from measure.transfer import gain_error_pct, harmonic_dbc, input_offset_mv, testmode_gain
 from measure.vce import largest_vce
@@ -29,6 +30,8 @@ FIRST_EDGE   = 16e-9
 READ_DELAY   = 0.375e-9
 EARLY_READ   = 0.275e-9
 LATE_READ    = 0.425e-9
+FIRST_READ   = 0.200e-9
+LAST_READ    = 0.450e-9
 SAMPLES      = 64
 NYQUIST_BIN  = 31
 SLOW_TONE    = 15.625e6
@@ -86,9 +89,14 @@ def sfdr(folder):
     instants = FIRST_EDGE + np.arange(SAMPLES) * PERIOD + READ_DELAY
     amplitude = fit_sine(instants, samples, NYQUIST_TONE)[0]
     vce, _ = largest_vce(names, table, macro_hbts(folder))
+    first, last, spread = read_spread_db(time, output, FIRST_EDGE, PERIOD, FIRST_READ, LAST_READ, SAMPLES,
+                                         NYQUIST_BIN)
 
     return {
         "sfdr_db":         sfdr_db(samples, NYQUIST_BIN, SAMPLES),
+        "sfdr_200ps_db":   first,
+        "sfdr_450ps_db":   last,
+        "sfdr_spread_db":  spread,
         "hold_change_pct": hold_change_pct(time, output, FIRST_EDGE, PERIOD, EARLY_READ, LATE_READ,
                                            SAMPLES, 2 * amplitude),
         "output_vpp":      2 * amplitude,

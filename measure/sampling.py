@@ -75,6 +75,15 @@ def sample_error_pct(times, samples, frequency):
     return float(100 * np.max(np.abs(residuals)) / (2 * amplitude))
 
 
+def read_spread_db(time, value, first_edge, period, early, late, count, signal_bin):
+    """SFDR of the same holds read early and late, and its change between the reads."""
+    if not early < late:
+        raise MeasureError(f"early reading {early} must come before late reading {late}")
+    first = sfdr_db(held_samples(time, value, first_edge, period, early, count), signal_bin, count)
+    second = sfdr_db(held_samples(time, value, first_edge, period, late, count), signal_bin, count)
+    return first, second, abs(second - first)
+
+
 def hold_change_pct(time, value, first_edge, period, early, late, count, full_scale):
     if not early < late:
         raise MeasureError(f"early reading {early} must come before late reading {late}")

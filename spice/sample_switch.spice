@@ -2,17 +2,17 @@
 * sample_switch.spice    Switched emitter follower with clamp and hold capacitors
 * ==============================================================================
 
-.subckt sample_switch vcc vss inp inn holdp holdn ck_track ck_hold vbn vcasc_hold vclamp
+.subckt sample_switch vcc vss inp inn holdp holdn ck_track ck_hold vbn vbn_ptat vcasc_hold
 
 * ------------------------------------------------------------------------------
 * Positive side
 * ------------------------------------------------------------------------------
 
-* SEF, four unit instances of Nx 2. The collector resistor drops 0.25 V in
+* SEF, four unit instances of Nx 2. The collector resistor drops 0.38 V in
 * track and carries the clamp current in hold, so the SEF's Vce stays below
 * 1.5 V at the hold-to-track edge, when its emitter falls before L has left
-* the clamp.
-XRCP  vcc cp  vss rppd w=8u l=2.13u                  ; 78 ohm, 0.25 V at 3.2 mA
+* the clamp, and after a long hold.
+XRCP  vcc cp  vss rppd w=8u l=3.6u                   ; 120 ohm, 0.38 V at 3.2 mA
 XCCP  vcc cp  cap_cmim w=26u l=26u                   ; 1 pF, keeps the clamp's drop through the edge
 XQSP1 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u   ; Nx 8 in all keeps self-heating low
 XQSP2 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
@@ -40,10 +40,8 @@ XQFP4 holdp holdp inn vss npn13G2 Nx=2 le=0.9u we=0.07u
 
 * Emitter stop. After a long hold the output buffer's base current
 * discharges the hold node until the SEF conducts again with 1.6 V across
-* it. This follower catches the emitter near VCC - 1.45 V instead, below the
-* lowest held value, and by hand calculation stays under 1 uA in normal
-* hold. Its collector current also drops the SEF's collector when it
-* catches an edge.
+* it. This follower catches the emitter about 0.1 V below the lowest held
+* value instead.
 XQEP  cp  vstop ep vss npn13G2 Nx=1 le=0.9u we=0.07u   ; smallest device, least C_je on ep
 
 * Sinks
@@ -53,18 +51,42 @@ XMKP  hp  vbn skp vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u 
 XRKP  skp vss vss rppd w=1u l=15.3u                  ; 4 kohm
 
 * ------------------------------------------------------------------------------
-* Emitter stop level, VCC - 0.70 V
+* Clamp and stop levels
 * ------------------------------------------------------------------------------
 
-XRST  vcc vstop vss rppd w=1u l=53.6u               ; 14 kohm, 0.70 V at 50 uA
-XMST  vstop vbn sst vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u   ; one unit, 50 uA
-XRSS  sst vss vss rppd w=1u l=15.3u                  ; 4 kohm
+* Both levels move away from VCC as the temperature rises, because the SEF
+* and the stop leak into the hold node exponentially in the held value and
+* their saturation currents grow about a thousandfold from -20 to 85 C. A
+* level deep enough for 85 C would, when cold, put the SEF over 1.5 V at the
+* hold-to-track edge (clamp) or after a long hold (stop).
+
+* Clamp level, VCC - 0.06 V at -20 C to VCC - 0.20 V at 85 C. XQCL carries
+* (0.78 V - Vbe)/6 kohm, which rises steeply with temperature.
+XRCL  vcc   vclamp vss rppd w=1u l=26u               ; 6.8 kohm
+XCCL  vcc   vclamp cap_cmim w=26u l=26u              ; 1 pF, holds the clamps' base current pulses
+XQCL  vclamp bcl ycl vss npn13G2 Nx=1 le=0.9u we=0.07u
+XRCB  vcc   bcl    vss rppd w=1u l=38u               ; 10 kohm, keeps the base off the supply rail
+XRCE  ycl   zcl    vss rppd w=1u l=8u                ; 2.1 kohm
+XRCZ  vcc   zcl    vss rppd w=2u l=30u               ; 3.9 kohm, 0.78 V at 200 uA
+XMCZ  zcl   vbn    scz vss sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; four units, 200 uA
+XRCS  scz   vss    vss rppd w=4u l=15.3u             ; 4k/4 ohm
+
+* Stop level, VCC - 0.75 V at -20 C to VCC - 0.95 V at 85 C, from two PTAT
+* units and one constant unit
+XRST  vcc   vstop  vss rppd w=1u l=20.6u             ; 5.3 kohm
+XCST  vcc   vstop  cap_cmim w=18.3u l=18.3u          ; 0.5 pF
+XMST1 vstop vbn_ptat sst1 vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u   ; PTAT unit
+XRSS1 sst1  vss    vss rppd w=1u l=15.3u             ; 4 kohm
+XMST2 vstop vbn_ptat sst2 vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u   ; PTAT unit
+XRSS2 sst2  vss    vss rppd w=1u l=15.3u             ; 4 kohm
+XMST3 vstop vbn    sst3 vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u     ; constant unit
+XRSS3 sst3  vss    vss rppd w=1u l=15.3u             ; 4 kohm
 
 * ------------------------------------------------------------------------------
 * Negative side
 * ------------------------------------------------------------------------------
 
-XRCN  vcc cn  vss rppd w=8u l=2.13u
+XRCN  vcc cn  vss rppd w=8u l=3.6u
 XCCN  vcc cn  cap_cmim w=26u l=26u
 XQSN1 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQSN2 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u

@@ -11,7 +11,7 @@
 Xbias vcc vss vbn vbn_ptat vcasc vcasc_hold vclamp bias_cell
 Xclk  vcc vss clkp clkn tm ck_track ck_hold vbn clock_buffer
 Xin   vcc vss inp inn lp ln vbn vbn_ptat vcasc input_buffer
-Xsw   vcc vss lp ln hp hn ck_track ck_hold vbn vcasc_hold vclamp sample_switch
+Xsw   vcc vss lp ln hp hn ck_track ck_hold vbn vbn_ptat vcasc_hold sample_switch
 Xout  vcc vss hp hn outp outn vbn vcasc output_buffer
 
 * ------------------------------------------------------------------------------

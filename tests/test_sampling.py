@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.sampling import fit_sine, held_samples, hold_change_pct, sample_error_pct, sfdr_db
+from measure.sampling import (fit_sine, held_samples, hold_change_pct, read_spread_db, sample_error_pct,
+                               sfdr_db)
 
 # ------------------------------------------------------------------------------
 # Coherent record
@@ -168,3 +169,40 @@ def test_hold_change_of_sine_that_never_holds():
 def test_hold_change_swapped_readings_raise():
     with pytest.raises(MeasureError, match="before"):
         hold_change_pct(RECORD, sine(RECORD), FIRST_EDGE, PERIOD, LATE, EARLY, LENGTH, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# SFDR at two read instants
+# ------------------------------------------------------------------------------
+
+def drifting_holds(start_dbc, end_dbc):
+    # Each hold carries a third-harmonic spur whose size moves linearly
+    # from start_dbc at the edge to end_dbc one period later
+    index = np.clip(np.floor((RECORD - FIRST_EDGE) / PERIOD), 0, None)
+    phase = (RECORD - FIRST_EDGE) / PERIOD - index
+    spur = dbc(start_dbc) + (dbc(end_dbc) - dbc(start_dbc)) * phase
+    angle = 2 * np.pi * index / LENGTH
+    return 0.5 * np.sin(SIGNAL_BIN * angle) + 0.5 * spur * np.sin(29 * angle)
+
+
+@pytest.mark.parametrize("start, end", [(-50.0, -70.0), (-70.0, -50.0)])
+def test_read_spread_of_drifting_spur_either_direction(start, end):
+    value = drifting_holds(start, end)
+    early, late, spread = read_spread_db(RECORD, value, FIRST_EDGE, PERIOD, 0.2e-9, 0.45e-9, LENGTH, SIGNAL_BIN)
+    expected = [-20 * np.log10(dbc(start) + (dbc(end) - dbc(start)) * read) for read in (0.2, 0.45)]
+    assert early == pytest.approx(expected[0], abs=0.05)
+    assert late == pytest.approx(expected[1], abs=0.05)
+    assert spread == pytest.approx(abs(expected[1] - expected[0]), abs=0.1)
+    assert spread > 2
+
+
+def test_read_spread_of_steady_hold_is_zero():
+    value = drifting_holds(-60.0, -60.0)
+    early, late, spread = read_spread_db(RECORD, value, FIRST_EDGE, PERIOD, 0.2e-9, 0.45e-9, LENGTH, SIGNAL_BIN)
+    assert early == pytest.approx(60.0, abs=0.05)
+    assert spread == pytest.approx(0.0, abs=1e-6)
+
+
+def test_read_spread_swapped_readings_raise():
+    with pytest.raises(MeasureError, match="before"):
+        read_spread_db(RECORD, sine(RECORD), FIRST_EDGE, PERIOD, 0.45e-9, 0.2e-9, LENGTH, SIGNAL_BIN)
