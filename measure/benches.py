@@ -106,6 +106,12 @@ def sfdr(folder):
     }
 
 
+def overdrive(folder):
+    names, table = read_table(folder / "overdrive_tran.dat")
+    vce, _ = largest_vce(names, table, macro_hbts(folder))
+    return {"vce_max_v": vce, "bias_ua": bias_ua(names, table)}
+
+
 def function(folder):
     names, table = read_table(folder / "function_dc.dat")
     vin = differential(names, table, "inp", "inn")
@@ -209,7 +215,8 @@ def input_buffer(folder):
     return figures
 
 
-BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "function": function, "hold": hold, "noise": noise}
+BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "overdrive": overdrive, "function": function, "hold": hold,
+           "noise": noise}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -5,19 +5,26 @@
 .subckt sample_switch vcc vss inp inn holdp holdn ck_track ck_hold vbn vbn_ptat vcasc_hold
 
 * ------------------------------------------------------------------------------
+* Shared collector
+* ------------------------------------------------------------------------------
+
+* Both SEFs, both clamps and both stops share one collector node. It drops
+* 0.51 V in track and carries both clamp currents in hold, so the SEF's Vce
+* stays below 1.5 V at the hold-to-track edge, when its emitter falls before
+* L has left the clamp, and after a long hold on the side whose clamp
+* carries little current.
+XRC   vcc c   vss rppd w=16u l=4.85u                 ; 80 ohm, 0.51 V at 6.4 mA
+XCC   vcc c   cap_cmim w=36u l=36u                   ; 2 pF, keeps the clamps' drop through the edge
+
+* ------------------------------------------------------------------------------
 * Positive side
 * ------------------------------------------------------------------------------
 
-* SEF, four unit instances of Nx 2. The collector resistor drops 0.38 V in
-* track and carries the clamp current in hold, so the SEF's Vce stays below
-* 1.5 V at the hold-to-track edge, when its emitter falls before L has left
-* the clamp, and after a long hold.
-XRCP  vcc cp  vss rppd w=8u l=3.6u                   ; 120 ohm, 0.38 V at 3.2 mA
-XCCP  vcc cp  cap_cmim w=26u l=26u                   ; 1 pF, keeps the clamp's drop through the edge
-XQSP1 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u   ; Nx 8 in all keeps self-heating low
-XQSP2 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
-XQSP3 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
-XQSP4 cp inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
+* SEF, four unit instances of Nx 2
+XQSP1 c  inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u   ; Nx 8 in all keeps self-heating low
+XQSP2 c  inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
+XQSP3 c  inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
+XQSP4 c  inp ep vss npn13G2 Nx=2 le=0.9u we=0.07u
 XRDP  ep  holdp vss rppd w=2u l=0.88u                ; R_d 150 ohm, track pole near 1.9 GHz
 XCHP  holdp vss cap_cmim w=18.3u l=18.3u             ; C_h 500 fF
 
@@ -29,7 +36,7 @@ XCEP  vcc ep cap_cmim w=20u l=20u                    ; 600 fF
 XQTP  ep  ck_track tp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; 3.2 mA in track
 XQHP  hp  ck_hold  tp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; 3.2 mA in hold
 XQKP  inp vcasc_hold hp vss npn13G2 Nx=4 le=0.9u we=0.07u ; pulls L down in hold
-XQLP  cp  vclamp inp vss npn13G2 Nx=4 le=0.9u we=0.07u    ; clamp catches L
+XQLP  c   vclamp inp vss npn13G2 Nx=4 le=0.9u we=0.07u    ; clamp catches L
 
 * The dummy's junction stays reverse biased in both phases, so it acts as
 * a capacitor that tracks the SEF's C_je over process.
@@ -42,7 +49,7 @@ XQFP4 holdp holdp inn vss npn13G2 Nx=2 le=0.9u we=0.07u
 * discharges the hold node until the SEF conducts again with 1.6 V across
 * it. This follower catches the emitter about 0.1 V below the lowest held
 * value instead.
-XQEP  cp  vstop ep vss npn13G2 Nx=1 le=0.9u we=0.07u   ; smallest device, least C_je on ep
+XQEP  c   vstop ep vss npn13G2 Nx=1 le=0.9u we=0.07u   ; smallest device, least C_je on ep
 
 * Sinks
 XMTP  tp  vbn stp vss sg13_hv_nmos w=128u l=1u ng=64 as=32e-12 ad=32e-12 ps=192u pd=192u   ; 64 units, 3.2 mA
@@ -86,12 +93,10 @@ XRSS3 sst3  vss    vss rppd w=1u l=15.3u             ; 4 kohm
 * Negative side
 * ------------------------------------------------------------------------------
 
-XRCN  vcc cn  vss rppd w=8u l=3.6u
-XCCN  vcc cn  cap_cmim w=26u l=26u
-XQSN1 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
-XQSN2 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
-XQSN3 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
-XQSN4 cn inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
+XQSN1 c  inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
+XQSN2 c  inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
+XQSN3 c  inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
+XQSN4 c  inn en vss npn13G2 Nx=2 le=0.9u we=0.07u
 XRDN  en  holdn vss rppd w=2u l=0.88u
 XCHN  holdn vss cap_cmim w=18.3u l=18.3u
 XCEN  vcc en cap_cmim w=20u l=20u
@@ -99,14 +104,14 @@ XCEN  vcc en cap_cmim w=20u l=20u
 XQTN  en  ck_track tn vss npn13G2 Nx=4 le=0.9u we=0.07u
 XQHN  hn  ck_hold  tn vss npn13G2 Nx=4 le=0.9u we=0.07u
 XQKN  inn vcasc_hold hn vss npn13G2 Nx=4 le=0.9u we=0.07u
-XQLN  cn  vclamp inn vss npn13G2 Nx=4 le=0.9u we=0.07u
+XQLN  c   vclamp inn vss npn13G2 Nx=4 le=0.9u we=0.07u
 
 XQFN1 holdn holdn inp vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQFN2 holdn holdn inp vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQFN3 holdn holdn inp vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQFN4 holdn holdn inp vss npn13G2 Nx=2 le=0.9u we=0.07u
 
-XQEN  cn  vstop en vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQEN  c   vstop en vss npn13G2 Nx=1 le=0.9u we=0.07u
 
 XMTN  tn  vbn stn vss sg13_hv_nmos w=128u l=1u ng=64 as=32e-12 ad=32e-12 ps=192u pd=192u
 XRTN  stn vss vss rppd w=8u l=1.65u

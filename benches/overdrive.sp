@@ -1,0 +1,48 @@
+Overdrive testbench
+* ==============================================================================
+* overdrive.sp    Clocked run at 1.5 times full scale, 484.375 MHz
+* ==============================================================================
+
+.include $ROOT/spice/track_hold.spice
+.include $ROOT/benches/nodesets.inc
+.include $ROOT/benches/hbt_probes.inc
+
+* ------------------------------------------------------------------------------
+* Supply, input and clock
+* ------------------------------------------------------------------------------
+
+Vcc   vcc 0 {vdd}
+
+Vcm   cm  0 {vdd-1.10}
+Vsp   sp  cm sin(0 0.375 484.375e6)
+Esn   sn  cm cm sp 1
+Rsp   sp  inp 50
+Rsn   sn  inn 50
+
+* Track-to-hold edges fall on whole nanoseconds
+Vckcm ckcm 0 {vdd-0.30}
+Vck   ckd  0 pulse(-0.2 0.2 0.485n 30p 30p 0.47n 1n)
+Ecp   cpi ckcm ckd 0 1
+Ecn   cni ckcm ckd 0 -1
+Rcp   cpi clkp 50
+Rcn   cni clkn 50
+Vtm   tm  0 0
+
+Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
+Cop   outp 0 150f
+Con   outn 0 150f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.save v(inp) v(inn) v(outp) v(outn) i(vcc) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 24n 0 5p
+wrdata overdrive_tran.dat all
+.endc
+
+.end
