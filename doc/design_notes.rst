@@ -88,6 +88,47 @@ drains by up to 0.11 V, and HD3 at ss_cold is now -63.8 dBc at -20 C. A unit
 sink needs about 0.8 V at its drain, because the unit device (w=2u, l=1u at
 50 uA) has about 0.55 V of overdrive above its 0.2 V source resistor.
 
+1.8 Hold node leaking at the hot corners
+---------------------------------------
+
+SFDR at ff_hot was 57.2 dB, with HD3 of the held value growing from
+-70.6 dBc 50 ps after the track-to-hold edge to -57.1 dBc at 375 ps. A
+short clocked run with a full-scale DC input printed each junction's
+current on the hold node at 375 ps. On the low side the stop carried
+3.0 uA and the SEF 0.77 uA (0.61 V and 0.50 V forward), against the output
+follower's base current of 2.2 uA, which is the same for every held
+value. Both leaks are exponential in the held value.
+
+A level that keeps the leak under 0.1 uA at 85 C is 0.15 to 0.2 V deeper
+than the old one, and the same depth when cold put the SEF at 1.49 V at
+the hold-to-track edge at ss_cold (1.53 V at 1.5 times full scale). The
+clamp and stop levels are therefore made in the switch and move with
+temperature: the clamp from VCC - 0.06 V at -20 C to VCC - 0.20 V at
+85 C, the stop from VCC - 0.75 V to VCC - 0.95 V. The sfdr bench now
+reads 74.2 dB at ff_hot, and the SFDR read at 200 and 450 ps differs by
+1.0 dB there.
+
+1.9 SEF over 1.5 V after a long hold, on the high side
+------------------------------------------------------
+
+With the deeper stop, the overdrive bench put 1.485 V on the SEF at tt at
+the first hold-to-track edge, which follows the operating point solved
+in hold. On the side with the highest input the clamp carried almost no
+hold current, so that SEF's collector sat near VCC while the stop held
+its emitter 0.1 V below the lowest held value. A 120 ohm collector
+resistor per side lowered the other side's edge peak but not this one.
+Both sides now share one 80 ohm collector resistor with 2 pF, which
+carries both clamp currents in hold. The overdrive bench reads 1.445 V
+at ss_cold and 1.394 V at tt.
+
+1.10 Larger emitter capacitor
+-----------------------------
+
+A 1 pF emitter capacitor in place of 600 fF lowered the SEF's edge peak
+by 20 mV, but SFDR at tt fell from 82 to 75 dB in an experiment with the
+bias levels from ideal sources. The capacitor's current, C dV/dt, moves
+the SEF's current and so its Vbe with the signal. It stays at 600 fF.
+
 2 Bias cell
 ===========
 
