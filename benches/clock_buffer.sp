@@ -3,9 +3,11 @@ clock_buffer block testbench
 * clock_buffer.sp    Clock buffer levels, edges and test mode
 * ==============================================================================
 
+* The generator's EMF swings 0.8 Vpp per side, so that the pins, which the
+* on-die terminations load with 50 ohm, see 0.4 Vpp per side.
 .param vcm    = {vdd-0.3}
-.param vhi    = {vcm+0.2}
-.param vlo    = {vcm-0.2}
+.param vhi    = {vcm+0.4}
+.param vlo    = {vcm-0.4}
 
 * ------------------------------------------------------------------------------
 * Supplies

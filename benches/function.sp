@@ -22,9 +22,10 @@ Rsp   sp  inp 50
 Rsn   sn  inn 50
 
 * Track is CLKP above CLKN. The clock rests in hold at DC and in the first
-* half period, so every track-to-hold edge falls on a whole nanosecond.
+* half period, so every track-to-hold edge falls on a whole nanosecond. The
+* on-die terminations halve the EMF, so the pins see 0.4 Vpp per side.
 Vckcm ckcm 0 {vdd-0.30}
-Vck   ckd  0 pulse(-0.2 0.2 0.485n 30p 30p 0.47n 1n)
+Vck   ckd  0 pulse(-0.4 0.4 0.485n 30p 30p 0.47n 1n)
 Ecp   cpi ckcm ckd 0 1
 Ecn   cni ckcm ckd 0 -1
 Rcp   cpi clkp 50

@@ -18,10 +18,11 @@ Esn   sn  cm cm sp 1
 Rsp   sp  inp 50
 Rsn   sn  inn 50
 
-* Two clock periods, then the clock stops in hold at 2 ns
+* Two clock periods, then the clock stops in hold at 2 ns. The on-die
+* terminations halve the EMF, so the pins see 0.4 Vpp per side.
 Vckcm ckcm 0 {vdd-0.30}
-Vck   ckd  0 pwl(0 -0.2 0.485n -0.2 0.515n 0.2 0.985n 0.2 1.015n -0.2
-+                1.485n -0.2 1.515n 0.2 1.985n 0.2 2.015n -0.2)
+Vck   ckd  0 pwl(0 -0.4 0.485n -0.4 0.515n 0.4 0.985n 0.4 1.015n -0.4
++                1.485n -0.4 1.515n 0.4 1.985n 0.4 2.015n -0.4)
 Ecp   cpi ckcm ckd 0 1
 Ecn   cni ckcm ckd 0 -1
 Rcp   cpi clkp 50

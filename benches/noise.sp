@@ -18,9 +18,10 @@ Esn   sn  cm cm sp 1
 Rsp   sp  inp 50
 Rsn   sn  inn 50
 
+* clock at rest in hold, 0.2 V per side at the terminated pins
 Vckcm ckcm 0 {vdd-0.30}
-Vcp   cpi ckcm -0.2
-Vcn   cni ckcm 0.2
+Vcp   cpi ckcm -0.4
+Vcn   cni ckcm 0.4
 Rcp   cpi clkp 50
 Rcn   cni clkn 50
 Vtm   tm  0 {vdd}

@@ -14,10 +14,11 @@ Vsn   sn  cm dc 0 ac 0.5 180
 Rsp   sp  inp 50
 Rsn   sn  inn 50
 
-* Clock held in hold, so the bandwidth also shows TM overriding it
+* Clock held in hold, so the bandwidth also shows TM overriding it. The pins
+* see half the EMF, because of the on-die terminations.
 Vckcm ckcm 0 {vdd-0.30}
-Vcp   cpi ckcm -0.2
-Vcn   cni ckcm 0.2
+Vcp   cpi ckcm -0.4
+Vcn   cni ckcm 0.4
 Rcp   cpi clkp 50
 Rcn   cni clkn 50
 Vtm   tm  0 {vdd}

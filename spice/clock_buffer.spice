@@ -14,6 +14,20 @@ XRBF  vbn      vbf      vss rppd w=1u l=62u        ; 16 kohm
 XCBF  vbf      vss      cap_cmim w=20u l=20u       ; 0.6 pF, 10 ns with XRBF
 
 * ------------------------------------------------------------------------------
+* Input termination
+* ------------------------------------------------------------------------------
+
+* The centre tap is held at VCC - 0.3 V only through 6 kohm, so that a
+* DC-coupled clock sets its own common mode and an AC-coupled one finds a
+* bias on the bases.
+XRTP  clkp     ckcm     vss rppd w=8u l=1.27u      ; 50 ohm
+XRTN  clkn     ckcm     vss rppd w=8u l=1.27u      ; as XRTP
+XCTC  vcc      ckcm     cap_cmim w=26u l=26u       ; 1 pF
+XRCB  vcc      ckcm     vss rppd w=1u l=23u        ; 6 kohm, 0.3 V at 50 uA
+XMCB  ckcm     vbf      scb vss sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u  ; one unit, 50 uA
+XRCS  scb      vss      vss rppd w=1u l=15.4u      ; unit degeneration
+
+* ------------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------------
 
@@ -25,14 +39,25 @@ XR1P  n1c      n1p      vss rppd w=2u l=4.0u       ; 550 ohm, 0.33 V swing at 0.
 XR1N  n1c      n1n      vss rppd w=2u l=4.0u       ; as XR1P
 
 * pair
+* The CLKN side has three times the emitter area, so a balanced or open
+* clock gives hold. The offset is V_T ln 3, about 28 mV at the pins.
 XQ1P  n1p      clkp     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.6 mA, below peak fT
-XQ1N  n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
+XQ1N1 n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
+XQ1N2 n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
+XQ1N3 n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
+
+* hysteresis
+* Each stage 2 output feeds back to the stage 1 node of the same phase. The
+* loop gain stays above one until the lines are near full swing, so they
+* never rest half way, whatever the clock or TM does.
+XRFP  n2h      n1p      vss rppd w=1u l=2.8u       ; 800 ohm
+XRFN  n2t      n1n      vss rppd w=1u l=2.8u       ; as XRFP
 
 * Test mode steers the tail from the pair into the n1p load. XMS1 takes its
 * gate from a fixed reference, not from an inverted TM, to keep the sink drain
 * from collapsing while TM changes, which would kick the pair on release.
 XMS1  e1       vsteer   t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; t1 above 0.5 V at ss_cold
-XMTM  n1p      tm       t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; low Vgs keeps XMS1 off in test mode
+XMTM  n1p      tmi      t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; low Vgs keeps XMS1 off in test mode
 XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; dummy, matches XMTM drain on n1p
 
 * tail, 12 units
@@ -85,6 +110,12 @@ XRS3H s3h      vss      vss rppd w=30u l=15.4u     ; as XRS3T
 
 * pull-down
 XRTM  tm       vss      vss rhigh w=0.5u l=31u     ; 100 kohm, 33 uA with TM high
+
+* CMOS input, threshold near 1.3 V
+XMTP1 tmb      tm       vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMTN1 tmb      tm       vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMTP2 tmi      tmb      vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XMTN2 tmi      tmb      vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
 
 * steering reference, VCC - 0.8 V
 XRST  vcc      vsteer   vss rppd w=1u l=62u        ; 16 kohm at one unit
