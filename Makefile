@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/track_hold.toml
 CORNER  ?= tt
-BENCHES := sfdr track hold noise function startup input_buffer clock_buffer bias_cell
+BENCHES := sfdr track hold noise function startup input_buffer clock_buffer bias_cell clock_dc clock_window
 PYTHON  ?= python3
 
 .PHONY: setup probes typical corners mismatch test table $(BENCHES)

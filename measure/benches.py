@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+from measure.clock import crossing, falling, rising, smallest_where, value_at
 from measure.netlist import hbts
 from measure.noise import hold_noise_uv, integrate_density
 from measure.report import main
@@ -38,6 +39,10 @@ FULL_SCALE   = 0.5
 TOP       = "track_hold"
 TOP_NETS  = ["vcc", "0", "inp", "inn", "clkp", "clkn", "tm", "outp", "outn"]
 BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_hv_nmos[ids]"
+
+# TM input levels of the pin table
+TM_LOW  = 0.8
+TM_HIGH = 2.0
 
 
 def macro_hbts(folder):
@@ -184,6 +189,87 @@ def figure_from_log(log, name):
         raise MeasureError(f"run.log: {name} is {values[0].strip()!r}") from None
 
 
+def clock_dc(folder):
+    devices = macro_hbts(folder)
+
+    def lines(names, table):
+        return differential(names, table, "xdut.ck_track", "xdut.ck_hold")
+
+    # clock both ways and TM up, at DC
+    names, table = read_table(folder / "clock_dc_sweep.dat")
+    sweep = lines(names, table)
+    pins = differential(names, table, "clkp", "clkn")
+    generator = voltage(names, table, "ckd")
+    tm = voltage(names, table, "tm")
+    rise, fall = rising(generator), falling(generator)
+    tm_rise = rising(tm)
+    vce = [largest_vce(names, table, devices)[0]]
+    figures = {
+        "clk_rise_mv": crossing(pins[rise], sweep[rise]) * 1e3,
+        "clk_fall_mv": crossing(pins[fall], sweep[fall]) * 1e3,
+        "tm_rise_v":   crossing(tm[tm_rise], sweep[tm_rise]),
+    }
+
+    # hold with a balanced clock and with TM below VIL, track with TM above VIH
+    holds = [-value_at(generator[part], sweep[part], 0.0) for part in (rise, fall)]
+    holds.append(smallest_where(-sweep[tm_rise], tm[tm_rise] <= TM_LOW, "at TM below VIL"))
+    tracks = [smallest_where(sweep[tm_rise], tm[tm_rise] >= TM_HIGH, "at TM above VIH")]
+
+    # TM ramped up and down with the clock balanced, and the clock pins open.
+    # Hold is read in the last nanosecond of each run, after TM has settled.
+    for record in ("ramp", "open"):
+        names, table = read_table(folder / f"clock_dc_{record}.dat")
+        difference = lines(names, table)
+        settled = table[:, 0] >= table[-1, 0] - 1e-9
+        holds.append(smallest_where(-difference, settled, "in the last nanosecond"))
+        vce.append(largest_vce(names, table, devices)[0])
+        if record == "ramp":
+            tm = voltage(names, table, "tm")
+            tracks.append(smallest_where(difference, tm >= TM_HIGH, "at TM above VIH"))
+
+    figures["hold_margin_v"] = min(holds)
+    figures["tm_track_margin_v"] = min(tracks)
+    figures["vce_max_v"] = max(vce)
+    figures["bias_ua"] = bias_ua(names, table)
+    return figures
+
+
+def clock_window(folder):
+    names, table = read_table(folder / "clock_window.dat")
+    time = table[:, 0]
+    cases = sorted(int(found.group(1)) for found in (re.fullmatch(r"(?:v\()?ckt(\d+)\)?", name) for name in names)
+                   if found)
+    if not cases:
+        raise MeasureError("clock_window.dat holds no case")
+
+    # Settled lines in the last 150 ps of each phase, cycles 3 to 7, and the
+    # track-to-hold edge at 5 ns
+    track = np.zeros(len(time), dtype=bool)
+    hold = np.zeros(len(time), dtype=bool)
+    for cycle in range(3, 8):
+        start = cycle * PERIOD
+        track |= (time >= start + 0.80e-9) & (time <= start + 0.95e-9)
+        hold |= (time >= start + 0.30e-9) & (time <= start + 0.45e-9)
+    edge = (time >= 4.9e-9) & (time <= 5.3e-9)
+
+    margins, delays, vce = [], [], []
+    for case in cases:
+        lines = differential(names, table, f"ckt{case}", f"ckh{case}")
+        pins = differential(names, table, f"clkp{case}", f"clkn{case}")
+        margins.append(min(smallest_where(lines, track, "in track"), smallest_where(-lines, hold, "in hold")))
+        delays.append((crossing(time[edge], lines[edge]) - crossing(time[edge], pins[edge])) * 1e12)
+        nets = ["vccb", "0", f"clkp{case}", f"clkn{case}", "0", f"ckt{case}", f"ckh{case}", "vbn"]
+        devices = hbts([folder / "cells.spice"], "clock_buffer", f"xcase{case}", nets)
+        vce.append(largest_vce(names, table, devices)[0])
+
+    return {
+        "swing_min_v":  min(margins),
+        "delay_min_ps": min(delays),
+        "delay_max_ps": max(delays),
+        "vce_max_v":    max(vce),
+    }
+
+
 def input_buffer(folder):
     figures = {}
     for name, temperature in (("dc", ""), ("cold", "_cold"), ("hot", "_hot")):
@@ -201,7 +287,8 @@ def input_buffer(folder):
     return figures
 
 
-BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "function": function, "hold": hold, "noise": noise}
+BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "function": function, "hold": hold, "noise": noise,
+           "clock_dc": clock_dc, "clock_window": clock_window}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
