@@ -147,6 +147,46 @@ close to 1.5 V. A 100 ohm collector resistor per follower brought it to
 The clock buffer's tail currents put about 20 mV of clock-rate ripple on vbn.
 A local 16 kohm, 0.6 pF filter inside the block brings it under 0.3 mV.
 
+3.5 Balanced or open clock leaves the switch half on
+----------------------------------------------------
+
+The clock_dc bench at ss_cold, with a full-scale DC input, showed the clock
+lines 20 uV apart when CLKP equalled CLKN. The steering pair then sat half on
+and put 1.547 V across the SEF. With the clock pins open the bare bases of
+stage 1 floated down, and 1.83 V stood across a stage 1 device. The pins are
+now terminated on die with 50 ohm each to a decoupled centre tap held at
+VCC - 0.3 V, and the CLKN side of stage 1 has three unit devices against one
+on the CLKP side. A balanced or open clock then gives hold, with the lines
+0.33 V apart at every corner.
+
+3.6 Hysteresis too weak to reach full swing
+-------------------------------------------
+
+A first latch of two hv NMOS on the stage 1 nodes, driven from the output
+followers, gave 1 mV of hysteresis at ss_cold in the clock_dc sweep, and none
+at ff_hot in a DC sweep of the clock buffer alone, where the lines passed
+continuously through zero. A second latch of two HBTs driven from stage 2,
+with a 0.1 mA tail, snapped with the lines only 0.08 V apart, because its own
+pair saturates within a few V_T. By hand estimate the steering pair still
+carried 2.5 % of its current there, and in the clock_dc sweep at ss_cold the
+SEF reached 1.539 V. Resistors of 800 ohm from each stage 2 output back to the
+stage 1 node of the same phase stay linear over the whole swing. In the
+clock_dc sweep the lines are now at least 0.19 V apart at every corner before
+they snap, and the SEF stays at 1.436 V through the sweep at ss_cold. At
+650 ohm the rising threshold moved beyond 0.1 V differential at the pins,
+half the smallest clock amplitude. The feedback damps the overshoot of
+stage 2, so the rise of ck_track at tt is 14.7 ps against 11.0 ps before, and
+the delay is 1.7 ps longer.
+
+3.7 Operating point lost in the TM sweep
+----------------------------------------
+
+Separate DC sweeps lost their starting operating point at a balanced clock
+or with TM high at some corners, and a DC sweep of TM downward lost the
+solution where TM releases at ff_hot, with a NaN in the self-heating of a bias
+cell HBT. The clock_dc bench therefore makes one DC sweep that starts in
+hold, and brings TM down in a 10 ns transient ramp.
+
 4 Simulation
 ============
 

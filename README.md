@@ -20,7 +20,27 @@ and a bias cell with its own start-up feeds every sink.
 Track mode is CLKP above CLKN. TM high forces track mode whatever the clock
 does, so that a tester at DC can measure gain and offset.
 
-## 1 Results
+## 1 Pins
+
+The pins and their levels are given in the following table. Clock levels are
+those at the pins, which equal a generator's amplitude into 50 Ω.
+
+| Pin | Type | Level |
+|---|---|---|
+| VCC, VSS | supply | 3.135 to 3.465 V, 0 V |
+| INP, INN | analog in | CM VCC − 1.10 V ± 0.05 V, 1 Vpp differential full scale, 1.5 times full scale without damage, 50 Ω source per side |
+| CLKP, CLKN | clock in | 0.2 to 0.4 Vpp per side, CM VCC − 0.6 to VCC − 0.2 V or AC-coupled, 30 ps edges, 50 Ω on die per side |
+| TM | CMOS in | VIL 0.8 V, VIH 2.0 V, 100 kΩ pull-down |
+| OUTP, OUTN | analog out | CM about VCC − 2.0 V, about 0.6 Vpp differential full scale, 150 fF each |
+
+Each clock pin is terminated on die with 50 Ω to a centre tap, which is
+decoupled to VCC and held at VCC − 0.3 V through 6 kΩ. A DC-coupled generator
+therefore sets its own common mode, and an AC-coupled one finds the bases
+biased. An LVPECL or LVDS clock must be AC-coupled. With CLKP equal to CLKN,
+or with the clock pins open, the macro holds, because the clock buffer has an
+offset of V_T ln 3 toward hold and switches with hysteresis.
+
+## 2 Results
 
 The table below is signoff's results table of the run named in it. Every
 figure is from the schematic: no block is drawn yet, so the rows that the
@@ -67,7 +87,7 @@ Open items, including every row that is not met yet and every part of the
 specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints.
 
-## 2 Sign-off
+## 3 Sign-off
 
 The project needs `signoff`, the project's sign-off command, which is
 installed on the machine image with ngspice 45 and the IHP SG13G2 kit under
@@ -76,7 +96,7 @@ five seeded mismatch samples for the SFDR row, and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## 3 Use
+## 4 Use
 
 Two commands do all the set-up on a fresh machine. The first simulates the
 whole circuit at the typical corner and prints its figures, the second runs
@@ -101,11 +121,13 @@ A single bench runs at one corner with, for example,
 | input_buffer | doublet DC transfer at the corner, -20 C and 85 C | hd3_cold_dbc, hd3_hot_dbc, tail_min_v, cascode_min_ma |
 | clock_buffer | clock buffer into its switch load, TM toggled | levels, edges, tm_margin_v, vce_max_v |
 | bias_cell | bias cell with stand-in loads | unit_ua, ptat_ua, level drops, vce_max_v |
+| clock_dc | clock swept at DC both ways and TM swept up, full-scale input, then TM ramped and the clock pins open | vce_max_v, hold_margin_v, tm_track_margin_v, clk_rise_mv, clk_fall_mv, tm_rise_v |
+| clock_window | clock buffer at the corners of its input window, AC coupling included | vce_max_v, swing_min_v, delay_min_ps, delay_max_ps |
 
 Every bench that runs the whole macro also prints bias_ua, the bias cell's
 output current taken from a transient, so that a dead bias state cannot pass.
 
-## 4 Files
+## 5 Files
 
 | Folder | Contents |
 |---|---|
