@@ -59,10 +59,9 @@ let sef = sef + onoise_q.xdut.xsw.xqsn3.qnpn13g2^2 + onoise_q.xdut.xsw.xqsn4.qnp
 let rd = onoise_n.xdut.xsw.xrdp.nr1^2 + onoise_n.xdut.xsw.xrdn.nr1^2
 let total = onoise_spectrum
 
-* The kit's resistors must be noisy for this estimate to mean anything
-let load = onoise_n.xdut.xin.xrlp.nr1
-let load_noise_nv = load[40]*1e9
-echo "load_noise_nv = $&load_noise_nv"
+* The kit's resistors must be noisy for this estimate to mean anything. Every
+* part is written, because an extracted block renumbers its resistors.
+write noise_parts.raw
 let sampled = sqrt(total^2 - sef - rd)
 wrdata noise_track.dat total sampled
 

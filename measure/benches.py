@@ -10,11 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.netlist import hbts
+from measure.netlist import hbts, read_library
 from measure.noise import hold_noise_uv, integrate_density
 from measure.report import main
 from measure.sampling import fit_sine, held_samples, hold_change_pct, sample_error_pct, sfdr_db
-from measure.spicedata import column, read_table, voltage
+from measure.spicedata import column, read_raw, read_table, voltage
 from measure.transfer import gain_error_pct, harmonic_dbc, input_offset_mv, testmode_gain
 from measure.vce import largest_vce
 
@@ -34,6 +34,8 @@ NYQUIST_BIN  = 31
 SLOW_TONE    = 15.625e6
 NYQUIST_TONE = 484.375e6
 FULL_SCALE   = 0.5
+
+LOAD_FREQUENCY = 100e6
 
 TOP       = "track_hold"
 TOP_NETS  = ["vcc", "0", "inp", "inn", "clkp", "clkn", "tm", "outp", "outn"]
@@ -162,7 +164,33 @@ def noise(folder):
         "hold_noise_uv":  hold_noise_uv(track, c_hold, temp_c, held),
         "track_noise_uv": track * 1e6,
         "output_noise_uv": held * 1e6,
+        "load_noise_nv":  load_noise_nv(folder),
     }
+
+
+def load_noise_nv(folder):
+    # An extracted block renumbers its resistors, so the load is found by its nets
+    name = load_resistor(folder / "cells.spice")
+    names, table = read_raw(folder / "noise_parts.raw")
+    frequency = column(names, table, "frequency")
+    at = int(np.argmin(np.abs(frequency - LOAD_FREQUENCY)))
+    if abs(frequency[at] / LOAD_FREQUENCY - 1) > 1e-3:
+        raise MeasureError(f"noise record has no point at {LOAD_FREQUENCY:.4g} Hz")
+    density = column(names, table, f"onoise_n.xdut.xin.{name}.nr1")[at]
+    if not np.isfinite(density) or density < 0:
+        raise MeasureError(f"load noise density is {density}")
+    return float(density) * 1e9
+
+
+def load_resistor(cells):
+    library, _ = read_library([cells])
+    if "input_buffer" not in library:
+        raise MeasureError(f"{cells}: no input_buffer")
+    loads = [instance.name for instance in library["input_buffer"].instances
+             if instance.subckt == "rppd" and sorted(instance.nodes[:2]) == ["outn", "vcc"]]
+    if len(loads) != 1:
+        raise MeasureError(f"{cells}: input_buffer has {len(loads)} rppd from vcc to outn")
+    return loads[0]
 
 
 def analysis_temperature(log):

@@ -63,3 +63,43 @@ def voltage(names, table, node):
         if key in names:
             return table[:, names.index(key)]
     raise MeasureError(f"no column for node {node}")
+
+
+def read_raw(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    data = path.read_bytes()
+    start = data.find(b"Binary:\n")
+    if start < 0:
+        raise MeasureError(f"{path}: no binary section")
+
+    # Variable lines are tab-separated, because ngspice's noise part names hold spaces
+    fields = {}
+    names = []
+    for line in data[:start].decode("ascii", "replace").splitlines():
+        if line.startswith("\t"):
+            parts = line.split("\t")
+            if len(parts) < 4:
+                raise MeasureError(f"{path}: garbled variable line {line.strip()!r}")
+            names.append(parts[2].lower())
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+
+    flags = fields.get("Flags", "").split()
+    if "real" not in flags or "complex" in flags:
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, only real plots are read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if count != len(names) or count < 1 or points < 1:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} declared, {points} points")
+
+    values = np.frombuffer(data[start + len(b"Binary:\n"):], dtype="<f8")
+    if values.size != count * points:
+        raise MeasureError(f"{path}: {values.size} values for {points} points of {count} vectors")
+    return names, values.reshape(points, count)

@@ -5,7 +5,8 @@
 import pytest
 
 from measure import MeasureError
-from measure.benches import analysis_temperature, figure_from_log
+from measure.benches import analysis_temperature, figure_from_log, load_noise_nv, load_resistor
+from test_spicedata import write_raw
 
 LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
 track_gain = 0.571
@@ -40,3 +41,54 @@ def test_figure_missing_or_garbled_fails():
         figure_from_log(LOG + "track_gain = 0.6\n", "track_gain")
     with pytest.raises(MeasureError):
         figure_from_log("track_gain = nan-ish\n", "track_gain")
+
+
+# ------------------------------------------------------------------------------
+# Load resistor of the noise bench
+# ------------------------------------------------------------------------------
+
+CELLS = """* input_buffer, extracted
+.subckt input_buffer vcc vss inp inn outp outn vbn vbn_ptat vcasc
+X8 ea1 sa1 vss rppd l=1.27u w=4u b=0
+X23 vcc outn vss rppd l=3.88u w=4u b=0
+X64 outp vcc vss rppd l=3.88u w=4u b=0
+Cw0 outn vss 1.2e-15
+.ends input_buffer
+"""
+
+
+def noise_folder(tmp_path, cells=CELLS, frequencies=(1e6, 1e8, 1e9)):
+    (tmp_path / "cells.spice").write_text(cells)
+    names = ["frequency", "onoise_n.xdut.xin.x64.nr1", "onoise_n.xdut.xin.x23.nr1"]
+    rows = [[f, 9e-9, 2.5e-9 if f == 1e8 else 7e-9] for f in frequencies]
+    write_raw(tmp_path / "noise_parts.raw", names, rows)
+    return tmp_path
+
+
+def test_load_found_by_its_nets_in_either_order(tmp_path):
+    assert load_noise_nv(noise_folder(tmp_path)) == pytest.approx(2.5)
+    swapped = CELLS.replace("X23 vcc outn", "X23 outn vcc")
+    assert load_noise_nv(noise_folder(tmp_path, swapped)) == pytest.approx(2.5)
+
+
+def test_schematic_load_name_kept(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS.replace("X23 ", "XRLP "))
+    assert load_resistor(tmp_path / "cells.spice") == "xrlp"
+
+
+@pytest.mark.parametrize("cells", [
+    CELLS.replace("X23 vcc outn", "X23 vcc outp"),
+    CELLS.replace("X8 ea1 sa1", "X8 outn vcc"),
+    CELLS.replace("input_buffer", "output_buffer"),
+])
+def test_no_single_load_raises(tmp_path, cells):
+    with pytest.raises(MeasureError):
+        load_noise_nv(noise_folder(tmp_path, cells))
+
+
+def test_record_without_100_mhz_or_raw_raises(tmp_path):
+    with pytest.raises(MeasureError, match="no point"):
+        load_noise_nv(noise_folder(tmp_path, frequencies=(1e6, 1.2e8, 1e9)))
+    (tmp_path / "noise_parts.raw").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        load_noise_nv(tmp_path)

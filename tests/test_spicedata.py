@@ -2,10 +2,11 @@
 # test_spicedata.py    Tests of the wrdata table reader
 # ==============================================================================
 
+import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spicedata import column, read_table, voltage
+from measure.spicedata import column, read_raw, read_table, voltage
 
 # Header as ngspice 45 writes it for `wrdata f v(xdut.xsw.n) V(OUT) in`
 NGSPICE_TABLE = """\
@@ -72,3 +73,42 @@ def test_absent_column_raises(tmp_path):
         column(names, table, "v(outp)")
     with pytest.raises(MeasureError, match="no column"):
         voltage(names, table, "xdut.mid")
+
+
+# ------------------------------------------------------------------------------
+# Binary rawfile
+# ------------------------------------------------------------------------------
+
+def write_raw(path, names, rows, flags="real", declared=None):
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names) if declared is None else declared}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_names_with_spaces_and_values(tmp_path):
+    path = write_raw(tmp_path / "parts.raw", ["frequency", "onoise_n.x1.nr1", "onoise_n.x1.nr1_body 1/f noise"],
+                     [[1e6, 2e-9, 1e-12], [1e8, 3e-9, 5e-13]])
+    names, table = read_raw(path)
+    assert names == ["frequency", "onoise_n.x1.nr1", "onoise_n.x1.nr1_body 1/f noise"]
+    assert column(names, table, "onoise_n.x1.nr1").tolist() == [2e-9, 3e-9]
+    assert column(names, table, "frequency").tolist() == [1e6, 1e8]
+
+
+def test_raw_garbled_or_missing_raises(tmp_path):
+    rows = [[1e6, 2e-9], [1e8, 3e-9]]
+    with pytest.raises(MeasureError, match="no such file"):
+        read_raw(tmp_path / "missing.raw")
+    with pytest.raises(MeasureError, match="flags"):
+        read_raw(write_raw(tmp_path / "complex.raw", ["frequency", "v"], rows, flags="complex"))
+    with pytest.raises(MeasureError, match="declared"):
+        read_raw(write_raw(tmp_path / "count.raw", ["frequency", "v"], rows, declared=3))
+    path = write_raw(tmp_path / "cut.raw", ["frequency", "v"], rows)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(MeasureError, match="values"):
+        read_raw(path)
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n 0 1\n")
+    with pytest.raises(MeasureError, match="binary"):
+        read_raw(tmp_path / "text.raw")
