@@ -130,16 +130,22 @@ def input_buffer():
         "sa1": -10.0, "sa2": -10.9, "sb1": -11.8, "sb2": -12.7,
         "vbn": -29.0,
     }
-    for net, y in bus.items():
-        wire(cell, "Metal3", [(left + 0.5, y), (right - 0.5, y)], 0.5)
+    taps = {net: [] for net in bus}
+
+    def tap(net, x, y, layer, width, bottom, top, columns=2, rows=2):
+        wire(cell, layer, [(x, y), (x, bus[net])], width)
+        via(cell, x, bus[net], bottom, top, columns, rows)
+        taps[net].append(x)
 
     # --------------------------------------------------------------------------
     # Doublet row
     # --------------------------------------------------------------------------
 
     # Units interleaved so that pair A and pair B share the row's centre,
-    # with dummies at both ends and in the middle. Each entry gives the
-    # collector, base, emitter and tail of a unit.
+    # with dummies at both ends and in the middle. With three units a pair
+    # the inp and inn sides cannot share that centroid too, and sit 2/3 of a
+    # pitch either side of it. Each entry gives the collector, base, emitter
+    # and tail of a unit.
     row = [
         None,
         ("xn", "inp", "ea1", "sa1"),
@@ -161,17 +167,13 @@ def input_buffer():
         if unit is None:
             box(cell, "Metal1", cx + 1.505, BASE_Y - 0.12, cx + 1.85, COLLECTOR_Y + 0.22)
             via(cell, cx + 1.675, 0, columns=1)
-            wire(cell, "Metal1", [(base_x, BASE_Y), (base_x, bus["vss"])], 0.3)
-            via(cell, base_x, bus["vss"], "Metal1", "Metal3", 2, 2)
+            tap("vss", base_x, BASE_Y, "Metal1", 0.3, "Metal1", "Metal3")
             continue
 
         collector, base, emitter, tail = unit
         via(cell, cx, COLLECTOR_Y)
-        wire(cell, "Metal2", [(cx, COLLECTOR_Y), (cx, bus[collector])], 0.4)
-        via(cell, cx, bus[collector], "Metal2", "Metal3", 2, 2)
-
-        wire(cell, "Metal1", [(base_x, BASE_Y), (base_x, bus[base])], 0.3)
-        via(cell, base_x, bus[base], "Metal1", "Metal3", 2, 2)
+        tap(collector, cx, COLLECTOR_Y, "Metal2", 0.4, "Metal2", "Metal3")
+        tap(base, base_x, BASE_Y, "Metal1", 0.3, "Metal1", "Metal3")
 
         # Unit ballast under its own unit
         place(cell, "rppd", {"w": "4u", "l": "1.27u"}, cx - 2, ballast_y)
@@ -181,8 +183,7 @@ def input_buffer():
         label(cell, "Metal2", emitter, cx, -3.0)
         tail_x, tail_y = cx - 1.2, ballast_y - BAR
         via(cell, tail_x, tail_y)
-        wire(cell, "Metal2", [(tail_x, tail_y), (tail_x, bus[tail])], 0.4)
-        via(cell, tail_x, bus[tail], "Metal2", "Metal3", 2, 2)
+        tap(tail, tail_x, tail_y, "Metal2", 0.4, "Metal2", "Metal3")
 
     # --------------------------------------------------------------------------
     # Degeneration resistors
@@ -197,8 +198,7 @@ def input_buffer():
         bar_y = degeneration_y + 1.0
         for x, net in zip(ends, (near, far)):
             via(cell, x, bar_y, columns=1, rows=2)
-            wire(cell, "Metal2", [(x, bar_y), (x, bus[net])], 0.3)
-            via(cell, x, bus[net], "Metal2", "Metal3", 2, 2)
+            tap(net, x, bar_y, "Metal2", 0.3, "Metal2", "Metal3")
 
     # --------------------------------------------------------------------------
     # Half-tail sinks
@@ -210,11 +210,13 @@ def input_buffer():
     fingers = 22
     width = STRIP_PITCH * fingers + 0.3
     inner = 5.27
-    spine_top = None
-    for sink_y, (left_net, right_net), riser in (
+    sink_rows = (
         (-19.5, ("sa1", "sb2"), 11),
         (-25.0, ("sb1", "sa2"), 9),
-    ):
+    )
+    top_y = sink_rows[0][0]
+    spine_top = top_y + 3.0
+    for sink_y, (left_net, right_net), riser in sink_rows:
         for side, net in ((-1, left_net), (1, right_net)):
             x = -inner - width if side < 0 else inner
             strips = sink(cell, x, sink_y, fingers)
@@ -223,8 +225,7 @@ def input_buffer():
             k = riser if side < 0 else fingers - riser
             drain_x = strips[k]
             via(cell, drain_x, sink_y + DRAIN_Y, "Metal2", "Metal4", 2, 2)
-            wire(cell, "Metal4", [(drain_x, sink_y + DRAIN_Y), (drain_x, bus[net])], 0.4)
-            via(cell, drain_x, bus[net], "Metal3", "Metal4", 1, 1)
+            tap(net, drain_x, sink_y + DRAIN_Y, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
 
             # Source resistor, 4k/22 ohm
             resistor_x = -1.23 if side < 0 else 3.76
@@ -239,21 +240,18 @@ def input_buffer():
             gate_y = sink_y + GATE_BAR_Y
             box(cell, "Metal1", edge_x, gate_y - 0.13, x + width / 2, gate_y + 0.13)
             via(cell, edge_x, gate_y)
-        spine_top = spine_top or sink_y + 3.0
 
     vss_y = -27.5
     box(cell, "Metal1", -1.1, vss_y, 1.1, spine_top)
     for edge_x in (-inner - width - 1.0, inner + width + 1.0):
-        wire(cell, "Metal2", [(edge_x, -19.5 + GATE_BAR_Y), (edge_x, bus["vbn"])], 0.3)
-        via(cell, edge_x, bus["vbn"], "Metal2", "Metal3", 2, 2)
+        tap("vbn", edge_x, top_y + GATE_BAR_Y, "Metal2", 0.3, "Metal2", "Metal3")
 
     # vss rail, substrate ties and the riser to the dummies' bus
     box(cell, "Metal1", left + 0.5, vss_y - 0.4, right - 0.5, vss_y + 0.4)
     for x in (-30.0, -10.0, 10.0, 30.0):
         place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, vss_y - 0.39)
     via(cell, 0, spine_top - 1.0, "Metal1", "Metal4", 2, 2)
-    wire(cell, "Metal4", [(0, spine_top - 1.0), (0, bus["vss"])], 0.4)
-    via(cell, 0, bus["vss"], "Metal3", "Metal4", 1, 1)
+    tap("vss", 0, spine_top - 1.0, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
 
     # --------------------------------------------------------------------------
     # Cascodes, loads and bleeds
@@ -267,12 +265,10 @@ def input_buffer():
         hbt(cell, 4, cx, cascode_y, mirror=side > 0)
 
         base_x = cx + 3.375 * side
-        wire(cell, "Metal1", [(base_x, cascode_y + BASE_Y), (base_x, bus["vcasc"])], 0.3)
-        via(cell, base_x, bus["vcasc"], "Metal1", "Metal3", 2, 2)
+        tap("vcasc", base_x, cascode_y + BASE_Y, "Metal1", 0.3, "Metal1", "Metal3")
 
         via(cell, cx, cascode_y, "Metal2", "Metal4", 2, 2)
-        wire(cell, "Metal4", [(cx, cascode_y), (cx, bus[emitter])], 0.4)
-        via(cell, cx, bus[emitter], "Metal3", "Metal4", 1, 1)
+        tap(emitter, cx, cascode_y, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
 
         # Load, 270 ohm
         place(cell, "rppd", {"w": "4u", "l": "3.88u"}, cx - 2, resistor_y)
@@ -286,8 +282,7 @@ def input_buffer():
         bleed_x = 14.5 * side
         place(cell, "rppd", {"w": "1u", "l": "4.7u"}, bleed_x - 0.5, resistor_y)
         via(cell, bleed_x, resistor_y - BAR, "Metal1", "Metal4", 2, 2)
-        wire(cell, "Metal4", [(bleed_x, resistor_y - BAR), (bleed_x, bus[emitter])], 0.4)
-        via(cell, bleed_x, bus[emitter], "Metal3", "Metal4", 1, 1)
+        tap(emitter, bleed_x, resistor_y - BAR, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
         box(cell, "Metal1", bleed_x - 0.3, resistor_y + 4.7 + 0.1, bleed_x + 0.3, vcc_y)
 
     box(cell, "Metal1", left + 0.5, vcc_y - 0.4, right - 0.5, vcc_y + 0.4)
@@ -296,11 +291,17 @@ def input_buffer():
     # Ports
     # --------------------------------------------------------------------------
 
-    # vbn_ptat reaches the block for a later PTAT tail and has no device yet.
-    wire(cell, "Metal3", [(left + 0.5, bus["vbn"] - 1.0), (left + 3.5, bus["vbn"] - 1.0)], 0.5)
-    label(cell, "Metal3", "vbn_ptat", left + 1.0, bus["vbn"] - 1.0)
+    # Each bus runs only between its own taps, to keep the coupling between
+    # the degeneration nodes low.
+    for net, y in bus.items():
+        wire(cell, "Metal3", [(min(taps[net]) - 0.4, y), (max(taps[net]) + 0.4, y)], 0.5)
     for net in ("inp", "inn", "vcasc", "vbn"):
-        label(cell, "Metal3", net, left + 1.0, bus[net])
+        label(cell, "Metal3", net, min(taps[net]), bus[net])
+
+    # vbn_ptat reaches the block for a later PTAT tail and has no device yet.
+    stub_y = bus["vbn"] - 1.0
+    wire(cell, "Metal3", [(right - 3.5, stub_y), (right - 0.5, stub_y)], 0.5)
+    label(cell, "Metal3", "vbn_ptat", right - 1.0, stub_y)
     label(cell, "Metal1", "vcc", 0, vcc_y)
     label(cell, "Metal1", "vss", 0, vss_y)
     return cell
