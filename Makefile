@@ -2,12 +2,15 @@
 # Makefile    Benches, corners and tests of the track-and-hold
 # ==============================================================================
 
-CONFIG  := signoff/track_hold.toml
-CORNER  ?= tt
-BENCHES := sfdr track hold noise function startup input_buffer clock_buffer bias_cell
-PYTHON  ?= python3
+CONFIG   := signoff/track_hold.toml
+DRAWN    := signoff/input_buffer.toml
+CORNER   ?= tt
+BENCHES  := sfdr track hold noise function startup input_buffer clock_buffer bias_cell
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup probes typical corners mismatch test table $(BENCHES)
+.PHONY: setup probes layout picture typical corners mismatch test table $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -17,36 +20,48 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
 
 probes:
 	$(PYTHON) scripts/probes.py
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout:
+	$(KLAYOUT) -r layout/core.py
+
+picture: layout
+	$(KLAYOUT) -r layout/picture.py
+
+# ------------------------------------------------------------------------------
 # Benches, one corner at a time
 # ------------------------------------------------------------------------------
 
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole circuit at the typical corner
-typical: setup
+typical: setup layout
 	signoff sim $(CONFIG) function --corner tt
 	signoff sim $(CONFIG) sfdr --corner tt
 
-corners: setup
+corners: setup layout
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	    signoff sim $(CONFIG) sfdr --corner $$corner || exit 1; \
 	done
 
-mismatch: setup
+mismatch: setup layout
 	signoff sim $(CONFIG) sfdr --corner tt --samples 5
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 
 # RUN names the run that made the table, for example RUN="CI run of 2026-12-19"
