@@ -176,3 +176,62 @@ ngspice writes each device's part of .noise only when the analysis is given
 a points-per-summary argument, and a .save line in the deck removes those
 vectors. The noise bench therefore saves nothing before .noise, and the
 frequency grid runs past 50 GHz so that the integral can stop there.
+
+5 Layout
+========
+
+The input buffer is drawn by layout/core.py. Figures in this section are
+from the extracted netlist with capacitance only, simulated with the other
+blocks as transistors.
+
+5.1 Sink junctions by the single-finger rule
+--------------------------------------------
+
+The half-tail sinks (w=44u, ng=22) gave 11 pF of area and 66 um of
+perimeter to each of source and drain. The drawn 22 fingers have the sources
+on the outer strips and give 8.96 pF and 56.96 um of source and 8.36 pF and
+52.36 um of drain, which the extraction of every sink confirms. The
+schematic now carries the drawn totals.
+
+5.2 Doublet emitters lost their names
+-------------------------------------
+
+The first extraction matched the schematic, but units A1 and A2, and B2 and
+B3, are alike in every connection. LVS resolved the symmetry by chance, so
+the nets ea1, ea2, eb2 and eb3 came out under generated names that the HBT
+probes and the nodesets of every whole-macro bench do not know. The emitter
+nets are now labelled in the top cell, and every net and every doublet HBT
+keeps its schematic name.
+
+5.3 Load resistor renumbered
+----------------------------
+
+With the extracted input buffer, the noise bench at tt failed because the
+load resistor xrlp was no longer there: the extraction renumbers every
+resistor and MOS. The deck now writes every noise part to a rawfile, and its
+post finds the rppd from vcc to outn in the netlist that was simulated.
+
+5.4 Coupling across the degeneration
+------------------------------------
+
+With Metal3 buses across the whole block, the degeneration nodes sa1 and
+sa2, sb1 and sb2, and sa2 and sb1 each had about 8 fF between them, across
+the 1.55 kohm resistors. The buffer's gain at L rose by 3.5 % at 1.6 GHz and
+by 18 % at 4 GHz, and the track bandwidth at tt rose from 1.70 to 1.90 GHz.
+Without those three capacitors it was 1.68 GHz. Each bus now runs only
+between its own taps, which leaves 3.4, 2.4 and 2.0 fF. The track bandwidth
+at tt is then 1.71 GHz, against 1.70 GHz on the schematic, from the extracted
+netlist with its lines reordered, because the bench itself loses its
+operating point at tt (see 5.5).
+
+5.5 Operating point lost
+------------------------
+
+The operating point of the whole macro is still found by chance (see 4.1).
+With the sinks' drawn junctions on the schematic, the noise bench at ff_cold
+and ff_hot lost it. With the extracted input buffer, so did the track bench
+at tt and ff_hot. The four extracted runs each solved when the netlist was
+changed in ways that leave the circuit as it is: the isolated nets of the
+resistor bodies were dropped, and for the track bench at tt the dummy HBTs
+were also moved to the end of the subcircuit. No single device is the
+cause. This is not fixed.
