@@ -51,8 +51,9 @@ XQFP4 holdp holdp inn vss npn13G2 Nx=2 le=0.9u we=0.07u
 * value instead.
 XQEP  c   vstop ep vss npn13G2 Nx=1 le=0.9u we=0.07u   ; smallest device, least C_je on ep
 
-* Sinks
-XMTP  tp  vbn stp vss sg13_hv_nmos w=128u l=1u ng=64 as=32e-12 ad=32e-12 ps=192u pd=192u   ; 64 units, 3.2 mA
+* Sinks. The tail's junctions are the drawn totals of its two rows of 32
+* fingers, sources on the outer strips.
+XMTP  tp  vbn stp vss sg13_hv_nmos w=128u l=1u ng=64 as=25.52p ad=24.32p ps=161.52u pd=152.32u   ; 64 units, 3.2 mA
 XRTP  stp vss vss rppd w=8u l=1.65u                  ; 4k/64 ohm
 XMKP  hp  vbn skp vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u             ; keep-alive, 50 uA
 XRKP  skp vss vss rppd w=1u l=15.3u                  ; 4 kohm
@@ -113,7 +114,7 @@ XQFN4 holdn holdn inp vss npn13G2 Nx=2 le=0.9u we=0.07u
 
 XQEN  c   vstop en vss npn13G2 Nx=1 le=0.9u we=0.07u
 
-XMTN  tn  vbn stn vss sg13_hv_nmos w=128u l=1u ng=64 as=32e-12 ad=32e-12 ps=192u pd=192u
+XMTN  tn  vbn stn vss sg13_hv_nmos w=128u l=1u ng=64 as=25.52p ad=24.32p ps=161.52u pd=152.32u
 XRTN  stn vss vss rppd w=8u l=1.65u
 XMKN  hn  vbn skn vss sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u
 XRKN  skn vss vss rppd w=1u l=15.3u
