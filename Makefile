@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CONFIG   := signoff/track_hold.toml
-DRAWN    := signoff/input_buffer.toml
+DRAWN    := signoff/input_buffer.toml signoff/sample_switch.toml
 CORNER   ?= tt
 BENCHES  := sfdr overdrive track hold noise function startup input_buffer clock_buffer bias_cell clock_dc clock_window
 PYTHON   ?= python3
@@ -61,7 +61,7 @@ mismatch: setup layout
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(DRAWN)
+	for config in $(DRAWN); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 # RUN names the run that made the table, for example RUN="CI run of 2026-12-19"
