@@ -261,9 +261,10 @@ frequency grid runs past 50 GHz so that the integral can stop there.
 5 Layout
 ========
 
-The input buffer is drawn by layout/core.py. Figures in this section are
-from the extracted netlist with capacitance only, simulated with the other
-blocks as transistors.
+The input buffer and the sample switch are drawn by layout/core.py. Figures
+in this section are from the extracted netlist with capacitance only,
+simulated with the other blocks as transistors. From 5.6 on, both drawn
+blocks are extracted.
 
 5.1 Sink junctions by the single-finger rule
 --------------------------------------------
@@ -315,4 +316,70 @@ at tt and ff_hot. The four extracted runs each solved when the netlist was
 changed in ways that leave the circuit as it is: the isolated nets of the
 resistor bodies were dropped, and for the track bench at tt the dummy HBTs
 were also moved to the end of the subcircuit. No single device is the
-cause. This is not fixed.
+cause. This is not fixed. With the extracted switch, the track bench at tt
+solves again, and so did every sfdr, track and hold run made while the
+switch was drawn, but the hold bench at tt on the schematic loses its
+operating point (time step too small).
+
+5.6 Notch at the keep-alive resistor
+------------------------------------
+
+The first DRC run of the switch found four Metal1 notches (M1.b) where a box
+narrower than the keep-alive resistor's bar joined the bar to the vss rail.
+The box now has the bar's width.
+
+5.7 L buses side by side
+------------------------
+
+Each side's C_ff dummies take the other side's L, so both L buses run over
+the whole width of the switch. In the first extraction they were 1.2 um
+apart, centre to centre, with 7.6 fF between them. The track bandwidth was
+1.552 GHz at tt and 1.275 GHz at ss_hot, against 1.686 and 1.381 GHz on the
+schematic. Row 2 and everything below it were moved down by 2 um, which puts
+the buses 2.6 um apart with 2.8 fF between them. The bandwidth is now
+1.571 GHz at tt and 1.290 GHz at ss_hot. Most of the remaining loss is the
+buses' own capacitance, about 14 fF each to vss, which comes on top of the
+12 fF that the top level still estimates for the wire between the blocks.
+
+5.8 Dummy wiring adds to C_ff
+-----------------------------
+
+A C_ff dummy has its collector and base joined, so its emitter strap sees
+the hold node on both bars, while the SEF's strap sees its own L on the base
+bar only. The extraction gives 4.0 fF from each hold node to the other
+side's L and 1.5 fF from each emitter node to its own L, so the pedestal is
+slightly over-cancelled. The gain error at tt is 0.24 % extracted against
+0.07 % on the schematic, with the sampled gain above the test-mode gain.
+
+5.9 L coupling barely moves the feedthrough
+-------------------------------------------
+
+The layout fault planned for the feedthrough row was an L wire run beside a
+hold node. In hold, L sits on its clamp and carries little of the input, so
+the held value hardly sees it. The following table gives the runs at tt,
+each on a copy of the layout with one wire added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire added
+     - Coupling a side
+     - Feedthrough
+     - Gain error
+   * - none
+     - 0
+     - -63.5 dB
+     - 0.24 %
+   * - own L beside the hold bus, 28 um, P half only
+     - 4.6 fF
+     - -64.6 dB
+     - 0.07 %
+   * - other side's L beside the emitter and hold buses, 56 um, both halves
+     - 9.4 fF
+     - -58.0 dB
+     - 0.84 %
+
+By these figures the feedthrough row fails only with about 40 fF a side,
+some 240 um of wire beside the hold nodes, more than four times the length
+of the emitter and hold buses together. The layout fault is therefore not
+planted yet.

@@ -7,7 +7,7 @@ import os
 import pya
 
 PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-CELLS      = ["input_buffer"]
+CELLS      = ["input_buffer", "sample_switch"]
 WIDTH      = 1000
 HEIGHT     = 700
 
