@@ -381,5 +381,15 @@ each on a copy of the layout with one wire added.
 
 By these figures the feedthrough row fails only with about 40 fF a side,
 some 240 um of wire beside the hold nodes, more than four times the length
-of the emitter and hold buses together. The layout fault is therefore not
-planted yet.
+of the emitter and hold buses together. The layout fault aims at the gain
+row instead (5.10).
+
+5.10 Planted layout fault
+-------------------------
+
+The planted layout slip lays the other side's L as a wide Metal4 strap under
+each side's C_E, whose bottom plate is the SEF emitter node. It passed DRC
+and LVS on a copy of the layout, and the extraction gave 22.6 fF from each
+emitter node to the other side's L. The function bench at tt then read a
+gain error of 1.75 %, and the track bench at ss_hot a bandwidth of
+1.188 GHz. The fault entry expects the testmode_gain row to fail.
