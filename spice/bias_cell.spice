@@ -1,20 +1,31 @@
 * ==============================================================================
-* bias_cell.spice    PTAT and constant-current bias with start-up
+* bias_cell.spice    PTAT and constant-current bias
 * ==============================================================================
 
 .subckt bias_cell vcc vss vbn vbn_ptat vcasc vcasc_hold vclamp
 
 * ------------------------------------------------------------------------------
+* Reference current
+* ------------------------------------------------------------------------------
+
+* The core takes its current from XRIN, not from its own output, so it has
+* no zero-current state and needs no start-up circuit. A self-biased core
+* with an injector left the operating point unsolved at some corners and
+* mismatch samples.
+XMPR    pgate      pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, diode
+XRIN    pgate      vss      vss         rhigh w=0.5u l=38u                                       $ 17 uA at 2.1 V
+
+* ------------------------------------------------------------------------------
 * Delta-Vbe core
 * ------------------------------------------------------------------------------
 
-* pmos mirror
-XMP1    ncas       pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, 17 uA at 1.2 V Vsg
-XMP2    pgate      pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, mirror diode
+* pmos mirrors
+XMP1    ncas       pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, feeds XQ1
+XMP2    pptat      pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, PTAT mirror diode
 
 * nmos cascodes
 XMN1    ncas       ncas     ncore1 vss  sg13_hv_nmos w=4u  l=1u ng=1 as=2p  ad=2p  ps=9u  pd=9u   $ low overdrive, holds collectors near Vbe
-XMN2    pgate      ncas     ncore2 vss  sg13_hv_nmos w=4u  l=1u ng=1 as=2p  ad=2p  ps=9u  pd=9u   $ matches XMN1
+XMN2    pptat      ncas     ncore2 vss  sg13_hv_nmos w=4u  l=1u ng=1 as=2p  ad=2p  ps=9u  pd=9u   $ matches XMN1
 
 * hbt pair, 1 and 8 units
 XQ1     ncore1     ncore1   vss    vss  npn13G2 Nx=1 le=0.9u we=0.07u                            $ unit
@@ -26,17 +37,23 @@ XQ2E    ncore2     ncore1   eptat  vss  npn13G2 Nx=1 le=0.9u we=0.07u           
 XQ2F    ncore2     ncore1   eptat  vss  npn13G2 Nx=1 le=0.9u we=0.07u                            $ unit, 6 of 8
 XQ2G    ncore2     ncore1   eptat  vss  npn13G2 Nx=1 le=0.9u we=0.07u                            $ unit, 7 of 8
 XQ2H    ncore2     ncore1   eptat  vss  npn13G2 Nx=1 le=0.9u we=0.07u                            $ unit, 8 of 8
-XRPTAT  eptat      vss      vss         rppd w=1u l=12.44u                                       $ Vt ln(8) for 17 uA
+XRPTAT  eptat      vss      vss         rppd w=1u l=12.44u                                       $ Vt ln(8) at equal currents
+
+* A cascode that is off leaves its collector with no DC path, and ngspice
+* then drives the device to NaN while it turns on. Each collector is tied to
+* its base, where it sits within a few millivolts in normal operation.
+XRC2    ncore2     ncore1   vss         rhigh w=0.5u l=310u                                      $ 1 Mohm
 
 * ------------------------------------------------------------------------------
 * Vbe/R branch
 * ------------------------------------------------------------------------------
 
-XMP3    nvbe       pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, PTAT feed of XQ4
+XMP3    nvbe       pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, PTAT feed of XQ4
 XMN4    nvbe       ncas     nctat  vss  sg13_hv_nmos w=4u  l=1u ng=1 as=2p  ad=2p  ps=9u  pd=9u   $ matches XMN1
 XQ4     nctat      bvbe     vss    vss  npn13G2 Nx=1 le=0.9u we=0.07u                            $ unit
 XMN5    pctat      nvbe     bvbe   vss  sg13_hv_nmos w=4u  l=1u ng=1 as=2p  ad=2p  ps=9u  pd=9u   $ follower for 34 uA
 XRVBE   bvbe       vss      vss         rppd w=1u l=84.3u                                        $ Vbe for 34 uA
+XRC4    nctat      bvbe     vss         rhigh w=0.5u l=310u                                      $ 1 Mohm, as XRC2
 XMP4A   pctat      pctat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, diode
 XMP4B   pctat      pctat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit, diode
 XCVBE   nvbe       vss                  cap_cmim w=18u l=18u                                     $ 0.5 pF, dominant pole of the loop
@@ -46,21 +63,22 @@ XCVBE   nvbe       vss                  cap_cmim w=18u l=18u                    
 * ------------------------------------------------------------------------------
 
 * constant current, one PTAT and two Vbe/R units
-XMP5    vbn        pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
+XMP5    vbn        pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
 XMP6A   vbn        pctat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
 XMP6B   vbn        pctat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
 XMREF   vbn        vbn      sref   vss  sg13_hv_nmos w=2u  l=1u ng=1 as=1p  ad=1p  ps=5u  pd=5u   $ unit sink
 XRREF   sref       vss      vss         rppd w=1u l=15.3u                                        $ unit sink, 4.00 kohm
 
 * PTAT, three PTAT units
-XMP7A   vbn_ptat   pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMP7B   vbn_ptat   pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMP7C   vbn_ptat   pgate    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
+XMP7A   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
+XMP7B   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
+XMP7C   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
 XMPTAT  vbn_ptat   vbn_ptat sptat  vss  sg13_hv_nmos w=2u  l=1u ng=1 as=1p  ad=1p  ps=5u  pd=5u   $ unit sink
 XRPTATS sptat      vss      vss         rppd w=1u l=15.3u                                        $ unit sink, 4.00 kohm
 
 * decoupling
 XCPG    vcc        pgate                cap_cmim w=26u l=26u                                     $ 1 pF, holds Vsg through supply steps
+XCPP    vcc        pptat                cap_cmim w=26u l=26u                                     $ 1 pF, holds Vsg through supply steps
 XCPC    vcc        pctat                cap_cmim w=26u l=26u                                     $ 1 pF, holds Vsg through supply steps
 XCVBN   vbn        vss                  cap_cmim w=36u l=36u                                     $ 2 pF
 XCVPT   vbn_ptat   vss                  cap_cmim w=36u l=36u                                     $ 2 pF
@@ -79,15 +97,5 @@ XRLVL   slvl       vss      vss         rppd w=8u l=15.3u                       
 XCCLAMP vcc        vclamp               cap_cmim w=36u l=36u                                     $ 2 pF
 XCCASC  vcc        vcasc                cap_cmim w=36u l=36u                                     $ 2 pF
 XCHOLD  vcc        vcasc_hold           cap_cmim w=36u l=36u                                     $ 2 pF
-
-* ------------------------------------------------------------------------------
-* Start-up
-* ------------------------------------------------------------------------------
-
-* vbn_ptat stays below threshold while the core is off, so nstart follows vcc
-* and the injector pulls pgate down until the PTAT output turns XMSNS on.
-XMPU    nstart     vss      vcc    vcc  sg13_hv_pmos w=0.5u l=40u ng=1 as=0.25p ad=0.25p ps=2u pd=2u $ weak pull-up, 1 uA
-XMSNS   nstart     vbn_ptat vss    vss  sg13_hv_nmos w=2u   l=1u  ng=1 as=1p    ad=1p    ps=5u pd=5u $ overpowers the pull-up once running
-XMINJ   pgate      nstart   vss    vss  sg13_hv_nmos w=0.5u l=4u  ng=1 as=0.25p ad=0.25p ps=2u pd=2u $ limits the kick to 40 uA
 
 .ends bias_cell
