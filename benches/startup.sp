@@ -19,6 +19,10 @@ VDD     vdd 0 pwl(0       0
 +                 35u     {0.95*vdd} 35.0001u {vdd})
 xdut    vdd 0 vbn vbn_ptat vcasc vcasc_hold vclamp bias_cell
 
+* second cell, supply ramped in 100 ns
+VFAST   vfast 0 pwl(0 0 100n {vdd})
+xfast   vfast 0 fvbn fvbn_ptat fvcasc fvcasc_hold fvclamp bias_cell
+
 * ------------------------------------------------------------------------------
 * Stand-ins for the other blocks
 * ------------------------------------------------------------------------------
@@ -30,12 +34,17 @@ CVPTAT  vbn_ptat   0 2p
 ICASC   vcasc      0 30u
 IHOLD   vcasc_hold 0 10u
 ICLAMP  vclamp     0 20u
+CFVBN   fvbn        0 2p
+CFVPTAT fvbn_ptat   0 2p
+IFCASC  fvcasc      0 30u
+IFHOLD  fvcasc_hold 0 10u
+IFCLAMP fvclamp     0 20u
 
 .tran 5n 40u 0 20n
 
 .control
 set num_threads=1
-save all @n.xdut.xmref.nsg13_hv_nmos[ids] @n.xdut.xmptat.nsg13_hv_nmos[ids]
+save all @n.xdut.xmref.nsg13_hv_nmos[ids] @n.xdut.xmptat.nsg13_hv_nmos[ids] @n.xfast.xmref.nsg13_hv_nmos[ids] @n.xfast.xmptat.nsg13_hv_nmos[ids]
 run
 
 let iref = @n.xdut.xmref.nsg13_hv_nmos[ids]
@@ -73,6 +82,20 @@ let over_ptat_up = vecmax(abs(iptat - ptat_up) * up) / ptat_up
 let over_ptat_down = vecmax(abs(iptat - ptat_down) * down) / ptat_down
 let overshoot_pct = 100 * max(max(over_ref_up, over_ref_down), max(over_ptat_up, over_ptat_down))
 
+* fast ramp, settling from the end of the ramp and final current
+let fref = @n.xfast.xmref.nsg13_hv_nmos[ids]
+let fptat = @n.xfast.xmptat.nsg13_hv_nmos[ids]
+let fref_final = fref[before_up]
+let fptat_final = fptat[before_up]
+let framped = (time ge 100n) * (time le 20u)
+let fref_out = abs(fref - fref_final) gt 0.01 * abs(fref_final)
+let fptat_out = abs(fptat - fptat_final) gt 0.01 * abs(fptat_final)
+let fref_settle = vecmax(time * fref_out * framped) - 100n
+let fptat_settle = vecmax(time * fptat_out * framped) - 100n
+let fast_settle_us = 1e6 * max(max(fref_settle, fptat_settle), 0)
+let fast_bias_ua = 1e6 * fref_final
+let fast_error_pct = 100 * abs(fref_final - 50u) / 50u
+
 * largest hbt vce once vcc is final
 let vce_core1 = v(xdut.ncore1)
 let vce_core2 = v(xdut.ncore2) - v(xdut.eptat)
@@ -97,6 +120,13 @@ else
   echo "settle_us = no start"
   echo "overshoot_pct = no start"
   echo "inband_us = no start"
+end
+echo "fast_bias_ua = $&fast_bias_ua"
+echo "fast_error_pct = $&fast_error_pct"
+if (fref_final gt 1u) and (fptat_final gt 1u)
+  echo "fast_settle_us = $&fast_settle_us"
+else
+  echo "fast_settle_us = no start"
 end
 echo "vce_max_v = $&vce_max_v"
 .endc
