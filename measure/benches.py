@@ -127,6 +127,17 @@ def function(folder):
     }
 
 
+def offset(folder):
+    names, table = read_table(folder / "offset_dc.dat")
+    vin = differential(names, table, "inp", "inn")
+    vout = differential(names, table, "outp", "outn")
+    figures = {"offset_mv": input_offset_mv(vin, vout), "testmode_gain": testmode_gain(vin, vout)}
+
+    names, table = read_table(folder / "offset_tran.dat")
+    figures["bias_ua"] = bias_ua(names, table)
+    return figures
+
+
 def hold(folder):
     # Four tone periods from 2 ns after the clock stops in hold at 2 ns
     start = 4e-9
@@ -201,7 +212,8 @@ def input_buffer(folder):
     return figures
 
 
-BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "function": function, "hold": hold, "noise": noise}
+BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "function": function, "hold": hold, "noise": noise,
+           "offset": offset}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

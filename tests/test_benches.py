@@ -2,10 +2,11 @@
 # test_benches.py    Tests of the bench figure helpers
 # ==============================================================================
 
+import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.benches import analysis_temperature, figure_from_log
+from measure.benches import BIAS_PROBE, analysis_temperature, figure_from_log, offset
 
 LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
 track_gain = 0.571
@@ -40,3 +41,48 @@ def test_figure_missing_or_garbled_fails():
         figure_from_log(LOG + "track_gain = 0.6\n", "track_gain")
     with pytest.raises(MeasureError):
         figure_from_log("track_gain = nan-ish\n", "track_gain")
+
+
+# ------------------------------------------------------------------------------
+# Offset bench
+# ------------------------------------------------------------------------------
+
+def write_offset_run(folder, offset_v, bias_a=50e-6):
+    sweep = np.linspace(-0.25, 0.25, 101)
+    vin = 2 * sweep
+    vout = 0.6 * (vin - offset_v)
+    rows = np.column_stack([sweep, 2.2 + sweep, 2.2 - sweep, 1.3 + vout / 2, 1.3 - vout / 2])
+    header = "v-sweep v(inp) v(inn) v(outp) v(outn)"
+    np.savetxt(folder / "offset_dc.dat", rows, header=header, comments="")
+    time = np.linspace(0, 20e-9, 5)
+    np.savetxt(folder / "offset_tran.dat", np.column_stack([time, np.full(5, bias_a)]),
+               header=f"time {BIAS_PROBE}", comments="")
+
+
+def test_offset_read_with_its_sign(tmp_path):
+    write_offset_run(tmp_path, 0.004)
+    figures = offset(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["testmode_gain"] == pytest.approx(0.6)
+    assert figures["bias_ua"] == pytest.approx(50.0)
+
+    write_offset_run(tmp_path, -0.004, bias_a=25e-6)
+    figures = offset(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert figures["bias_ua"] == pytest.approx(25.0)
+
+
+def test_offset_without_its_transient_fails(tmp_path):
+    write_offset_run(tmp_path, 0.004)
+    (tmp_path / "offset_tran.dat").unlink()
+    with pytest.raises(MeasureError):
+        offset(tmp_path)
+
+
+def test_offset_with_a_garbled_sweep_fails(tmp_path):
+    write_offset_run(tmp_path, 0.004)
+    text = (tmp_path / "offset_dc.dat").read_text().splitlines()
+    text[5] = text[5].replace(text[5].split()[3], "nan")
+    (tmp_path / "offset_dc.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        offset(tmp_path)
