@@ -113,6 +113,46 @@ from the hv NMOS narrow-width effect. The level sink was redrawn with eight
 fingers of 2 um. The signal-path sinks still use fingers wider than 2 um and
 carry a few percent less than their nominal current.
 
+2.4 Self-biased core left the operating point unsolved
+------------------------------------------------------
+
+The first cut fed the Delta-Vbe core from its own PMOS mirror and started it
+with an injector. Once the thermal nodes were held (see 4.3), the switch
+variant deck with that cell still found no operating point at ff_hot, nominal
+and with seeds 1 and 2, while the same deck with the present cell solved
+every point. The core's mirror now takes its current from the diode XMPR and
+a 122 kohm rhigh resistor (XRIN, 17 uA), and the collector current of XQ2
+has a mirror of its own (gate pptat) that feeds the outputs and the Vbe/R
+branch. The cell has one DC state, so the injector and its
+pull-up were removed.
+
+The PTAT current now follows the reference as Vt ln(8 I_ref / I), a third of
+its relative change. The output current moves by 0.9 % for a 5 % supply
+change at tt, against 0.07 % before, and the overshoot after a 5 % supply
+step rose from 0.25 % to 2.7 %. The output current spans 45.2 to 58.4 uA over
+the corners, against 46.6 to 56.7 uA before.
+
+2.5 Core collector without a DC path during power-up
+----------------------------------------------------
+
+With the new core, the bias_cell bench stopped at tt 0.66 us into its 1 us
+supply ramp with a time step too small on XQ1. At that point vcc is 2.16 V,
+XMN4 is nearly off and the collector of XQ4 is held by XQ4 alone. The run
+went past that point with XQ4's self-heating switched off as a trial, and
+with 0.1 ns steps. A 1 Mohm rhigh resistor now ties each core collector to
+its base (XRC2, XRC4), which gives the collector a DC path while its cascode
+is off, and the bench runs at every corner. In normal operation the two ends
+are 1 to 3 mV apart, so each resistor carries a few nanoamperes.
+
+2.6 Fast supply ramp
+--------------------
+
+The startup bench also ramps a second cell in 100 ns. Its currents settle
+within 1 % 0.31 us (ff_hot) to 0.55 us (ss_cold) after the end of the ramp,
+and the final current equals that after the 10 us ramp. The first-cut cell
+with its injector also started on this ramp, in 0.26 to 0.48 us, so the fast
+ramp found no failure in either cell.
+
 3 Clock buffer
 ==============
 
@@ -176,3 +216,120 @@ ngspice writes each device's part of .noise only when the analysis is given
 a points-per-summary argument, and a .save line in the deck removes those
 vectors. The noise bench therefore saves nothing before .noise, and the
 frequency grid runs past 50 GHz so that the integral can stop there.
+
+4.3 Operating point at 27 C and above
+-------------------------------------
+
+The nodesets and noopiter of 4.1 did not remove the cause, and the sfdr deck
+still found no operating point at ff_hot for mismatch samples 2 and 4. ngspice
+starts every HBT with its junctions at the critical voltage, which it takes
+from the saturation current at the nominal temperature. That start carries
+about 18 mA at 27 C and roughly a thousand times more at 85 C, at a Vce of
+twice the critical voltage, so the thermal node of a small HBT (11 K/mW at
+Nx 1) is linearised beyond thermal runaway and driven towards 0 K in the next
+iterations. ngspice replaces the first NaN of a process by zero and reports
+it once, and any later one spreads through the solution. Dynamic gmin
+stepping restarts from zero node voltages after a failed step, source
+stepping starts again from the junction guess and the transient fallback from
+zero with the supplies on, so a NaN in the first step usually ended every
+later method as well. Whether a run met a second NaN depended on the seed and
+on blocks that take no part in the failing node. The bias cell and the clock
+buffer placed in one deck without any connection failed 13 of 30 corner and
+seed points, while each alone solved all 30, and the clock buffer with the
+input or the output buffer solved 30 of 30.
+
+scripts/nodesets.py now writes one guess per HBT thermal node, at no rise,
+from the netlists, and no guess on electrical nodes. ngspice holds the
+guesses through the first iterations and then releases them, so the junction
+start can no longer run a temperature away. The tt voltages of 4.1 were
+dropped because they kept the sfdr deck at ff_hot sample 2 from converging,
+while the thermal guesses alone solved it. noopiter was dropped from the
+spice options, since the direct iteration from the held thermal nodes no
+longer meets a NaN. The table below gives the points that solved, from
+operating-point decks with the bench's sources and the header that signoff
+writes. Each deck ran at the five corners, nominal and with seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Points
+     - First cut with the options and guesses of 4.1
+     - Present cell and settings
+   * - sfdr, clock resting in hold
+     - nominal and seeds 1 to 9
+     - 45 of 50
+     - 50 of 50
+   * - test mode, TM high
+     - nominal and seeds 1 to 5
+     - 27 of 30
+     - 30 of 30
+   * - switch variant with ideal clamp and stop levels
+     - nominal and seeds 1 to 4
+     - 10 of 25
+     - 25 of 25
+
+The switch variant deck has no guesses of its own, and the thermal guesses
+were added to it for the last column. Without them it solved 19 of 25 points
+with the present cell and options, and failed at nominal tt, so a deck must
+include benches/nodesets.inc as every bench does.
+With the first-cut cell and the present settings, the sfdr and test-mode
+decks solved 60 of 60 points and the switch variant 12 of 15, which is why
+the cell was changed as well (see 2.4). Note that a guess on a node that no
+longer exists stops ngspice with a syntax error when its value is an
+expression, so the guesses are written as plain numbers and a test fails when
+the file is stale.
+
+4.4 Untrimmed offset
+--------------------
+
+The offset bench sweeps the input over +-0.5 V differential with TM high and
+the clock resting in hold. The limit of the offset row is three times a hand
+estimate of the input-referred offset. Each source is taken from the kit's
+mismatch parameters: an area spread of 10 % for every npn13G2, whatever its
+Nx, so 2.6 mV of Vbe per device, 7 mV um of threshold and 0.5 % um of gain
+factor for the hv NMOS, and 1.5 % um of sheet resistance for rppd, the last
+three divided by the square root of the device area. A run of 40 seeded resistor pairs gave 0.41 %,
+0.88 %, 0.64 % and 0.40 % for the load, bleed, ballast and sink resistors,
+against 0.38 %, 0.69 %, 0.66 % and 0.47 % from this rule. Stages after the
+doublet are divided by its gain of 0.6. The half-tail sink difference flows
+through half the degeneration resistor, because the output is balanced only
+when the resistor carries half of it. The estimate is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Mismatch of one part
+     - Input-referred sigma (mV)
+   * - Doublet units, two pairs
+     - 2.6 mV of Vbe
+     - 2.2
+   * - Unit ballasts, 100 ohm at 0.55 and 1.1 mA
+     - 0.66 %
+     - 0.6
+   * - Half-tail sinks, 1.1 mA into 1.55 kohm
+     - 3.3 uA
+     - 2.6
+   * - Loads, 270 ohm at 1.4 mA
+     - 0.38 %
+     - 3.4
+   * - Bleeds, 1.3 kohm at 0.88 mA
+     - 0.69 %
+     - 3.9
+   * - SEF halves, four Nx 2 units
+     - 1.3 mV of Vbe
+     - 3.0
+   * - Output followers, four Nx 2 units
+     - 1.3 mV of Vbe
+     - 3.0
+   * - Root sum of squares
+     -
+     - 7.6
+
+Three sigma is 22.7 mV, so the row allows +-23 mV. The five samples at tt
+gave 0.85, -6.44, 4.37, 14.16 and 5.13 mV (seeds 1 to 5), an rms of 7.6 mV,
+and the same seeds at ff_hot gave 1.00, -6.61, 4.60, 15.62 and 6.49 mV. With
+the measured bleed mismatch the estimate would be 8.2 mV, so the row has
+little margin for a sample near three sigma.
