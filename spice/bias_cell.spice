@@ -39,9 +39,9 @@ XQ2G    ncore2     ncore1   eptat  vss  npn13G2 Nx=1 le=0.9u we=0.07u           
 XQ2H    ncore2     ncore1   eptat  vss  npn13G2 Nx=1 le=0.9u we=0.07u                            $ unit, 8 of 8
 XRPTAT  eptat      vss      vss         rppd w=1u l=12.44u                                       $ Vt ln(8) at equal currents
 
-* A cascode that is off leaves its collector with no DC path, and ngspice
-* then drives the device to NaN while it turns on. Each collector is tied to
-* its base, where it sits within a few millivolts in normal operation.
+* Each collector is tied to its base, so that it keeps a DC path while its
+* cascode is off early in a supply ramp. Without it a 1 us ramp stopped on a
+* NaN at tt. In normal operation the two ends are a few millivolts apart.
 XRC2    ncore2     ncore1   vss         rhigh w=0.5u l=310u                                      $ 1 Mohm
 
 * ------------------------------------------------------------------------------
