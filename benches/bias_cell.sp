@@ -10,7 +10,7 @@ Bias cell block testbench
 * ------------------------------------------------------------------------------
 
 VDD     vdd 0 pwl(0 0 1u {vdd})
-xdut    vdd 0 vbn vbn_ptat vcasc vcasc_hold vclamp bias_cell
+xdut    vdd 0 vbn vbn_ptat vcasc vcasc_hold bias_cell
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -27,7 +27,6 @@ XRPTAT  sptat  0        0         rppd w=1u l=15.3u
 * base currents of the cascodes and followers
 ICASC   vcasc      0 30u
 IHOLD   vcasc_hold 0 10u
-ICLAMP  vclamp     0 20u
 
 .tran 5n 20u 0 20n
 
@@ -42,7 +41,6 @@ let unit_ua = -1e6 * i(vdunit)[last]
 let ptat_ua = -1e6 * i(vdptat)[last]
 let vcasc_drop_v = v(vdd)[last] - v(vcasc)[last]
 let vcasc_hold_drop_v = v(vdd)[last] - v(vcasc_hold)[last]
-let vclamp_drop_v = v(vdd)[last] - v(vclamp)[last]
 let supply_ma = -1e3 * i(vdd)[last]
 let bias = @n.xdut.xmref.nsg13_hv_nmos[ids]
 let bias_ua = 1e6 * bias[last]
@@ -64,7 +62,6 @@ echo "vbn_v = $&vbn_v"
 echo "vbn_ptat_v = $&vbn_ptat_v"
 echo "vcasc_drop_v = $&vcasc_drop_v"
 echo "vcasc_hold_drop_v = $&vcasc_hold_drop_v"
-echo "vclamp_drop_v = $&vclamp_drop_v"
 echo "supply_ma = $&supply_ma"
 echo "vce_max_v = $&vce_max_v"
 .endc

@@ -17,11 +17,11 @@ VDD     vdd 0 pwl(0       0
 +                 25u     {1.05*vdd} 25.0001u {vdd}
 +                 30u     {vdd}      30.0001u {0.95*vdd}
 +                 35u     {0.95*vdd} 35.0001u {vdd})
-xdut    vdd 0 vbn vbn_ptat vcasc vcasc_hold vclamp bias_cell
+xdut    vdd 0 vbn vbn_ptat vcasc vcasc_hold bias_cell
 
 * second cell, supply ramped in 100 ns
 VFAST   vfast 0 pwl(0 0 100n {vdd})
-xfast   vfast 0 fvbn fvbn_ptat fvcasc fvcasc_hold fvclamp bias_cell
+xfast   vfast 0 fvbn fvbn_ptat fvcasc fvcasc_hold bias_cell
 
 * ------------------------------------------------------------------------------
 * Stand-ins for the other blocks
@@ -33,12 +33,10 @@ CVBN    vbn        0 2p
 CVPTAT  vbn_ptat   0 2p
 ICASC   vcasc      0 30u
 IHOLD   vcasc_hold 0 10u
-ICLAMP  vclamp     0 20u
 CFVBN   fvbn        0 2p
 CFVPTAT fvbn_ptat   0 2p
 IFCASC  fvcasc      0 30u
 IFHOLD  fvcasc_hold 0 10u
-IFCLAMP fvclamp     0 20u
 
 .tran 5n 40u 0 20n
 

@@ -2,7 +2,7 @@
 * bias_cell.spice    PTAT and constant-current bias
 * ==============================================================================
 
-.subckt bias_cell vcc vss vbn vbn_ptat vcasc vcasc_hold vclamp
+.subckt bias_cell vcc vss vbn vbn_ptat vcasc vcasc_hold
 
 * ------------------------------------------------------------------------------
 * Reference current
@@ -87,14 +87,12 @@ XCVPT   vbn_ptat   vss                  cap_cmim w=36u l=36u                    
 * Levels referred to vcc
 * ------------------------------------------------------------------------------
 
-* The string is sized with the full base load on every level (20, 30 and
+* The string is sized with the full base load on every level (30 and
 * 10 uA). With no load the drops fall by 6 to 13 %.
-XRCLAMP vcc        vclamp   vss         rppd w=4u l=1.35u                                        $ 50 mV at 475 uA
-XRCASC  vclamp     vcasc    vss         rppd w=2u l=3.97u                                        $ 250 mV at 455 uA
+XRCASC  vcc        vcasc    vss         rppd w=2u l=4.8u                                         $ 300 mV at 455 uA
 XRHOLD  vcasc      vcasc_hold vss       rppd w=2u l=6.08u                                        $ 350 mV at 425 uA
 XMLVL   vcasc_hold vbn      slvl   vss  sg13_hv_nmos w=16u l=1u ng=8 as=8p  ad=8p  ps=33u pd=33u  $ eight unit sinks, 415 uA at 2.6 V
 XRLVL   slvl       vss      vss         rppd w=8u l=15.3u                                        $ eight unit sinks
-XCCLAMP vcc        vclamp               cap_cmim w=36u l=36u                                     $ 2 pF
 XCCASC  vcc        vcasc                cap_cmim w=36u l=36u                                     $ 2 pF
 XCHOLD  vcc        vcasc_hold           cap_cmim w=36u l=36u                                     $ 2 pF
 

@@ -93,8 +93,8 @@ XQ3T  c3t      n2t      e3t vss npn13G2 Nx=2 le=0.9u we=0.07u  ; 1.5 mA, 0.75 mA
 XQ3H  c3h      n2h      e3h vss npn13G2 Nx=2 le=0.9u we=0.07u  ; as XQ3T
 
 * level shift
-XR3T  e3t      ck_track vss rppd w=2u l=2.3u       ; 330 ohm, 0.5 V at 1.5 mA
-XR3H  e3h      ck_hold  vss rppd w=2u l=2.3u       ; as XR3T
+XR3T  e3t      ck_track vss rppd w=2u l=1.85u      ; 270 ohm, 0.4 V at 1.5 mA, keeps XQTP and XQTN under 1.5 V after the hold edge
+XR3H  e3h      ck_hold  vss rppd w=2u l=1.85u      ; as XR3T
 XC3T  e3t      ck_track cap_cmim w=26u l=26u       ; 1 pF, keeps most of the edge on the line
 XC3H  e3h      ck_hold  cap_cmim w=26u l=26u       ; as XC3T
 

@@ -8,7 +8,7 @@
 * Blocks
 * ------------------------------------------------------------------------------
 
-Xbias vcc vss vbn vbn_ptat vcasc vcasc_hold vclamp bias_cell
+Xbias vcc vss vbn vbn_ptat vcasc vcasc_hold bias_cell
 Xclk  vcc vss clkp clkn tm ck_track ck_hold vbn clock_buffer
 Xin   vcc vss inp inn lp ln vbn vbn_ptat vcasc input_buffer
 Xsw   vcc vss lp ln hp hn ck_track ck_hold vbn vbn_ptat vcasc_hold sample_switch

@@ -14,7 +14,7 @@ and a bias cell fed from a reference resistor feeds every sink.
   (50 Ω)     doublet, cascode      SEF, clamp, C_h      cascoded EF       (150 fF)
                                        ▲  ck_track, ck_hold
   CLKP/CLKN, TM ──► clock_buffer ──────┘
-  bias_cell ──► vbn, vbn_ptat, vcasc, vcasc_hold, vclamp (to every block)
+  bias_cell ──► vbn, vbn_ptat, vcasc, vcasc_hold (to every block)
 ```
 
 Track mode is CLKP above CLKN. TM high forces track mode whatever the clock
