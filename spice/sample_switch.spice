@@ -68,7 +68,8 @@ XRKP  skp vss vss rppd w=1u l=15.3u                  ; 4 kohm
 * level deep enough for 85 C would, when cold, put the SEF over 1.5 V at the
 * hold-to-track edge (clamp) or after a long hold (stop).
 
-* Clamp level, VCC - 0.06 V at -20 C to VCC - 0.20 V at 85 C. XQCL carries
+* Clamp level, VCC - 0.06 V at -20 C to VCC - 0.20 V at 85 C in the clocked
+* macro, of which 10 to 30 mV is the clamps' own base current. XQCL carries
 * (0.78 V - Vbe)/6 kohm, which rises steeply with temperature.
 XRCL  vcc   vclamp vss rppd w=1u l=26u               ; 6.8 kohm
 XCCL  vcc   vclamp cap_cmim w=26u l=26u              ; 1 pF, holds the clamps' base current pulses
