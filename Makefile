@@ -64,6 +64,8 @@ test: setup layout
 	for config in $(DRAWN); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
-# RUN names the run that made the table, for example RUN="CI run of 2026-12-19"
+# RUN names the run that made the table, for example RUN="CI run of 2026-12-19",
+# and SOURCE says which figures are extracted
 table:
-	$(PYTHON) scripts/results_table.py build/signoff/track_hold/spec/table.md README.md --run "$(RUN)"
+	$(PYTHON) scripts/results_table.py build/signoff/track_hold/spec/table.md README.md --run "$(RUN)" \
+	    --source "$(SOURCE)"

@@ -53,18 +53,11 @@ echo "bias_ua = $&bias_ua"
 save all
 noise v(xdut.hp, xdut.hn) vsp dec 20 1e6 60e9 1
 setplot noise1
-let sef = onoise_q.xdut.xsw.xqsp1.qnpn13g2^2 + onoise_q.xdut.xsw.xqsp2.qnpn13g2^2
-let sef = sef + onoise_q.xdut.xsw.xqsp3.qnpn13g2^2 + onoise_q.xdut.xsw.xqsp4.qnpn13g2^2
-let sef = sef + onoise_q.xdut.xsw.xqsn1.qnpn13g2^2 + onoise_q.xdut.xsw.xqsn2.qnpn13g2^2
-let sef = sef + onoise_q.xdut.xsw.xqsn3.qnpn13g2^2 + onoise_q.xdut.xsw.xqsn4.qnpn13g2^2
-let rd = onoise_n.xdut.xsw.xrdp.nr1^2 + onoise_n.xdut.xsw.xrdn.nr1^2
-let total = onoise_spectrum
 
-* The kit's resistors must be noisy for this estimate to mean anything. Every
-* part is written, because an extracted block renumbers its resistors.
+* Every part is written, because an extracted block renumbers its devices.
+* The post takes out the SEF and R_d, and checks that the kit's resistors are
+* noisy, without which this estimate would mean nothing.
 write noise_parts.raw
-let sampled = sqrt(total^2 - sef - rd)
-wrdata noise_track.dat total sampled
 
 alter vtm dc=0
 alter iprobe acmag=1

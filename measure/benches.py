@@ -185,8 +185,8 @@ def noise(folder):
     c_hold = figure_from_log(log, "c_hold_ff") * 1e-15
     temp_c = analysis_temperature(log)
 
-    names, table = read_table(folder / "noise_track.dat")
-    track = integrate_density(table[:, 0], column(names, table, "sampled"), 50e9)
+    frequency, sampled = sampled_density(folder)
+    track = integrate_density(frequency, sampled, 50e9)
     names, table = read_table(folder / "noise_hold.dat")
     held = integrate_density(table[:, 0], column(names, table, "onoise_spectrum"), 5e9)
 
@@ -196,6 +196,35 @@ def noise(folder):
         "output_noise_uv": held * 1e6,
         "load_noise_nv":  load_noise_nv(folder),
     }
+
+
+def sampled_density(folder):
+    # The SEF and R_d are left out because the sampling is counted as 2kT/C_h.
+    # An extracted switch renumbers them, so they are found by their nets.
+    sefs, dampers = sampling_devices(folder / "cells.spice")
+    names, table = read_raw(folder / "noise_parts.raw")
+    parts = [f"onoise_q.xdut.xsw.{name}.qnpn13g2" for name in sefs]
+    parts += [f"onoise_n.xdut.xsw.{name}.nr1" for name in dampers]
+    removed = sum(column(names, table, part) ** 2 for part in parts)
+    remainder = column(names, table, "onoise_spectrum") ** 2 - removed
+    if np.any(remainder < 0) or not np.all(np.isfinite(remainder)):
+        raise MeasureError("the SEF and R_d parts exceed the total track noise")
+    return column(names, table, "frequency"), np.sqrt(remainder)
+
+
+def sampling_devices(cells):
+    library, _ = read_library([cells])
+    if "sample_switch" not in library:
+        raise MeasureError(f"{cells}: no sample_switch")
+    instances = library["sample_switch"].instances
+    sefs = [instance.name.lower() for instance in instances
+            if instance.subckt == "npn13g2" and tuple(instance.nodes[:3]) in (("c", "inp", "ep"), ("c", "inn", "en"))]
+    dampers = [instance.name.lower() for instance in instances
+               if instance.subckt == "rppd" and sorted(instance.nodes[:2]) in (["ep", "holdp"], ["en", "holdn"])]
+    if len(sefs) != 8 or len(dampers) != 2:
+        raise MeasureError(f"{cells}: sample_switch has {len(sefs)} SEF units and {len(dampers)} R_d, "
+                           "expected 8 and 2")
+    return sefs, dampers
 
 
 def load_noise_nv(folder):

@@ -16,10 +16,14 @@ def main():
     parser.add_argument("table", help="spec/table.md of a signoff run")
     parser.add_argument("readme", help="file holding the two marker lines")
     parser.add_argument("--run", required=True, help="words naming the run that made the table")
+    parser.add_argument("--source", required=True,
+                        help="a sentence saying which figures come from the model, the schematic or the extracted layout")
     arguments = parser.parse_args()
 
     if not arguments.run.strip():
         sys.exit("results_table.py: --run must name the run that made the table")
+    if not arguments.source.strip():
+        sys.exit("results_table.py: --source must say where the figures come from")
     table = Path(arguments.table).read_text().strip()
     if not table.startswith("| Row |"):
         sys.exit(f"results_table.py: {arguments.table} is not a signoff results table")
@@ -29,7 +33,7 @@ def main():
 
     head, rest = readme.split(BEGIN)
     _, tail = rest.split(END)
-    body = f"{BEGIN}\nFrom {arguments.run}. Every figure is from the schematic.\n\n{table}\n{END}"
+    body = f"{BEGIN}\nFrom {arguments.run}. {arguments.source.strip()}\n\n{table}\n{END}"
     Path(arguments.readme).write_text(head + body + tail)
 
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.benches import BIAS_PROBE, analysis_temperature, figure_from_log, load_noise_nv, load_resistor, offset
+from measure.benches import (BIAS_PROBE, analysis_temperature, figure_from_log, load_noise_nv, load_resistor, offset,
+                             sampled_density)
 from test_spicedata import write_raw
 
 LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
@@ -93,6 +94,61 @@ def test_record_without_100_mhz_or_raw_raises(tmp_path):
     (tmp_path / "noise_parts.raw").unlink()
     with pytest.raises(MeasureError, match="no such file"):
         load_noise_nv(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Sampled part of the track noise
+# ------------------------------------------------------------------------------
+
+SWITCH = """* sample_switch, extracted
+.subckt sample_switch vcc vss inp inn holdp holdn ck_track ck_hold vbn vbn_ptat vcasc_hold
+X65 holdn en vss rppd l=0.88u w=2u b=0
+X125 ep holdp vss rppd l=0.88u w=2u b=0
+X7 skp vss vss rppd l=15.3u w=1u b=0
+X161 holdp holdp inn vss npn13g2 nx=2
+""" + "".join(f"X{170 + k} c inp ep vss npn13g2 nx=2\n" for k in range(4)) + \
+    "".join(f"X{180 + k} c inn en vss npn13g2 nx=2\n" for k in range(4)) + """XQTP ep ck_track tp vss npn13g2 nx=4
+.ends sample_switch
+"""
+SEFS = [f"x{170 + k}" for k in range(4)] + [f"x{180 + k}" for k in range(4)]
+
+
+def track_noise_folder(tmp_path, cells=SWITCH, sef=1e-9, damper=2e-9, total=5e-9):
+    (tmp_path / "cells.spice").write_text(cells)
+    names = ["frequency", "onoise_spectrum", "onoise_q.xdut.xsw.x161.qnpn13g2", "onoise_n.xdut.xsw.x7.nr1"]
+    names += [f"onoise_q.xdut.xsw.{name}.qnpn13g2" for name in SEFS]
+    names += ["onoise_n.xdut.xsw.x65.nr1", "onoise_n.xdut.xsw.x125.nr1"]
+    rows = [[f, total, 3e-9, 3e-9] + [sef] * 8 + [damper] * 2 for f in (1e6, 1e9)]
+    write_raw(tmp_path / "noise_parts.raw", names, rows)
+    return tmp_path
+
+
+def test_sef_and_damper_taken_out_by_power(tmp_path):
+    frequency, sampled = sampled_density(track_noise_folder(tmp_path))
+    # 25 - 8 * 1 - 2 * 4 = 9, in (nV/rtHz)^2
+    assert frequency.tolist() == [1e6, 1e9]
+    assert sampled == pytest.approx([3e-9, 3e-9], rel=1e-9)
+
+
+def test_sampling_devices_found_by_nets_either_order(tmp_path):
+    swapped = SWITCH.replace("X65 holdn en", "X65 en holdn")
+    frequency, sampled = sampled_density(track_noise_folder(tmp_path, swapped))
+    assert sampled == pytest.approx([3e-9, 3e-9], rel=1e-9)
+
+
+@pytest.mark.parametrize("cells", [
+    SWITCH.replace("X170 c inp ep", "X170 c inp en"),
+    SWITCH.replace("X65 holdn en", "X65 holdn ep"),
+    SWITCH.replace("sample_switch", "output_buffer"),
+])
+def test_sampling_devices_miscounted_raise(tmp_path, cells):
+    with pytest.raises(MeasureError):
+        sampled_density(track_noise_folder(tmp_path, cells))
+
+
+def test_parts_larger_than_total_raise(tmp_path):
+    with pytest.raises(MeasureError, match="exceed"):
+        sampled_density(track_noise_folder(tmp_path, total=3e-9))
 
 
 # Offset bench
