@@ -473,10 +473,10 @@ at tt and ff_hot. The four extracted runs each solved when the netlist was
 changed in ways that leave the circuit as it is: the isolated nets of the
 resistor bodies were dropped, and for the track bench at tt the dummy HBTs
 were also moved to the end of the subcircuit. No single device is the
-cause. This is not fixed. With the extracted switch, the track bench at tt
-solves again, and so did every sfdr, track and hold run made while the
-switch was drawn, but the hold bench at tt on the schematic loses its
-operating point (time step too small).
+cause. With the extracted switch, the track bench at tt solved again, but
+the hold bench at tt on the schematic lost its operating point (time step
+too small). The cause was found later (4.3), and with the thermal guesses
+and the new bias cell every bench of the whole sign-off run solved.
 
 5.6 Notch at the keep-alive resistor
 ------------------------------------
@@ -550,3 +550,14 @@ and LVS on a copy of the layout, and the extraction gave 22.6 fF from each
 emitter node to the other side's L. The function bench at tt then read a
 gain error of 1.75 %, and the track bench at ss_hot a bandwidth of
 1.188 GHz. The fault entry expects the testmode_gain row to fail.
+
+5.11 Circuit fault hidden by the layout
+---------------------------------------
+
+The planted circuit fault that wires C_ff to its own side first changed the
+schematic alone. Once the switch was drawn, the benches simulated its
+extracted netlist, which still had C_ff on the other side, so the sign-off
+run found the testmode_gain row met under the fault. The fault now moves the
+dummies' emitters to their own side's L in the schematic and in the layout
+alike. It passes DRC and LVS on a copy, and the function bench at tt then
+reads a gain error of 2.92 %.

@@ -166,7 +166,204 @@ The following table gives the five cases of the second review.
        50 uA, and a cell with its injector removed stays at 6.8 nA
      - Row startup_current (within 20 % of 50 uA)
 
-4 Not checked
+4 Review of the first cut
+=========================
+
+The first cut was run at the five corners and at crossed corners, and given
+to one more reader with no part in it, who hunted faults at limits, errors
+and mode changes. The following table gives its cases, the repair and the
+run that covers each. Figures are from the CI run of commit 1c95f48 (CI run
+A below) unless a bench run is named, with the input buffer and the switch
+extracted and the other blocks as transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The sfdr row carried mismatch samples, so it was judged at tt only;
+       ff_hot read 57.2 dB and was in no figure
+     - serious
+     - sfdr at every corner and sfdr_mismatch with five samples at tt and
+       ff_hot
+     - Rows sfdr (67.3 dB worst, ss_cold) and sfdr_mismatch (73.8 dB worst,
+       ff_hot sample 5)
+   * - 2
+     - In hold the SEF and the emitter stop were 0.50 and 0.61 V forward at
+       the lowest held value at ff_hot, 0.77 and 3.0 uA into the hold node,
+       so HD3 grew during the hold
+     - serious
+     - Clamp and stop levels made in the switch and moved away from VCC with
+       temperature (design notes 1.8), and one collector resistor shared by
+       both SEFs (1.9)
+     - Rows sfdr and hold_leak (SFDR read at 200 and 450 ps within 1.75 dB at
+       every corner)
+   * - 3
+     - CLKP equal to CLKN at ss_cold parked the steering pair half on, 1.547 V
+       on the SEF and the stop; open clock pins put 1.83 V on stage 1
+     - serious
+     - Offset of V_T ln 3 toward hold in stage 1, resistive hysteresis from
+       stage 2, on-die 50 ohm terminations to a biased centre tap
+     - clock_dc at every corner: rows clock_dc_vce (1.421 V worst) and
+       clock_dc_hold (0.319 V)
+   * - 4
+     - TM switched near VCC - 0.84 V, so 2.4 V might not select
+       track-through and a slow TM edge passed the half-on state
+     - serious
+     - Two hv CMOS inverters at the pin, VIL 0.8 V and VIH 2.0 V, pull-down
+       kept
+     - clock_dc TM sweep and 10 ns ramp: rows tm_high (0.365 V) and
+       clock_dc_vce
+   * - 5
+     - Bare-base clock inputs: an LVPECL level put 1.71 V on the off device
+       by hand estimate, and AC coupling left the bases with no DC
+     - serious
+     - On-die terminations; window 0.2 to 0.4 Vpp per side, common mode
+       VCC - 0.6 to VCC - 0.2 V or AC-coupled, stated in the pin table
+     - clock_window at every corner: rows clock_window_vce (1.402 V) and
+       clock_window_swing (0.328 V)
+   * - 6
+     - A clocked run at 1.5 times full scale reached 1.489 V on the SEF at
+       ss_cold
+     - minor
+     - Kept as a bench and a row; the shared collector and the higher clock
+       lines (section 5, case 1) leave 1.405 V
+     - Row vce_overdrive at every corner
+   * - 7
+     - The untrimmed offset was never measured with mismatch
+     - serious
+     - Offset bench with five seeded samples; limit +-23 mV from a
+       three-sigma hand estimate (design notes 4.4)
+     - Row offset_untrimmed: -13.8 to 4.3 mV at tt
+   * - 8
+     - The operating point failed at ff_hot samples 2 and 4 (NaN in the
+       self-heating limiter, then timestep too small)
+     - serious
+     - Cause: ngspice starts every HBT at a junction voltage taken at 27 C,
+       which at 85 C drives small thermal nodes through 0 K. Thermal nodes are
+       guessed at no rise, and the bias core takes its current from a
+       resistor, so it has one DC state (design notes 2.4, 4.3)
+     - Every run of CI run A solved, sfdr_mismatch at tt and ff_hot
+       included
+   * - 9
+     - A supply ramp that outruns the start-up injector was never run
+     - minor
+     - The startup bench ramps a second cell in 100 ns; no failure was found
+       in the old or the new cell
+     - Rows startup_fast (0.54 us worst) and startup_fast_current
+
+5 Review of the re-split switch
+===============================
+
+The new switch stack and the new clock input were given, with the
+specification alone, to a reader with no part in them. The other blocks
+were stood in by simple circuits of the reader's own, so some of its
+figures depend on those stand-ins. The following table gives its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The track devices XQTP and XQTN passed 1.5 V just after the
+       track-to-hold edge at the cold corners (1.554 V at ss_cold with the
+       stand-ins), as the clock lines cross and the common emitter dips. The
+       overdrive bench on the project's blocks showed it too, 1.465 V at
+       ss_cold
+     - fatal
+     - Clock lines 0.1 V higher (270 ohm level shift). The overdrive bench at
+       ss_cold then read 1.393 V, set by the SEF
+     - Rows vce_overdrive (1.405 V worst, ff_cold) and vce_nyquist
+   * - 2
+     - A DC-coupled clock more than 0.76 V below VCC (ss_cold) or 0.87 V
+       (ff_hot) puts over 1.5 V on the clock input pair, and a DC-coupled
+       generator at 0 V puts 3.1 V there
+     - serious
+     - Not repaired. The pin table allows a common mode of VCC - 0.6 to
+       VCC - 0.2 V, AC coupling or open pins, and the window is benched. An
+       on-die coupling capacitor would remove the limit; the item is on the
+       pending list
+     - clock_window rows within the window
+   * - 3
+     - The clamp level misses its stated -20 and 85 C values when unloaded
+       (0.033 and 0.132 V below VCC at tt), and the clamps' base current
+       through 6.8 kohm moves it by 13 to 30 mV
+     - minor
+     - The stated values are those of the clocked macro, base current
+       included; the comment now says so. The leak it leaves is within the
+       hold_leak row
+     - Row hold_leak
+   * - 4
+     - The bias cell's vclamp output drove nothing once the switch made its
+       own clamp level
+     - minor
+     - Output removed from the bias cell
+     - Netlist
+
+Cases the reader ran and found holding: static Vce at every corner in track
+and after a long hold (1.44 V highest), the hold-to-track edge with the
+clock running, a balanced or open clock (hold), TM entered and left while the
+clock runs, the stop level against base current and supply, the dummy
+junctions in hold (under 0.01 nA), and power-up over 1 us with no clock.
+Not run by the reader: the extracted layout, mismatch, noise, bandwidth,
+feedthrough, power and test-mode gain, which the CI runs cover.
+
+6 Crossed corners
+=================
+
+Each block's shortest bench was run once on the schematic, outside CI, at
+ten crossings of the specification's ranges. The crossings and the closest
+figures are given in the following table. No block stopped working and no
+row was missed, so no crossing became a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS, resistor, capacitor, HBT
+     - Temperature, supply
+     - Closest figure
+   * - X1, X2
+     - ss, wcs, wcs, wcs
+     - -20 and 85 C, 3.465 V
+     - track bandwidth 1.368 GHz (X2)
+   * - X3, X4
+     - ff, bcs, bcs, bcs
+     - 85 and -20 C, 3.135 V
+     - input cascode current 0.530 mA (X4)
+   * - X5, X6
+     - ss, bcs, bcs, wcs
+     - -20 and 85 C, 3.135 V
+     - input cascode current 0.510 mA (X5), SFDR 62.2 dB (X5)
+   * - X7, X8
+     - ff, wcs, wcs, bcs
+     - -20 and 85 C, 3.465 V
+     - track bandwidth 1.451 GHz (X8)
+   * - X9
+     - ss, typ, typ, bcs
+     - -20 C, 3.135 V
+     - input buffer HD3 -72.1 dBc at 85 C
+   * - X10
+     - ff, typ, typ, wcs
+     - 85 C, 3.465 V
+     - overdrive Vce 1.438 V, sfdr Vce 1.442 V
+
+The benches were input_buffer, clock_buffer, bias_cell, track and overdrive at
+every crossing, and sfdr at X2, X5, X6 and X10. The clock buffer kept at
+least 0.337 V between its lines and 1.34 V of Vce, and the bias cell's unit
+current stayed within 45 to 57 uA.
+
+7 Not checked
 =============
 
 Neither review checked the test-mode pin toggled while the clock runs beyond
