@@ -38,10 +38,11 @@ def probes_text(sources, top, instance, nets):
     return HEADER + "\n" + "".join(f".save v({node})\n" for node in nodes)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write .save lines for every HBT collector and emitter.")
+def generate(script, description, text_of, output):
+    """Writes a generated bench include, or with --check exits non-zero when it is stale."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("sources", nargs="*", type=Path, default=SOURCES)
-    parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--output", type=Path, default=output)
     parser.add_argument("--top", default=TOP)
     parser.add_argument("--instance", default=INSTANCE)
     parser.add_argument("--nets", nargs="+", default=NETS, help="bench nets on the ports of the top instance")
@@ -49,15 +50,20 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        text = probes_text(arguments.sources, arguments.top, arguments.instance, arguments.nets)
+        text = text_of(arguments.sources, arguments.top, arguments.instance, arguments.nets)
     except MeasureError as error:
-        sys.exit(f"probes.py: {error}")
+        sys.exit(f"{script}: {error}")
 
     if arguments.check:
         if not arguments.output.is_file() or arguments.output.read_text() != text:
-            sys.exit(f"probes.py: {arguments.output} is missing or stale, rerun scripts/probes.py")
-        return
+            sys.exit(f"{script}: {arguments.output} is missing or stale, rerun scripts/{script}")
+        return None
     arguments.output.write_text(text)
+    return arguments.output
+
+
+def main():
+    generate("probes.py", "Write .save lines for every HBT collector and emitter.", probes_text, OUTPUT)
 
 
 if __name__ == "__main__":
