@@ -3,8 +3,6 @@
 # nodesets.py    Writes the operating-point guesses for the benches
 # ==============================================================================
 
-from pathlib import Path
-
 from probes import ROOT, MeasureError, generate, hbts
 
 OUTPUT = ROOT / "benches" / "nodesets.inc"
