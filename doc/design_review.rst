@@ -172,9 +172,10 @@ The following table gives the five cases of the second review.
 The first cut was run at the five corners and at crossed corners, and given
 to one more reader with no part in it, who hunted faults at limits, errors
 and mode changes. The following table gives its cases, the repair and the
-run that covers each. Figures are from the CI run of commit 1c95f48 (CI run
-A below) unless a bench run is named, with the input buffer and the switch
-extracted and the other blocks as transistors.
+run that covers each. Figures are from the CI run of commit 051fcbc on
+2026-12-20, the run of the README's results table, unless a bench run is
+named, with the input buffer and the switch extracted and the other blocks
+as transistors.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +249,7 @@ extracted and the other blocks as transistors.
        which at 85 C drives small thermal nodes through 0 K. Thermal nodes are
        guessed at no rise, and the bias core takes its current from a
        resistor, so it has one DC state (design notes 2.4, 4.3)
-     - Every run of CI run A solved, sfdr_mismatch at tt and ff_hot
+     - Every run of that CI run solved, sfdr_mismatch at tt and ff_hot
        included
    * - 9
      - A supply ramp that outruns the start-up injector was never run
@@ -321,8 +322,11 @@ feedthrough, power and test-mode gain, which the CI runs cover.
 6 Crossed corners
 =================
 
-Each block's shortest bench was run once on the schematic, outside CI, at
-ten crossings of the specification's ranges. The crossings and the closest
+Each block's shortest bench was run once at commit 051fcbc, outside CI, at
+ten crossings of the specification's ranges, with `signoff sim` on a copy
+whose limits file had the ten crossings added as corners. The benches
+simulate the netlists that CI simulates: the input buffer and the switch
+extracted, the other blocks as transistors. The crossings and the closest
 figures are given in the following table. No block stopped working and no
 row was missed, so no crossing became a row.
 
@@ -336,7 +340,7 @@ row was missed, so no crossing became a row.
    * - X1, X2
      - ss, wcs, wcs, wcs
      - -20 and 85 C, 3.465 V
-     - track bandwidth 1.368 GHz (X2)
+     - track bandwidth 1.282 GHz (X2)
    * - X3, X4
      - ff, bcs, bcs, bcs
      - 85 and -20 C, 3.135 V
@@ -344,11 +348,11 @@ row was missed, so no crossing became a row.
    * - X5, X6
      - ss, bcs, bcs, wcs
      - -20 and 85 C, 3.135 V
-     - input cascode current 0.510 mA (X5), SFDR 62.2 dB (X5)
+     - input cascode current 0.510 mA (X5), SFDR 64.1 dB (X5)
    * - X7, X8
      - ff, wcs, wcs, bcs
      - -20 and 85 C, 3.465 V
-     - track bandwidth 1.451 GHz (X8)
+     - track bandwidth 1.370 GHz (X8)
    * - X9
      - ss, typ, typ, bcs
      - -20 C, 3.135 V
@@ -356,12 +360,13 @@ row was missed, so no crossing became a row.
    * - X10
      - ff, typ, typ, wcs
      - 85 C, 3.465 V
-     - overdrive Vce 1.438 V, sfdr Vce 1.442 V
+     - overdrive Vce 1.446 V, sfdr Vce 1.450 V
 
 The benches were input_buffer, clock_buffer, bias_cell, track and overdrive at
 every crossing, and sfdr at X2, X5, X6 and X10. The clock buffer kept at
-least 0.337 V between its lines and 1.34 V of Vce, and the bias cell's unit
-current stayed within 45 to 57 uA.
+least 0.334 V between its lines and at most 1.34 V of Vce, the bias cell's
+unit current stayed within 44.9 to 56.6 uA, and the sfdr runs held their
+200 and 450 ps reads within 2.0 dB (X10).
 
 7 Not checked
 =============
@@ -369,3 +374,7 @@ current stayed within 45 to 57 uA.
 Neither review checked the test-mode pin toggled while the clock runs beyond
 the Vce rows. The clock buffer's block bench toggles TM with the clock
 running and prints the margin between the clock lines.
+
+The crossed corners were run without mismatch, and the function, hold,
+noise, clock_dc, clock_window, offset and startup benches were not run at
+them.
