@@ -108,6 +108,15 @@ temperature: the clamp from VCC - 0.06 V at -20 C to VCC - 0.20 V at
 reads 74.2 dB at ff_hot, and the SFDR read at 200 and 450 ps differs by
 1.0 dB there.
 
+The design aim for the re-split switch was 60 dB of SFDR or more at every
+corner on the schematic. At commit 051fcbc the sfdr bench on the schematic
+(`signoff sim signoff/track_hold.toml sfdr --corner C --schematic`, run
+outside CI) read 76.9, 65.3, 67.2, 76.4 and 76.2 dB at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, so the least margin is 5.3 dB, at ss_cold. The CI run of
+the same commit, with the input buffer and the switch extracted, read
+67.3 dB at ss_cold, 7.3 dB over the aim. Why the extracted core reads 2 to
+4 dB higher than the schematic was not looked into.
+
 1.9 SEF over 1.5 V after a long hold, on the high side
 ------------------------------------------------------
 
