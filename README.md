@@ -105,7 +105,11 @@ otherwise idle machine, against the 4.5 minutes that the plan allows. The
 same bench took 75 s at commit 020c885, on the schematic and before the switch
 was re-split. The whole CI run of commit 051fcbc took 2046 s of wall time
 on 8 cores, over the plan's aim of 30 minutes: signoff gave 1286 s to the
-specification rows and 715 s to the two planted faults.
+specification rows and 715 s to the two planted faults. A second CI run, of
+commit 1be8638 (the same circuits and benches, with the figures of the table
+to the last digit), took 1516 s: 877 s for the rows and 610 s for the
+faults. The wall time therefore moves by a third between runs of the same
+work, and the 30-minute aim is not reliably met.
 
 Open items, including every row that is not met yet and every part of the
 specification not built yet, are listed with their reasons in
