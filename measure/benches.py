@@ -213,10 +213,7 @@ def sampled_density(folder):
 
 
 def sampling_devices(cells):
-    library, _ = read_library([cells])
-    if "sample_switch" not in library:
-        raise MeasureError(f"{cells}: no sample_switch")
-    instances = library["sample_switch"].instances
+    instances = block_instances(cells, "sample_switch")
     sefs = [instance.name.lower() for instance in instances
             if instance.subckt == "npn13g2" and tuple(instance.nodes[:3]) in (("c", "inp", "ep"), ("c", "inn", "en"))]
     dampers = [instance.name.lower() for instance in instances
@@ -241,11 +238,15 @@ def load_noise_nv(folder):
     return float(density) * 1e9
 
 
-def load_resistor(cells):
+def block_instances(cells, block):
     library, _ = read_library([cells])
-    if "input_buffer" not in library:
-        raise MeasureError(f"{cells}: no input_buffer")
-    loads = [instance.name for instance in library["input_buffer"].instances
+    if block not in library:
+        raise MeasureError(f"{cells}: no {block}")
+    return library[block].instances
+
+
+def load_resistor(cells):
+    loads = [instance.name for instance in block_instances(cells, "input_buffer")
              if instance.subckt == "rppd" and sorted(instance.nodes[:2]) == ["outn", "vcc"]]
     if len(loads) != 1:
         raise MeasureError(f"{cells}: input_buffer has {len(loads)} rppd from vcc to outn")
