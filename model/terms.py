@@ -1,0 +1,142 @@
+# ==============================================================================
+# terms.py    Error terms of the track-and-hold model
+# ==============================================================================
+
+from math import comb, exp
+
+import numpy as np
+
+from model import ModelError
+
+
+def _finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} is empty or holds a non-finite value")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+def fit_polynomial(x, y, degree):
+    """Coefficients in rising order of a least-squares polynomial y(x)."""
+    x = _finite("x", x)
+    y = _finite("y", y)
+    if len(x) != len(y):
+        raise ModelError(f"{len(x)} inputs against {len(y)} outputs")
+    if degree < 0 or len(np.unique(x)) <= degree:
+        raise ModelError(f"{len(np.unique(x))} distinct points cannot set a polynomial of degree {degree}")
+    return np.polynomial.polynomial.polyfit(x, y, degree)
+
+
+def evaluate(coefficients, x):
+    return np.polynomial.polynomial.polyval(x, _finite("coefficients", coefficients))
+
+
+def harmonic_amplitudes(coefficients, amplitude, count):
+    """Harmonics 0 to count of y(A cos wt) for a polynomial y.
+
+    cos^k = 2^(1-k) sum_j C(k, j) cos((k - 2j) wt) over j < k/2, plus
+    C(k, k/2) / 2^k at DC for even k.
+    """
+    coefficients = _finite("coefficients", coefficients)
+    if not amplitude > 0 or count < 1:
+        raise ModelError(f"bad amplitude {amplitude} or harmonic count {count}")
+    harmonics = np.zeros(count + 1)
+    for power, coefficient in enumerate(coefficients):
+        scale = coefficient * amplitude ** power
+        for j in range(power // 2 + 1):
+            order = power - 2 * j
+            if order > count:
+                continue
+            share = comb(power, j) / 2 ** power if order == 0 else comb(power, j) / 2 ** (power - 1)
+            harmonics[order] += scale * share
+    return harmonics
+
+
+def harmonic_dbc(coefficients, amplitude, order):
+    harmonics = harmonic_amplitudes(coefficients, amplitude, order)
+    if harmonics[1] == 0:
+        raise ModelError("no fundamental through the polynomial")
+    return float(20 * np.log10(max(abs(harmonics[order]), 1e-300) / abs(harmonics[1])))
+
+
+# ------------------------------------------------------------------------------
+# Track-mode pole
+# ------------------------------------------------------------------------------
+
+def single_pole(frequency, tau):
+    return 1 / (1 + 2j * np.pi * np.asarray(frequency) * tau)
+
+
+def pole_tau(frequency, ratio):
+    """Time constant of a single pole from its phase at one frequency."""
+    if not frequency > 0:
+        raise ModelError(f"bad frequency {frequency}")
+    ratio = complex(ratio)
+    phase = np.angle(ratio)
+    if not np.isfinite(phase) or abs(ratio) == 0 or not -np.pi / 2 < phase <= 0:
+        raise ModelError(f"transfer {ratio:.4g} is no single pole at {frequency:.4g} Hz")
+    return float(-np.tan(phase) / (2 * np.pi * frequency))
+
+
+def follow(state, start, end, tau, step):
+    """One exact step of dx/dt = (u - x)/tau, with u moving linearly from start to end."""
+    slope = (end - start) / step
+    decay = exp(-step / tau)
+    return end - slope * tau + (state - start + slope * tau) * decay
+
+
+# ------------------------------------------------------------------------------
+# Spectrum of the held samples
+# ------------------------------------------------------------------------------
+
+def one_sided(samples):
+    # Bins below Nyquist are doubled and the Nyquist bin is not
+    samples = _finite("samples", samples)
+    length = len(samples)
+    if length < 4 or length % 2:
+        raise ModelError(f"{length} samples, expected an even record of four or more")
+    amplitudes = np.abs(np.fft.rfft(samples)) / length
+    amplitudes[1:length // 2] *= 2
+    return amplitudes
+
+
+def _signal(amplitudes, signal_bin):
+    if not 1 <= signal_bin < len(amplitudes) - 1:
+        raise ModelError(f"signal bin {signal_bin} outside 1 to {len(amplitudes) - 2}")
+    if amplitudes[signal_bin] == 0:
+        raise ModelError("no signal in the held samples")
+    return amplitudes[signal_bin]
+
+
+def sfdr_db(samples, signal_bin):
+    amplitudes = one_sided(samples)
+    signal = _signal(amplitudes, signal_bin)
+    spur = np.delete(amplitudes[1:], signal_bin - 1).max()
+    if spur == 0:
+        raise ModelError("no spur in the held samples")
+    return float(20 * np.log10(signal / spur))
+
+
+def sndr_db(samples, signal_bin, noise_rms):
+    """Signal over every other non-DC bin and the held noise, by power."""
+    if not noise_rms >= 0:
+        raise ModelError(f"bad noise {noise_rms}")
+    amplitudes = one_sided(samples)
+    signal = _signal(amplitudes, signal_bin)
+    power = amplitudes ** 2 / 2
+    power[-1] *= 2
+    distortion = power[1:].sum() - power[signal_bin]
+    if distortion + noise_rms ** 2 == 0:
+        raise ModelError("neither distortion nor noise in the held samples")
+    return float(10 * np.log10(signal ** 2 / 2 / (distortion + noise_rms ** 2)))
+
+
+def harmonic_bin(order, signal_bin, length):
+    """Bin of a harmonic of a coherent tone, folded into the first Nyquist zone."""
+    folded = order * signal_bin % length
+    return min(folded, length - folded)
+

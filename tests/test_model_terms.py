@@ -1,0 +1,119 @@
+# ==============================================================================
+# test_model_terms.py    Tests of the error model's terms
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import ModelError
+from model.terms import (evaluate, fit_polynomial, follow, harmonic_amplitudes,
+                         harmonic_bin, harmonic_dbc, pole_tau, sfdr_db, single_pole, sndr_db)
+
+# ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("cubic", [-0.04, 0.04])
+def test_pure_cubic_gives_textbook_hd3(cubic):
+    amplitude = 0.5
+    expected = 20 * np.log10(abs(cubic) * amplitude ** 3 / 4 / (0.6 * amplitude + 3 * cubic * amplitude ** 3 / 4))
+    assert harmonic_dbc([0, 0.6, 0, cubic], amplitude, 3) == pytest.approx(expected, abs=1e-9)
+
+
+def test_harmonics_match_a_sampled_sine():
+    coefficients = [0.1, 0.6, 0.02, -0.05, 0.01, 0.003]
+    phase = 2 * np.pi * np.arange(64) / 64
+    spectrum = np.abs(np.fft.rfft(evaluate(coefficients, 0.4 * np.cos(phase)))) / 64
+    spectrum[1:] *= 2
+    assert np.abs(harmonic_amplitudes(coefficients, 0.4, 5)) == pytest.approx(spectrum[:6], abs=1e-12)
+
+
+def test_fit_recovers_a_polynomial():
+    x = np.linspace(-0.6, 0.6, 61)
+    assert fit_polynomial(x, 2.9 + 0.3 * x - 0.01 * x ** 3, 3) == pytest.approx([2.9, 0.3, 0, -0.01], abs=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [([0, 1], [0, 1, 2]), ([0, 1, np.nan], [0, 1, 2]), ([], []), ([1, 1, 1], [0, 1, 2])])
+def test_fit_refuses_bad_input(x, y):
+    with pytest.raises(ModelError):
+        fit_polynomial(x, y, 1)
+
+
+# ------------------------------------------------------------------------------
+# Track-mode pole
+# ------------------------------------------------------------------------------
+
+
+def test_single_pole_has_textbook_phase():
+    tau = 100e-12
+    corner = 1 / (2 * np.pi * tau)
+    assert np.degrees(np.angle(single_pole(corner, tau))) == pytest.approx(-45, abs=1e-9)
+    assert abs(single_pole(corner, tau)) == pytest.approx(1 / np.sqrt(2), abs=1e-12)
+
+
+@pytest.mark.parametrize("tau", [13e-12, 105e-12])
+def test_pole_tau_inverts_a_single_pole(tau):
+    assert pole_tau(484.375e6, 0.95 * single_pole(484.375e6, tau)) == pytest.approx(tau, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [1 + 0.1j, 0, -1, complex(np.nan, 0)])
+def test_pole_tau_refuses_what_is_no_pole(ratio):
+    with pytest.raises(ModelError):
+        pole_tau(484.375e6, ratio)
+
+
+def test_follow_is_exact_for_a_ramp():
+    tau, step = 50e-12, 10e-12
+    # x(0) = 0 with u = t/ns: x(t) = t - tau (1 - exp(-t/tau)), in volts per nanosecond
+    state = 0.0
+    for index in range(20):
+        state = follow(state, index * step * 1e9, (index + 1) * step * 1e9, tau, step)
+    time = 20 * step
+    assert state == pytest.approx((time - tau * (1 - np.exp(-time / tau))) * 1e9, rel=1e-12)
+
+
+def test_follow_settles_to_a_step():
+    assert follow(0.0, 1.0, 1.0, 100e-12, 100e-12) == pytest.approx(1 - np.exp(-1), rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+
+INSTANTS = np.arange(64)
+
+
+def tone(bin_, amplitude):
+    return amplitude * np.cos(2 * np.pi * bin_ * INSTANTS / 64 + 0.3)
+
+
+@pytest.mark.parametrize("spur_bin", [2, 29])
+def test_sfdr_reads_the_largest_spur(spur_bin):
+    samples = tone(31, 0.3) + tone(spur_bin, 0.3e-3) + tone(5, 0.1e-3)
+    assert sfdr_db(samples, 31) == pytest.approx(60, abs=1e-9)
+
+
+def test_sfdr_counts_a_nyquist_spur_whole():
+    samples = tone(31, 0.3) + 0.3e-3 * np.cos(np.pi * INSTANTS)
+    assert sfdr_db(samples, 31) == pytest.approx(60, abs=1e-9)
+
+
+def test_sndr_adds_distortion_and_noise():
+    samples = tone(31, 0.3) + tone(29, 0.3e-3)
+    noise = 0.3e-3 / np.sqrt(2)
+    assert sndr_db(samples, 31, 0.0) == pytest.approx(60, abs=1e-9)
+    assert sndr_db(samples, 31, noise) == pytest.approx(60 - 10 * np.log10(2), abs=1e-9)
+    assert sndr_db(tone(31, 0.3), 31, noise) == pytest.approx(60, abs=1e-9)
+
+
+@pytest.mark.parametrize("samples, signal_bin", [(np.zeros(64), 31), (tone(31, 0.3), 32), (tone(31, 0.3)[:63], 31),
+                                                 (np.full(64, np.nan), 31)])
+def test_spectrum_refuses_bad_records(samples, signal_bin):
+    with pytest.raises(ModelError):
+        sfdr_db(samples, signal_bin)
+
+
+@pytest.mark.parametrize("order, expected", [(2, 2), (3, 29), (5, 27), (7, 25)])
+def test_harmonics_fold_into_the_first_zone(order, expected):
+    assert harmonic_bin(order, 31, 64) == expected
