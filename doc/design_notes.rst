@@ -570,3 +570,76 @@ run found the testmode_gain row met under the fault. The fault now moves the
 dummies' emitters to their own side's L in the schematic and in the layout
 alike. It passes DRC and LVS on a copy, and the function bench at tt then
 reads a gain error of 2.92 %.
+
+6 Error model
+=============
+
+The figures in this section are from the model bench and from one-off runs
+at tt on the extracted input buffer and switch (commit 368b8c4 for the
+model's final form), against the transistors' 81.18 dB SFDR at 484.375 MHz
+(third harmonic at bin 29, -81.2 dBc).
+
+6.1 Hold errors taken from steps between levels
+-----------------------------------------------
+
+The first hold bench held six levels in a de Bruijn sequence, so that every
+ordered pair of levels followed once, and fitted the held error against the
+previous and the present level. The model then read 73.2 dB, 8.0 dB below
+the transistors. The step error fitted this way is in phase with the
+samples, while the clocked transistors differ from a continuous track (TM
+high, same tone) by a third harmonic of -75.1 dBc at 103 degrees, so the
+held error of a moving input is not that of a step. The drift after a step
+also carried the self-heating history of the two levels. The acquisition
+term was dropped.
+
+6.2 Levels alternating with their mirror image
+----------------------------------------------
+
+A second hold bench alternated each level with its mirror image, as a tone
+near Nyquist does, so that the previous sample and the self-heating match
+the tone. Its drift agreed with the transistors' (a cubic term of
+-4.0e7 V/s/V^3 against -3.2e7 from the sfdr run), but its first read
+carried a cubic error of -75 dBc from the full step between mirror levels,
+and the model read 67.8 dB. The hold bench now holds each level after a
+settled track of itself, which leaves the acquisition out; its pedestal and
+drift give -93.5 and -117 dBc at tt.
+
+6.3 Switch pole from AC runs at DC levels
+-----------------------------------------
+
+With a single pole from L to the hold node, its level dependence taken from
+AC runs at eleven DC levels, the model read 77.9 dB, 3.3 dB away. A
+transient in track (TM high, full-scale 484.375 MHz) showed where the
+difference is made: the third harmonic is -76.0 dBc at L, -80.5 dBc at the
+SEF emitter and -80.9 dBc at the hold node. The model's L matched
+(-75.7 dBc), but its switch passed L's harmonic on, because an AC run at a
+DC level does not see the SEF's charging current. The switch is now the
+SEF's exponential law, I_T exp((V_B - V_E)/V_T) against the tail I_T, on the
+capacitance that the SEF charges, followed by the hold node's pole. I_T was
+first taken as V_T over the emitter's resistance in track, which reads
+13.9 ohm, of which 5.9 ohm is the base side seen through the SEF; that gave
+1.86 mA and 74.3 dB. I_T is now the SEF units' emitter current at the
+operating point (3.23 mA a side), and the model reads 82.55 dB, 1.37 dB from
+the transistors.
+
+6.4 Two switch capacitors do not part
+-------------------------------------
+
+A two-node switch (C_E on the emitter, C_h behind R_d) fitted to the
+measured transfer from L to the hold node at three frequencies ran to the
+edge of its range, with almost all the capacitance on the emitter. Fixing
+the hold node's share anywhere from 8 % to 60 % moved the model's SFDR by
+only 0.4 dB. The switch is therefore one capacitance (the hold node's in
+hold, 1.24 pF at tt) charged by the SEF and a pole to the hold node
+(93 ps at tt), fitted within 1.5 % of the measured transfer.
+
+6.5 Model optimistic at ss_cold
+-------------------------------
+
+At ss_cold the model reads 72.98 dB against the transistors' 67.34 dB, so it
+is 5.6 dB optimistic there (model bench at ss_cold, outside CI, which runs
+the model row at tt alone). The static curve of the whole path gives
+-72.7 dBc there, while L in the clocked run already carries -68.8 dBc at
+the track-to-hold edge. The missing part is made at L in the clocked
+circuit, where L climbs out of its clamp at each track phase, and the model
+tracks continuously. It is left as a stated limit of the model.
