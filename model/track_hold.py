@@ -8,20 +8,19 @@ from math import exp
 
 import numpy as np
 
+from measure.noise import BOLTZMANN, KELVIN
 from model import ModelError
 from model.terms import evaluate, follow, harmonic_bin, sfdr_db, sndr_db
 
-PERIOD      = 1e-9
-SAMPLES     = 64
-FULL_SCALE  = 0.5
-READ_DELAY  = 0.375e-9
-STEP        = 1e-12
-SEF_STEPS   = 2
-SETTLE      = 8
+PERIOD     = 1e-9
+SAMPLES    = 64
+FULL_SCALE = 0.5
+READ_DELAY = 0.375e-9
+STEP       = 1e-12
+SEF_STEPS  = 2
+SETTLE     = 8
+CHARGE     = 1.602176634e-19
 
-BOLTZMANN = 1.380649e-23
-CHARGE    = 1.602176634e-19
-KELVIN    = 273.15
 
 @dataclass
 class Half:
@@ -31,14 +30,14 @@ class Half:
     its level at zero input (V). The other side is the same with the input
     negated, so the model has no mismatch.
     """
-    level_zero:  float   # L at zero input (V)
-    hold_zero:   float   # hold node at zero input (V)
-    buffer:      list    # L against the differential input
-    buffer_tau:  list    # pole at L (s) against L
-    follower:    list    # hold node in track against L, at DC
-    output:      list    # output against the hold node
+    level_zero:      float   # L at zero input (V)
+    hold_zero:       float   # hold node at zero input (V)
+    buffer:          list    # L against the differential input
+    buffer_tau:      list    # pole at L (s) against L
+    follower:        list    # hold node in track against L, at DC
+    output:          list    # output against the hold node
     sef_current:     float   # SEF emitter current in track (A)
-    sef_capacitance: float   # that the SEF charges (F)
+    sef_capacitance: float   # charged by the SEF (F)
     hold_tau:        float   # pole from the SEF emitter to the hold node (s)
 
 

@@ -1,0 +1,312 @@
+==========================================
+Track-and-hold, 1 GS/s, differential: data
+==========================================
+
+1 Description
+=============
+
+The macro is an open-loop bipolar track-and-hold on IHP SG13G2 for the ADC
+front end of an optical-link receiver. It samples a 1 Vpp differential
+input at 1 GS/s and drives 150 fF on each output. The signal path has three
+npn13G2 stages: a multi-tanh doublet input buffer with cascoded outputs (L),
+a switched emitter follower (SEF) that charges cap_cmim hold capacitors (H),
+and a cascoded emitter-follower output buffer. A CML clock buffer steers the
+SEF's tail, and a bias cell fed from a reference resistor feeds every sink
+through sg13_hv_nmos mirrors. Levels are referred to VCC, so supply
+variation falls across the sinks and not across the HBTs, and no HBT sees
+more than 1.5 V collector to emitter in any phase.
+
+The macro tracks while CLKP is above CLKN and holds on the falling edge of
+CLKP - CLKN. A held sample is read 375 ps after that edge. TM high forces
+track mode whatever the clock does, so that a tester at DC can measure gain
+and offset through the whole path.
+
+Every figure below names its run and its kind: transistors with the input
+buffer and switch extracted from their layout (capacitance only) and the
+other blocks as schematic transistors ("extracted"), transistors with every
+block from its schematic ("schematic"), or the error model ("model").
+«CI» stands for the CI run of commit «COMMIT» on 2026-12-20 (`.ci/run` in a
+clean clone).
+
+2 Pins
+======
+
+The pins and their levels are given in the following table. Clock levels
+are those at the pins, which equal a generator's amplitude into 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Type
+     - Level
+   * - VCC, VSS
+     - supply
+     - 3.135 to 3.465 V, 0 V
+   * - INP, INN
+     - analog in
+     - Common mode VCC - 1.10 V +- 0.05 V. 1 Vpp differential full scale,
+       1.5 times full scale without damage. 50 ohm source per side.
+   * - CLKP, CLKN
+     - clock in
+     - 0.2 to 0.4 Vpp per side, common mode VCC - 0.6 V to VCC - 0.2 V or
+       AC-coupled, 30 ps edges. 50 ohm on die per side to a centre tap held
+       at VCC - 0.3 V through 6 kohm.
+   * - TM
+     - CMOS in
+     - VIL 0.8 V, VIH 2.0 V, 100 kohm pull-down
+   * - OUTP, OUTN
+     - analog out
+     - Common mode as in the table below. 0.58 Vpp differential at full
+       scale (gain 0.58 to 0.60). 150 fF each.
+
+With CLKP equal to CLKN, or with the clock pins open, the macro holds,
+because the clock buffer has an offset of V_T ln 3 toward hold and switches
+with hysteresis. An LVPECL or LVDS clock must be AC-coupled. A DC-coupled
+clock whose common mode sits more than 0.76 V below VCC overstresses the
+clock input pair at ss_cold, which is why the window above stops at
+VCC - 0.6 V.
+
+The output common mode follows VCC, less two Vbe and the input buffer's
+load drop, so it moves with supply one to one and falls as the Vbe rise
+when cold. Its value at zero input with TM high, from the function bench of
+«CI» (extracted), is given in the following table.
+
+«OUTPUT_CM_TABLE»
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions in the following table. The
+corners of the sign-off are tt (3.3 V, 27 C), ss_cold and ss_hot (ss, wcs
+resistor, capacitor and HBT, 3.135 V, -20 and 85 C) and ff_cold and ff_hot
+(ff, bcs, 3.465 V, -20 and 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 3.135 to 3.465 V
+   * - Temperature
+     - -20 to 85 C
+   * - Sample rate
+     - 1 GS/s, track and hold 500 ps each
+   * - Input source
+     - 50 ohm per side
+   * - Clock
+     - 1 GHz square wave, 30 ps edges, 50 ohm per side
+   * - Load
+     - 150 fF per output
+
+4 Specification
+===============
+
+The rows of the specification are given in the following table, with the
+worst value over the corners of «CI». The whole-macro rows simulate the
+extracted input buffer and switch with the other blocks as schematic
+transistors. signoff's own table, in the README, calls these rows "met on
+the schematic" because a block in each bench is not drawn.
+
+«SPEC_TABLE»
+
+The model row compares the model's SFDR with the transistors' at typical.
+Off typical the model is optimistic: at ss_cold it reads 72.98 dB against
+the transistors' 67.34 dB (model bench at ss_cold outside CI, commit
+bc7a1fa), because it leaves out what L carries out of its clamp at each
+track phase (section 7.2).
+
+5 SNDR and SFDR against frequency
+=================================
+
+The model's SFDR and SNDR against input frequency at tt and ss_cold are
+drawn below with the transistors' SFDR at six coherent tones. The model
+curves come from ``make model_curves`` and the transistor points from
+``make tones``. Both runs are named in doc/sweeps/README.rst, and
+doc/sweeps/model.csv and doc/sweeps/tones.csv hold the numbers.
+
+.. image:: model_curves.png
+   :alt: Model SFDR and SNDR against frequency with transistor SFDR points
+
+«CURVE_TEXT»
+
+6 Input buffer
+==============
+
+6.1 Doublet
+-----------
+
+The input buffer is a multi-tanh doublet: two emitter-degenerated
+differential pairs in parallel, pair A with two unit cells on INP and one on
+INN, pair B the mirror. Each unit cell is one npn13G2 (Nx 2) with its own
+100 ohm ballast to its half-tail node. Each pair has two half-tail sinks of
+1.1 mA and a 1.55 kohm degeneration resistor between its half-tail nodes,
+so the resistor carries signal current only. The two pairs share the
+cascodes and the 270 ohm loads.
+
+At balance each side of a pair carries 1.1 mA, so each unit on the two-unit
+side carries 0.55 mA and the single unit 1.1 mA. The pair therefore balances
+at an input of
+
+.. math::
+
+   V_{os} = V_T \ln n + I_u r_b \left(1 - \frac{1}{n}\right)
+
+with n = 2, I_u = 1.1 mA and r_b = 100 ohm, that is 15.1 + 55 = 70 mV at
+-20 C, 17.9 + 55 = 73 mV at 27 C and 21.4 + 55 = 76 mV at 85 C, pair A to
+one side and pair B to the other. Away from balance each pair's
+transconductance is 1/(R_D + r_1 + r_2), with r_1 and r_2 the emitter and
+ballast resistance of each side at its current, so the curvature of each
+pair comes from the emitter terms alone and the degeneration sets its width.
+The two offsets put the two transconductance peaks either side of zero, so
+that their sum is flat at zero input and its third-order term cancels. With
+the degeneration this strong, the flat region narrows as n grows, so n is 2
+rather than the near-4 of undegenerated pairs. The ballast term is fixed in
+temperature and the V_T term moves by 6 mV from -20 to 85 C, about 9 % of
+the offset, which the HD3 rows below show to be tolerable at both ends.
+
+The doublet's static HD3 over +-0.5 V differential, from the input_buffer
+bench of «CI» (extracted input buffer, ideal bias), is given in the
+following table.
+
+«DOUBLET_TABLE»
+
+The half-tail sinks fall to 0.72 V at ss_cold at 1.5 times full scale,
+below the 0.8 V that a unit sink needs, so the cold HD3 row has about 1 dB
+of margin there.
+
+7 Budgets as measured
+=====================
+
+7.1 Noise
+---------
+
+The held noise is an estimate, because ngspice has no periodic noise
+analysis. It is the track-mode .noise at the hold nodes from every source
+but the SEF and R_d, integrated to 50 GHz because sampling folds all of it
+into the first Nyquist zone, plus 2kT/C_h for the sampling, plus the
+hold-mode output noise integrated to 5 GHz. The parts at 85 C from the
+noise bench of «CI» (extracted) are given in the following table.
+
+«NOISE_TABLE»
+
+7.2 Distortion
+--------------
+
+At 484.375 MHz the third harmonic sets the SFDR at every corner. In the
+transistors at tt it is made as follows, from one-off runs on the extracted
+core at commit 368b8c4 (outside CI): in a run in track (TM high) it is
+-76.0 dBc at L, -80.5 dBc at the SEF emitter and -80.3 dBc at the output;
+clocked, it is -80.1 dBc at L just before the edge and -81.2 dBc in the
+held output. The model's terms at tt (model bench of commit bc7a1fa) are
+given in the following table. Each term is the change in the third
+harmonic when it is added to the ones above it, and the terms add as
+vectors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source of its parameters
+     - HD3 of the term (dBc)
+     - HD3 so far (dBc)
+   * - Static curves of input buffer, follower and output buffer
+     - DC sweep, TM high
+     - -82.7
+     - -82.7
+   * - Pole at L, moving with the level
+     - AC at eleven levels, TM high
+     - -79.7
+     - -77.5
+   * - SEF's exponential law on the capacitance it charges
+     - operating point and the hold node's capacitance in hold
+     - -84.6
+     - -80.7
+   * - Pedestal of a settled level
+     - hold bench, seven levels
+     - -93.5
+     - -82.4
+   * - Drift to the read
+     - hold bench, seven levels
+     - -117.3
+     - -82.6
+
+The SEF term nearly opposes the L term, which is why the transistors'
+third harmonic falls from L to the SEF emitter. The model leaves out the
+acquisition of each track phase: L climbing out of its clamp and the SEF
+re-acquiring a moving input. In the transistors at tt this changes the held
+third harmonic by -75 dBc in a phase that happens to leave its size close
+to the continuous track's, and at ss_cold it costs 5.6 dB that the model
+does not see (design notes, sections 6.1 to 6.5).
+
+8 Offset and test mode
+======================
+
+The offset is untrimmed. Thirty seeded mismatch samples at tt (``make
+mismatch30``, extracted, run named in doc/sweeps/README.rst) gave the
+test-mode input offset in the following table, with the hand estimate of
+the design notes (section 4.4) beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Thirty samples
+     - Hand estimate
+   * - Mean
+     - «OFFSET_MEAN» mV
+     - 0
+   * - Sigma
+     - «OFFSET_SIGMA» mV
+     - 7.6 mV
+   * - Least and greatest
+     - «OFFSET_RANGE» mV
+     -
+
+The samples' sigma is above the hand estimate, and the offset row's
++-23 mV limit is about 2.5 sigma of the samples, so some parts would fall
+outside it. The same samples gave an SFDR of «SFDR_MISMATCH» at 484.375 MHz.
+
+In test mode (TM at or above 2.0 V) the switch stays on and the output
+follows the input at DC. A tester sweeps the input over +-0.5 V
+differential and fits a straight line: its slope is the gain (0.58 to 0.60
+over the corners) and its intercept over the slope the input offset. The
+test-mode gain agrees with the sampled gain at 1 GS/s within the figure of
+the testmode_gain row above, so the DC gain stands for the sampled one.
+
+9 Layout
+========
+
+The input buffer and the switch are drawn by ``layout/core.py`` from the
+kit's PCells. The doublet's unit cells are interleaved common-centroid with
+dummies at the row ends, and the two sides of the switch are mirrored. Both
+cells pass DRC and LVS in their own sign-off configurations.
+
+.. image:: input_buffer.png
+   :alt: Input buffer layout
+
+.. image:: sample_switch.png
+   :alt: Sample switch layout
+
+10 Not met or not built
+=======================
+
+Every binding row of the specification is met in «CI». What is still open
+is the following.
+
+- The wires between the blocks are estimated loads in the top level,
+  because the input buffer and the switch are drawn and extracted apart.
+- The doublet's half-tail sinks fall to 0.72 V at ss_cold, below the 0.8 V
+  that a unit sink needs, which leaves the doublet HD3 rows about 1 dB from
+  their limit.
+- The clock buffer's multi-finger MOS give their junction areas by the
+  single-finger rule, which overstates their drain capacitance.
+- A DC-coupled clock more than 0.76 V below VCC overstresses the clock
+  input pair. The pin table forbids it.
+- The error model tracks continuously and leaves out the acquisition of
+  each track phase. It is within 1.4 dB of the transistors at tt and 5.6 dB
+  optimistic at ss_cold.
+- The thirty offset samples spread wider than the hand estimate behind the
+  offset row.
