@@ -9,8 +9,10 @@ BENCHES  := sfdr overdrive track hold noise function startup input_buffer clock_
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SWEEPS   := build/sweeps
+JOBS     ?= 4
 
-.PHONY: setup probes layout picture typical corners mismatch test table $(BENCHES)
+.PHONY: setup probes layout picture typical corners mismatch test table tones mismatch30 $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -69,3 +71,22 @@ test: setup layout
 table:
 	$(PYTHON) scripts/results_table.py build/signoff/track_hold/spec/table.md README.md --run "$(RUN)" \
 	    --source "$(SOURCE)"
+
+# ------------------------------------------------------------------------------
+# Long sweeps, recorded in doc/sweeps/
+# ------------------------------------------------------------------------------
+
+# Odd bins 3, 7, 13, 19, 25 and 31 of 64 at 1 GS/s
+TONES := 46.875e6,109.375e6,203.125e6,296.875e6,390.625e6,484.375e6
+
+tones: setup layout
+	$(PYTHON) scripts/sweeps.py sim $(SWEEPS)/tones -- signoff sim $(CONFIG) sfdr --corner tt,ss_cold \
+	    --samples 0 --at tone=$(TONES) -j $(JOBS) --out $(SWEEPS)/tones/out
+	$(PYTHON) scripts/sweeps.py tones $(SWEEPS)/tones doc/sweeps/tones.csv
+
+mismatch30: setup layout
+	for bench in sfdr offset; do \
+	    $(PYTHON) scripts/sweeps.py sim $(SWEEPS)/mismatch_$$bench -- signoff sim $(CONFIG) $$bench --corner tt \
+	        --samples 30 -j $(JOBS) --out $(SWEEPS)/mismatch_$$bench/out || exit 1; \
+	done
+	$(PYTHON) scripts/sweeps.py mismatch $(SWEEPS)/mismatch_sfdr $(SWEEPS)/mismatch_offset doc/sweeps/mismatch.csv

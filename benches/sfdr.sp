@@ -1,6 +1,6 @@
 SFDR testbench
 * ==============================================================================
-* sfdr.sp    Clocked full-scale run at 484.375 MHz
+* sfdr.sp    Clocked full-scale run at 484.375 MHz, or at a swept tone
 * ==============================================================================
 
 .include $ROOT/spice/track_hold.spice
@@ -14,7 +14,10 @@ SFDR testbench
 Vcc   vcc 0 {vdd}
 
 Vcm   cm  0 {vdd-1.10}
-Vsp   sp  cm sin(0 0.25 484.375e6)
+* The tone is a coherent bin of the 64 held samples. A sweep sets it with
+* --at tone=VALUE, and the post reads the same 484.375 MHz when none is set.
+.param tone = 484.375e6
+Vsp   sp  cm sin(0 0.25 {tone})
 Esn   sn  cm cm sp 1
 Rsp   sp  inp 50
 Rsn   sn  inn 50

@@ -14,8 +14,8 @@ from measure.clock import crossing, falling, rising, smallest_where, value_at
 from measure.netlist import hbts, read_library
 from measure.noise import hold_noise_uv, integrate_density
 from measure.report import main
-from measure.sampling import (fit_sine, held_samples, hold_change_pct, read_spread_db, sample_error_pct,
-                               sfdr_db)
+from measure.sampling import (fit_sine, harmonic_fold, held_harmonic_dbc, held_samples, hold_change_pct,
+                               largest_spur_bin, read_spread_db, sample_error_pct, sfdr_db)
 from measure.spicedata import column, read_raw, read_table, voltage
 from measure.transfer import gain_error_pct, harmonic_dbc, input_offset_mv, testmode_gain
 from measure.vce import largest_vce
@@ -34,7 +34,6 @@ LATE_READ    = 0.425e-9
 FIRST_READ   = 0.200e-9
 LAST_READ    = 0.450e-9
 SAMPLES      = 64
-NYQUIST_BIN  = 31
 SLOW_TONE    = 15.625e6
 NYQUIST_TONE = 484.375e6
 FULL_SCALE   = 0.5
@@ -73,6 +72,23 @@ def supply_power_mw(names, table, vdd, start):
     return vdd * energy / (time[window][-1] - time[window][0]) * 1e3
 
 
+def sfdr_tone():
+    """Tone of the sfdr bench and its bin: the deck's 484.375 MHz unless a run sets tone."""
+    text = os.environ.get("SIGNOFF_TONE")
+    if text is None:
+        frequency = NYQUIST_TONE
+    else:
+        try:
+            frequency = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_TONE is {text!r}") from None
+    cycles = frequency * SAMPLES * PERIOD
+    signal_bin = round(cycles) if np.isfinite(cycles) else 0
+    if abs(cycles - signal_bin) > 1e-9 or signal_bin % 2 == 0 or not 1 <= signal_bin <= SAMPLES // 2 - 1:
+        raise MeasureError(f"tone {frequency:.6g} Hz is not an odd coherent bin of {SAMPLES} samples")
+    return frequency, signal_bin
+
+
 def corner_value(name):
     text = os.environ.get(f"SIGNOFF_{name}")
     if text is None:
@@ -88,19 +104,24 @@ def corner_value(name):
 # ------------------------------------------------------------------------------
 
 def sfdr(folder):
+    frequency, signal_bin = sfdr_tone()
     names, table = read_table(folder / "sfdr_tran.dat")
     time = table[:, 0]
     output = differential(names, table, "outp", "outn")
 
     samples = held_samples(time, output, FIRST_EDGE, PERIOD, READ_DELAY, SAMPLES)
     instants = FIRST_EDGE + np.arange(SAMPLES) * PERIOD + READ_DELAY
-    amplitude = fit_sine(instants, samples, NYQUIST_TONE)[0]
+    amplitude = fit_sine(instants, samples, frequency)[0]
     vce, _ = largest_vce(names, table, macro_hbts(folder))
     first, last, spread = read_spread_db(time, output, FIRST_EDGE, PERIOD, FIRST_READ, LAST_READ, SAMPLES,
-                                         NYQUIST_BIN)
+                                         signal_bin)
+
+    # A harmonic that folds onto DC or the fundamental is not printed
+    harmonics = {f"hd{order}_dbc": held_harmonic_dbc(samples, signal_bin, SAMPLES, order)
+                 for order in (2, 3, 5) if not harmonic_fold(order, signal_bin, SAMPLES)}
 
     return {
-        "sfdr_db":         sfdr_db(samples, NYQUIST_BIN, SAMPLES),
+        "sfdr_db":         sfdr_db(samples, signal_bin, SAMPLES),
         "sfdr_200ps_db":   first,
         "sfdr_450ps_db":   last,
         "sfdr_spread_db":  spread,
@@ -110,6 +131,9 @@ def sfdr(folder):
         "vce_max_v":       vce,
         "power_mw":        supply_power_mw(names, table, corner_value("VDD"), FIRST_EDGE),
         "bias_ua":         bias_ua(names, table),
+        "signal_bin":      signal_bin,
+        **harmonics,
+        "spur_bin":        largest_spur_bin(samples, signal_bin, SAMPLES),
     }
 
 

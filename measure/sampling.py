@@ -32,7 +32,7 @@ def held_samples(time, value, first_edge, period, delay, count):
     return np.interp(instants, time, value)
 
 
-def sfdr_db(samples, signal_bin, length):
+def amplitude_spectrum(samples, signal_bin, length):
     samples = _finite("samples", samples)
     if len(samples) != length:
         raise MeasureError(f"{len(samples)} samples, expected {length}")
@@ -43,12 +43,61 @@ def sfdr_db(samples, signal_bin, length):
     # is not, so a spur there reads at its true size.
     spectrum = np.abs(np.fft.rfft(samples)) / length
     spectrum[1:length // 2] *= 2
+    return spectrum
+
+
+def sfdr_db(samples, signal_bin, length):
+    spectrum = amplitude_spectrum(samples, signal_bin, length)
     fundamental = spectrum[signal_bin]
     spurs = np.delete(spectrum[1:], signal_bin - 1)
     spur = spurs.max()
     if fundamental == 0 or spur == 0:
         raise MeasureError(f"no signal or no spur (fundamental {fundamental:.3g}, spur {spur:.3g})")
     return float(20 * np.log10(fundamental / spur))
+
+
+def folded_bin(order, signal_bin, length):
+    """Bin of the order-th harmonic of signal_bin, folded into 0 to length / 2."""
+    if order < 1 or length < 2:
+        raise MeasureError(f"bad harmonic order {order} or record length {length}")
+    remainder = (order * signal_bin) % length
+    return length - remainder if remainder > length // 2 else remainder
+
+
+def harmonic_fold(order, signal_bin, length):
+    """What the order-th harmonic folds onto that hides it: "DC", "fundamental" or None."""
+    bin_number = folded_bin(order, signal_bin, length)
+    if bin_number == 0:
+        return "DC"
+    if order > 1 and bin_number == signal_bin:
+        return "fundamental"
+    return None
+
+
+def held_harmonic_dbc(samples, signal_bin, length, order):
+    """Level of the order-th harmonic at its folded bin, in dB below the fundamental."""
+    if order < 2:
+        raise MeasureError(f"order {order} is not a harmonic")
+    spectrum = amplitude_spectrum(samples, signal_bin, length)
+    hidden = harmonic_fold(order, signal_bin, length)
+    if hidden:
+        raise MeasureError(f"harmonic {order} of bin {signal_bin} folds onto {hidden}")
+    fundamental = spectrum[signal_bin]
+    harmonic = spectrum[folded_bin(order, signal_bin, length)]
+    if fundamental == 0 or harmonic == 0:
+        raise MeasureError(f"no signal or no harmonic {order} (fundamental {fundamental:.3g}, "
+                           f"harmonic {harmonic:.3g})")
+    return float(20 * np.log10(harmonic / fundamental))
+
+
+def largest_spur_bin(samples, signal_bin, length):
+    """Bin of the largest spur that sfdr_db reads, DC and the fundamental left out."""
+    spectrum = amplitude_spectrum(samples, signal_bin, length)
+    spurs = spectrum.copy()
+    spurs[[0, signal_bin]] = 0
+    if spurs.max() == 0:
+        raise MeasureError("no spur")
+    return int(np.argmax(spurs))
 
 
 def fit_sine(times, samples, frequency):

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.sampling import (fit_sine, held_samples, hold_change_pct, read_spread_db, sample_error_pct,
-                               sfdr_db)
+from measure.sampling import (fit_sine, folded_bin, harmonic_fold, held_harmonic_dbc, held_samples,
+                               hold_change_pct, largest_spur_bin, read_spread_db, sample_error_pct, sfdr_db)
 
 # ------------------------------------------------------------------------------
 # Coherent record
@@ -91,6 +91,91 @@ def test_sfdr_non_finite_sample_raises():
     samples[3] = np.nan
     with pytest.raises(MeasureError, match="non-finite"):
         sfdr_db(samples, SIGNAL_BIN, LENGTH)
+
+
+# ------------------------------------------------------------------------------
+# Harmonics at their folded bins
+# ------------------------------------------------------------------------------
+
+# Bins of the second, third and fifth harmonics of each swept tone, worked by hand
+@pytest.mark.parametrize("signal_bin, bins", [
+    (3, (6, 9, 15)),
+    (7, (14, 21, 29)),
+    (13, (26, 25, 1)),
+    (19, (26, 7, 31)),
+    (25, (14, 11, 3)),
+    (31, (2, 29, 27)),
+])
+def test_harmonics_fold_to_their_bins(signal_bin, bins):
+    assert tuple(folded_bin(order, signal_bin, LENGTH) for order in (2, 3, 5)) == bins
+    assert all(harmonic_fold(order, signal_bin, LENGTH) is None for order in (2, 3, 5))
+
+
+def test_harmonic_onto_dc_or_fundamental_is_named():
+    assert folded_bin(2, 16, LENGTH) == 32
+    assert harmonic_fold(4, 16, LENGTH) == "DC"
+    assert harmonic_fold(65, 1, LENGTH) == "fundamental"
+    assert harmonic_fold(63, 1, LENGTH) == "fundamental"
+    assert harmonic_fold(1, 1, LENGTH) is None
+    with pytest.raises(MeasureError, match="folds onto DC"):
+        held_harmonic_dbc(tone(16, 0.5), 16, LENGTH, 4)
+    with pytest.raises(MeasureError, match="folds onto fundamental"):
+        held_harmonic_dbc(tone(1, 0.5), 1, LENGTH, 65)
+    with pytest.raises(MeasureError, match="not a harmonic"):
+        held_harmonic_dbc(tone(1, 0.5), 1, LENGTH, 1)
+
+
+def cubic_record(signal_bin, amplitude, a1, a3):
+    held = tone(signal_bin, amplitude, 0.4)
+    return a1 * held + a3 * held ** 3
+
+
+def test_third_harmonic_of_a_cubic():
+    # a3 x^3 of A sin puts a3 A^3 / 4 at 3f and a1 A + 3 a3 A^3 / 4 at f, folded here from bin 39 to 25
+    amplitude, a1, a3 = 0.5, 1.0, -0.02
+    expected = 20 * np.log10(abs(a3) * amplitude ** 2 / abs(4 * a1 + 3 * a3 * amplitude ** 2))
+    samples = cubic_record(13, amplitude, a1, a3)
+    assert held_harmonic_dbc(samples, 13, LENGTH, 3) == pytest.approx(expected, abs=1e-9)
+    assert largest_spur_bin(samples, 13, LENGTH) == 25
+    assert sfdr_db(samples, 13, LENGTH) == pytest.approx(-expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("signal_bin", [3, 7, 13, 19, 25, 31])
+def test_known_harmonics_read_at_their_folded_bins(signal_bin):
+    levels = {2: -63.0, 3: -57.0, 5: -71.0}
+    samples = tone(signal_bin, 0.5, 0.3) + 0.01
+    for order, level in levels.items():
+        samples = samples + tone(folded_bin(order, signal_bin, LENGTH), 0.5 * dbc(level), 0.2 * order)
+    for order, level in levels.items():
+        assert held_harmonic_dbc(samples, signal_bin, LENGTH, order) == pytest.approx(level, abs=1e-6)
+    assert largest_spur_bin(samples, signal_bin, LENGTH) == folded_bin(3, signal_bin, LENGTH)
+    assert sfdr_db(samples, signal_bin, LENGTH) == pytest.approx(57.0, abs=1e-6)
+
+
+def test_harmonic_at_nyquist_is_not_doubled():
+    # Bin 1 of 64 has its 32nd harmonic at the Nyquist bin, read at its true size
+    samples = tone(1, 0.5) + 0.5 * dbc(-60) * (-1.0) ** INDEX
+    assert held_harmonic_dbc(samples, 1, LENGTH, 32) == pytest.approx(-60.0, abs=1e-6)
+    assert largest_spur_bin(samples, 1, LENGTH) == 32
+
+
+@pytest.mark.parametrize("second, third", [(-55.0, -62.0), (-62.0, -55.0)])
+def test_largest_spur_bin_either_order(second, third):
+    samples = tone(7, 0.5) + tone(14, 0.5 * dbc(second)) + tone(21, 0.5 * dbc(third), 0.7)
+    assert largest_spur_bin(samples, 7, LENGTH) == (14 if second > third else 21)
+
+
+def test_harmonics_of_a_clean_tone_or_a_bad_record_raise():
+    with pytest.raises(MeasureError, match="no spur"):
+        largest_spur_bin(np.zeros(LENGTH), 7, LENGTH)
+    with pytest.raises(MeasureError, match="no signal"):
+        held_harmonic_dbc(np.zeros(LENGTH), 7, LENGTH, 3)
+    samples = tone(7, 0.5)
+    samples[5] = np.inf
+    with pytest.raises(MeasureError, match="non-finite"):
+        held_harmonic_dbc(samples, 7, LENGTH, 3)
+    with pytest.raises(MeasureError):
+        held_harmonic_dbc(tone(7, 0.5)[:63], 7, LENGTH, 3)
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,315 @@
+# ==============================================================================
+# test_sweeps.py    Tests of the long-sweep records: run folders read, failures
+#                   kept, garbled output refused
+# ==============================================================================
+
+import csv
+import importlib.util
+import json
+import os
+import shlex
+import statistics
+from pathlib import Path
+
+import pytest
+
+from measure import MeasureError
+from measure.benches import NYQUIST_TONE, sfdr_tone
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("sweeps", ROOT / "scripts" / "sweeps.py")
+sweeps = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(sweeps)
+
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+
+NGSPICE_LOG = """
+Note: No compatibility mode selected!
+
+Circuit: * run at tt, 3.3 v, 27 c
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 16018
+v(a) = 1.6500000000e+00
+Note: Simulation executed from .control section
+"""
+
+
+# ------------------------------------------------------------------------------
+# Fake runs, laid out as signoff sim leaves them
+# ------------------------------------------------------------------------------
+
+def write_step(step, command, status=0, log="sfdr tt: sfdr_db=70\nNot a sign-off. Configured netlists\n"):
+    step.mkdir(parents=True, exist_ok=True)
+    record = {"command": command, "commit": COMMIT, "changed": False, "started": "2026-12-20 08:00 UTC",
+              "finished": "2026-12-20 08:40 UTC", "status": status}
+    (step / "run.json").write_text(json.dumps(record))
+    (step / "sim.log").write_text(log)
+
+
+def write_folder(folder, figures=None, post_error=None, seed=1, cells=None):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* run at tt\n.option seed={seed} reltol=1e-4\n.end\n")
+    (folder / "cells.spice").write_text(cells or (ROOT / "tests" / "cases" / "sweep_cells.spice").read_text())
+    (folder / "run.log").write_text(NGSPICE_LOG)
+    lines = [f"{name} = {value}" for name, value in (figures or {}).items()]
+    if post_error:
+        lines.append(f"benches.py: {post_error}")
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def tone_figures(signal_bin, sfdr, hd2, hd3, hd5, spur):
+    return {"sfdr_db": sfdr, "signal_bin": signal_bin, "hd2_dbc": hd2, "hd3_dbc": hd3, "hd5_dbc": hd5,
+            "spur_bin": spur, "power_mw": 68.4}
+
+
+def tone_command(out, corners="tt,ss_cold", tones="46.875e6,484.375e6"):
+    return (f"signoff sim signoff/track_hold.toml sfdr --corner {corners} --samples 0 --at tone={tones} -j 4 "
+            f"--out {shlex.quote(str(out))}")
+
+
+def tone_step(tmp_path):
+    step, out = tmp_path / "tones", tmp_path / "tones" / "out"
+    write_step(step, tone_command(out), status=1)
+    runs = out / "spec" / "sfdr"
+    write_folder(runs / "tt_tone_46875000.0", tone_figures(3, 80.5, -85.25, -80.5, -95.0, 9))
+    write_folder(runs / "tt_tone_484375000.0", tone_figures(31, 81.182, -90.0, -81.182, -88.0, 29))
+    write_folder(runs / "ss_cold_tone_46875000.0", tone_figures(3, 75.0, -82.0, -75.0, -91.5, 9))
+    # ss_cold at 484.375 MHz: the post failed
+    write_folder(runs / "ss_cold_tone_484375000.0", {}, post_error="sample instants fall outside the record")
+    return step
+
+
+def read_rows(path):
+    return list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
+
+
+# ------------------------------------------------------------------------------
+# Tone of the sfdr post
+# ------------------------------------------------------------------------------
+
+def test_tone_defaults_to_the_decks(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TONE", raising=False)
+    assert sfdr_tone() == (NYQUIST_TONE, 31)
+    deck = (ROOT / "benches" / "sfdr.sp").read_text().splitlines()
+    defaults = [line.split("=")[1] for line in deck if line.replace(" ", "").startswith(".paramtone=")]
+    assert [float(value) for value in defaults] == [NYQUIST_TONE]
+
+
+@pytest.mark.parametrize("text, signal_bin", [("46875000.0", 3), ("109.375e6", 7), ("484375000.0", 31)])
+def test_tone_set_by_a_run(monkeypatch, text, signal_bin):
+    monkeypatch.setenv("SIGNOFF_TONE", text)
+    assert sfdr_tone() == (float(text), signal_bin)
+
+
+@pytest.mark.parametrize("text", ["50e6", "31.25e6", "500e6", "0", "-46.875e6", "tone", "nan", ""])
+def test_tone_off_the_grid_or_garbled_raises(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TONE", text)
+    with pytest.raises(MeasureError):
+        sfdr_tone()
+
+
+# ------------------------------------------------------------------------------
+# Tone sweep
+# ------------------------------------------------------------------------------
+
+def test_tone_rows_with_the_failure_kept(tmp_path):
+    step = tone_step(tmp_path)
+    assert sweeps.main(["tones", str(step), str(tmp_path / "doc" / "tones.csv")]) == 1
+    text = (tmp_path / "doc" / "tones.csv").read_text().splitlines()
+    assert text[0] == "# Generated by scripts/sweeps.py from the runs of make tones; do not edit by hand."
+    assert f"# Commit: {COMMIT}" in text
+    assert "# Netlists: extracted input buffer and switch, other blocks as transistors" in text
+    assert any(line.startswith("# Command: signoff sim signoff/track_hold.toml sfdr") for line in text)
+
+    rows = read_rows(tmp_path / "doc" / "tones.csv")
+    assert [(row["corner"], row["tone_mhz"], row["bin"]) for row in rows] == [
+        ("tt", "46.875", "3"), ("tt", "484.375", "31"), ("ss_cold", "46.875", "3"), ("ss_cold", "484.375", "31")]
+    assert rows[0]["sfdr_db"] == "80.5"
+    assert (rows[0]["hd2_dbc"], rows[0]["hd3_dbc"], rows[0]["hd5_dbc"]) == ("-85.25", "-80.5", "-95")
+    assert rows[0]["largest_spur_bin"] == "9"
+    assert rows[0]["status"] == "ok"
+    assert rows[3]["sfdr_db"] == ""
+    assert rows[3]["status"] == "failed: post: benches.py: sample instants fall outside the record"
+
+    readme = (tmp_path / "doc" / "README.rst").read_text()
+    assert readme.startswith(".. Generated by scripts/sweeps.py")
+    assert "- tt: least SFDR 80.5 dB, at 46.875 MHz." in readme
+    assert "- ss_cold: least SFDR 75 dB, at 46.875 MHz." in readme
+    assert "- Failed runs: 1 of 4." in readme
+    assert "No run of make mismatch30 is recorded yet." in readme
+
+
+def test_missing_run_folder_is_a_failure(tmp_path):
+    step = tone_step(tmp_path)
+    os.rename(step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0", tmp_path / "elsewhere")
+    header, _, rows = sweeps.tones(step)
+    assert rows[0]["status"] == "failed: no run folder (signoff sim exit status 1)"
+    assert rows[1]["status"] == "ok"
+
+
+def test_ngspice_error_is_the_reason(tmp_path):
+    step = tone_step(tmp_path)
+    folder = step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("Error: no such vector outp\nngspice stopped\n")
+    assert sweeps.tones(step)[2][0]["status"] == "failed: ngspice: Error: no such vector outp"
+
+
+@pytest.mark.parametrize("line", ["sfdr_db = 8O.5", "sfdr_db = nan", "hd3_dbc = -80.5 dBc"])
+def test_garbled_figure_raises(tmp_path, line):
+    step = tone_step(tmp_path)
+    post = step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0" / "post.log"
+    post.write_text(post.read_text() + line + "\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.tones(step)
+    assert sweeps.main(["tones", str(step), str(tmp_path / "tones.csv")]) == 1
+    assert not (tmp_path / "tones.csv").exists()
+
+
+def test_figures_that_disagree_with_the_tone_raise(tmp_path):
+    step = tone_step(tmp_path)
+    folder = step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0"
+    (folder / "post.log").write_text("\n".join(f"{name} = {value}" for name, value in
+                                               tone_figures(31, 80.5, -85, -80.5, -95, 29).items()) + "\n")
+    with pytest.raises(sweeps.SweepError, match="bin 31"):
+        sweeps.tones(step)
+
+
+def test_missing_harmonic_raises(tmp_path):
+    step = tone_step(tmp_path)
+    post = step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0" / "post.log"
+    post.write_text("\n".join(line for line in post.read_text().splitlines() if "hd5" not in line) + "\n")
+    with pytest.raises(sweeps.SweepError, match="hd5_dbc"):
+        sweeps.tones(step)
+
+
+@pytest.mark.parametrize("damage", ["no record", "no log", "no commit", "not signoff", "no seed", "schematic"])
+def test_missing_or_garbled_run_record_raises(tmp_path, damage):
+    step = tone_step(tmp_path)
+    folder = step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0"
+    record = json.loads((step / "run.json").read_text())
+    if damage == "no record":
+        (step / "run.json").unlink()
+    elif damage == "no log":
+        (step / "sim.log").unlink()
+    elif damage == "no commit":
+        record["commit"] = "HEAD"
+        (step / "run.json").write_text(json.dumps(record))
+    elif damage == "not signoff":
+        record["command"] = record["command"].replace("signoff sim", "ngspice")
+        (step / "run.json").write_text(json.dumps(record))
+    elif damage == "no seed":
+        (folder / "run.sp").write_text("* run at tt\n.end\n")
+    else:
+        cells = (folder / "cells.spice").read_text().replace("* input_buffer, extracted by Magic", "* input_buffer")
+        (folder / "cells.spice").write_text(cells)
+    with pytest.raises(sweeps.SweepError):
+        sweeps.tones(step)
+
+
+def test_sweep_with_mismatch_samples_refused(tmp_path):
+    step = tone_step(tmp_path)
+    record = json.loads((step / "run.json").read_text())
+    record["command"] = record["command"].replace("--samples 0", "--samples 5")
+    (step / "run.json").write_text(json.dumps(record))
+    with pytest.raises(sweeps.SweepError, match="samples"):
+        sweeps.tones(step)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+SFDR_SAMPLES   = [72.5, 81.0, None, 76.25]
+OFFSET_SAMPLES = [-13.5, 4.25, 1.0, 0.5]
+
+
+def mismatch_steps(tmp_path, sfdr=SFDR_SAMPLES, offset=OFFSET_SAMPLES):
+    steps = []
+    for bench, figure, values in (("sfdr", "sfdr_db", sfdr), ("offset", "offset_mv", offset)):
+        step, out = tmp_path / f"mismatch_{bench}", tmp_path / f"mismatch_{bench}" / "out"
+        write_step(step, f"signoff sim signoff/track_hold.toml {bench} --corner tt --samples {len(values)} -j 4 "
+                         f"--out {out}", status=1 if None in values else 0)
+        runs = out / "spec" / bench
+        write_folder(runs / "tt", {figure: 1.5})
+        for sample, value in enumerate(values, start=1):
+            if value is None:
+                write_folder(runs / f"tt_sample_{sample}", post_error="time runs backwards", seed=sample)
+            else:
+                write_folder(runs / f"tt_sample_{sample}", {figure: value, "bias_ua": 50.1}, seed=sample)
+        steps.append(step)
+    return steps
+
+
+def test_mismatch_rows_and_statistics(tmp_path):
+    steps = mismatch_steps(tmp_path)
+    csv_path = tmp_path / "doc" / "mismatch.csv"
+    assert sweeps.main(["mismatch", *map(str, steps), str(csv_path)]) == 1
+    lines = csv_path.read_text().splitlines()
+    assert lines[0] == "# Generated by scripts/sweeps.py from the runs of make mismatch30; do not edit by hand."
+    assert sum(line.startswith("# Command: signoff sim") for line in lines) == 2
+
+    rows = read_rows(csv_path)
+    assert len(rows) == 10
+    assert [row["sample"] for row in rows[:5]] == ["nominal", "1", "2", "3", "4"]
+    assert [row["seed"] for row in rows[1:5]] == ["1", "2", "3", "4"]
+    assert rows[3]["value"] == "" and rows[3]["status"] == "failed: post: benches.py: time runs backwards"
+    assert rows[8]["figure"] == "offset_mv" and rows[8]["value"] == "1"
+
+    readme = (tmp_path / "doc" / "README.rst").read_text()
+    sfdr = [72.5, 81.0, 76.25]
+    sfdr_line = [line for line in readme.splitlines() if line.startswith("sfdr_db")][0]
+    words = sfdr_line.replace("(sample ", "").replace(")", "").split()
+    # figure, samples, failed, least and its sample, greatest and its sample, mean, sigma, no mismatch
+    assert words[1:7] == ["4", "1", "72.5", "1", "81", "2"]
+    assert float(words[7]) == pytest.approx(statistics.fmean(sfdr), rel=1e-5)
+    assert float(words[8]) == pytest.approx(statistics.stdev(sfdr), rel=1e-5)
+    assert words[9] == "1.5"
+    assert "- sfdr_db sample 3: failed: post: benches.py: time runs backwards." in readme
+    offset_line = [line for line in readme.splitlines() if line.startswith("offset_mv")][0]
+    assert "-13.5 (sample 1)" in offset_line and "4.25 (sample 2)" in offset_line
+
+
+@pytest.mark.parametrize("values, least, greatest", [
+    ([("1", 72.5), ("2", 81.0)], ("1", 72.5), ("2", 81.0)),
+    ([("1", 81.0), ("2", 72.5)], ("2", 72.5), ("1", 81.0)),
+])
+def test_spread_picks_extremes_in_either_order(values, least, greatest):
+    figures = sweeps.spread(values)
+    assert figures["least"] == least and figures["greatest"] == greatest
+    assert figures["sigma"] == pytest.approx(abs(81.0 - 72.5) / 2 ** 0.5)
+
+
+@pytest.mark.parametrize("first, second", [("70.5", "66.25"), ("66.25", "70.5")])
+def test_worst_tone_either_order(first, second):
+    rows = [{"sfdr_db": first, "status": "ok", "tone_mhz": "46.875"},
+            {"sfdr_db": "", "status": "failed: no run folder", "tone_mhz": "109.375"},
+            {"sfdr_db": second, "status": "ok", "tone_mhz": "484.375"}]
+    assert sweeps.worst_tone(rows, Path("tones.csv"))["sfdr_db"] == "66.25"
+
+
+def test_spread_of_one_value_raises():
+    with pytest.raises(sweeps.SweepError):
+        sweeps.spread([("1", 70.0)])
+
+
+@pytest.mark.parametrize("damage", ["no rows", "not generated", "columns", "garbled value"])
+def test_summary_of_a_damaged_csv_raises(tmp_path, damage):
+    steps = mismatch_steps(tmp_path)
+    csv_path = tmp_path / "doc" / "mismatch.csv"
+    sweeps.main(["mismatch", *map(str, steps), str(csv_path)])
+    lines = csv_path.read_text().splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    body = [line for line in lines if not line.startswith("#")]
+    if damage == "no rows":
+        lines = comments + body[:1]
+    elif damage == "not generated":
+        lines = lines[1:]
+    elif damage == "columns":
+        lines = comments + [body[0].replace("value", "level")] + body[1:]
+    else:
+        lines = comments + body[:3] + [body[3].replace("81", "8I")] + body[4:]
+    csv_path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.summary(csv_path.parent)
