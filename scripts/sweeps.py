@@ -30,7 +30,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.sampling import harmonic_fold  # noqa: E402
+from measure.sampling import folded_bin, harmonic_fold  # noqa: E402
 
 SCRIPT   = "scripts/sweeps.py"
 SAMPLES  = 64
@@ -312,7 +312,11 @@ def mismatch_rows(step):
     bench, corner = command["benches"][0], command["corners"][0]
     figure = MISMATCH_FIGURES[bench]
     rows, folders = [], []
-    for sample in ["nominal", *range(1, command["samples"] + 1)]:
+    # signoff runs the bench without mismatch too only where a row reads it so,
+    # and then reports that run on a line of its own
+    nominal = [line for line in run["log"].splitlines() if line.startswith(f"{bench} {corner}:")]
+    nominal_run = bool(nominal) or (command["out"] / "spec" / bench / corner).is_dir()
+    for sample in ["nominal"] * nominal_run + [*range(1, command["samples"] + 1)]:
         name = corner if sample == "nominal" else f"{corner}_sample_{sample}"
         result = read_folder(command["out"] / "spec" / bench / name, figure, run["status"])
         folders.append(result)
@@ -389,6 +393,14 @@ def spread(values):
             "sigma": statistics.stdev(numbers), "count": len(numbers)}
 
 
+def spur_order(signal_bin, spur_bin, highest=SAMPLES // 2):
+    """Lowest harmonic order that folds onto the spur's bin; None if none up to highest does."""
+    for order in range(2, highest + 1):
+        if folded_bin(order, signal_bin, SAMPLES) == spur_bin:
+            return order
+    return None
+
+
 def worst_tone(rows, path):
     """Row of least SFDR among the ok rows of one corner."""
     ok = [row for row in rows if row["status"] == "ok"]
@@ -431,6 +443,19 @@ def tones_section(path):
             lines.append(f"- {corner}: no tone gave a figure.")
         else:
             lines.append(f"- {corner}: least SFDR {worst['sfdr_db']} dB, at {worst['tone_mhz']} MHz.")
+    orders = {}
+    for row in rows:
+        if row["status"] == "ok":
+            order = spur_order(int(value_of(row, "bin", path)), int(value_of(row, "largest_spur_bin", path)))
+            orders.setdefault(order, []).append(f"{row['corner']} {row['tone_mhz']} MHz")
+    count = sum(len(runs) for runs in orders.values())
+    for order, runs in orders.items():
+        what = f"harmonic {order}" if order else "no harmonic up to the 32nd"
+        if len(orders) == 1:
+            lines.append(f"- The largest spur is {what} in each of the {count} runs that gave figures.")
+        else:
+            lines.append(f"- The largest spur is {what} in {len(runs)} of the {count} runs that gave figures: "
+                         f"{', '.join(runs)}.")
     failed = [row for row in rows if row["status"] != "ok"]
     lines.append(f"- Failed runs: {len(failed)} of {len(rows)}." if failed else
                  f"- Every one of the {len(rows)} runs gave its figures.")
@@ -449,7 +474,8 @@ def mismatch_section(path):
         ok = [(row["sample"], value_of(row, "value", path)) for row in samples if row["status"] == "ok"]
         failed = [row for row in samples if row["status"] != "ok"]
         nominal = [row for row in mine if row["sample"] == "nominal"]
-        nominal_text = nominal[0]["value"] if nominal and nominal[0]["status"] == "ok" else "failed"
+        nominal_text = ("not run" if not nominal else
+                        nominal[0]["value"] if nominal[0]["status"] == "ok" else "failed")
         if len(ok) < 2:
             table.append([figure, str(len(samples)), str(len(failed)), "", "", "", "", nominal_text])
         else:
@@ -481,7 +507,9 @@ def summary(folder):
              *tones_section(tones_csv), "",
              "Mismatch", "========", "",
              "Seeded mismatch samples at tt of the sfdr bench (sfdr_db) and of the offset bench",
-             "(offset_mv); the statistics are over the samples that gave a figure.", "",
+             "(offset_mv); the statistics are over the samples that gave a figure. No mismatch is the",
+             "run without mismatch that signoff makes beside the samples where a row reads the bench",
+             "so, and not run where none does.", "",
              *mismatch_section(mismatch_csv), ""]
     (folder / "README.rst").write_text("\n".join(lines))
 

@@ -137,7 +137,19 @@ def test_tone_rows_with_the_failure_kept(tmp_path):
     assert "- tt: least SFDR 80.5 dB, at 46.875 MHz." in readme
     assert "- ss_cold: least SFDR 75 dB, at 46.875 MHz." in readme
     assert "- Failed runs: 1 of 4." in readme
+    assert "- The largest spur is harmonic 3 in each of the 3 runs that gave figures." in readme
     assert "No run of make mismatch30 is recorded yet." in readme
+
+
+def test_spurs_of_different_harmonics_are_listed(tmp_path):
+    step = tone_step(tmp_path)
+    post = step / "out" / "spec" / "sfdr" / "tt_tone_484375000.0" / "post.log"
+    post.write_text(post.read_text().replace("spur_bin = 29", "spur_bin = 2"))
+    sweeps.main(["tones", str(step), str(tmp_path / "doc" / "tones.csv")])
+    readme = (tmp_path / "doc" / "README.rst").read_text()
+    assert "- The largest spur is harmonic 3 in 2 of the 3 runs that gave figures: tt 46.875 MHz, " \
+           "ss_cold 46.875 MHz." in readme
+    assert "- The largest spur is harmonic 2 in 1 of the 3 runs that gave figures: tt 484.375 MHz." in readme
 
 
 def test_missing_run_folder_is_a_failure(tmp_path):
@@ -229,10 +241,14 @@ def mismatch_steps(tmp_path, sfdr=SFDR_SAMPLES, offset=OFFSET_SAMPLES):
     steps = []
     for bench, figure, values in (("sfdr", "sfdr_db", sfdr), ("offset", "offset_mv", offset)):
         step, out = tmp_path / f"mismatch_{bench}", tmp_path / f"mismatch_{bench}" / "out"
+        # Only the sfdr bench has a row without mismatch, so only it has a run without
+        log = f"{bench} tt: {figure}=1.5\n" if bench == "sfdr" else ""
         write_step(step, f"signoff sim signoff/track_hold.toml {bench} --corner tt --samples {len(values)} -j 4 "
-                         f"--out {out}", status=1 if None in values else 0)
+                         f"--out {out}", status=1 if None in values else 0,
+                   log=log + f"{bench} tt mismatch: {figure}=-1..1\nNot a sign-off.\n")
         runs = out / "spec" / bench
-        write_folder(runs / "tt", {figure: 1.5})
+        if bench == "sfdr":
+            write_folder(runs / "tt", {figure: 1.5})
         for sample, value in enumerate(values, start=1):
             if value is None:
                 write_folder(runs / f"tt_sample_{sample}", post_error="time runs backwards", seed=sample)
@@ -251,11 +267,12 @@ def test_mismatch_rows_and_statistics(tmp_path):
     assert sum(line.startswith("# Command: signoff sim") for line in lines) == 2
 
     rows = read_rows(csv_path)
-    assert len(rows) == 10
+    assert len(rows) == 9
     assert [row["sample"] for row in rows[:5]] == ["nominal", "1", "2", "3", "4"]
     assert [row["seed"] for row in rows[1:5]] == ["1", "2", "3", "4"]
     assert rows[3]["value"] == "" and rows[3]["status"] == "failed: post: benches.py: time runs backwards"
-    assert rows[8]["figure"] == "offset_mv" and rows[8]["value"] == "1"
+    assert [row["sample"] for row in rows[5:]] == ["1", "2", "3", "4"]
+    assert rows[7]["figure"] == "offset_mv" and rows[7]["value"] == "1"
 
     readme = (tmp_path / "doc" / "README.rst").read_text()
     sfdr = [72.5, 81.0, 76.25]
@@ -269,6 +286,28 @@ def test_mismatch_rows_and_statistics(tmp_path):
     assert "- sfdr_db sample 3: failed: post: benches.py: time runs backwards." in readme
     offset_line = [line for line in readme.splitlines() if line.startswith("offset_mv")][0]
     assert "-13.5 (sample 1)" in offset_line and "4.25 (sample 2)" in offset_line
+    assert offset_line.endswith("not run")
+
+
+def test_run_without_mismatch_that_signoff_reports_but_left_no_folder_is_a_failure(tmp_path):
+    steps = mismatch_steps(tmp_path)
+    (steps[0] / "out" / "spec" / "sfdr" / "tt" / "post.log").unlink()
+    for name in ("run.log", "run.sp", "cells.spice"):
+        (steps[0] / "out" / "spec" / "sfdr" / "tt" / name).unlink()
+    (steps[0] / "out" / "spec" / "sfdr" / "tt").rmdir()
+    rows = sweeps.mismatch(steps)[2]
+    assert rows[0]["sample"] == "nominal"
+    assert rows[0]["status"] == "failed: no run folder (signoff sim exit status 1)"
+
+
+def test_missing_sample_is_a_failure(tmp_path):
+    steps = mismatch_steps(tmp_path)
+    folder = steps[1] / "out" / "spec" / "offset" / "tt_sample_4"
+    for path in folder.iterdir():
+        path.unlink()
+    folder.rmdir()
+    rows = sweeps.mismatch(steps)[2]
+    assert rows[-1]["sample"] == "4" and rows[-1]["status"].startswith("failed: no run folder")
 
 
 @pytest.mark.parametrize("values, least, greatest", [
@@ -287,6 +326,12 @@ def test_worst_tone_either_order(first, second):
             {"sfdr_db": "", "status": "failed: no run folder", "tone_mhz": "109.375"},
             {"sfdr_db": second, "status": "ok", "tone_mhz": "484.375"}]
     assert sweeps.worst_tone(rows, Path("tones.csv"))["sfdr_db"] == "66.25"
+
+
+@pytest.mark.parametrize("signal_bin, spur_bin, order", [(3, 9, 3), (31, 29, 3), (31, 2, 2), (19, 31, 5),
+                                                        (13, 1, 5), (7, 2, None)])
+def test_spur_named_by_its_harmonic(signal_bin, spur_bin, order):
+    assert sweeps.spur_order(signal_bin, spur_bin, highest=8) == order
 
 
 def test_spread_of_one_value_raises():
