@@ -5,14 +5,14 @@
 CONFIG   := signoff/track_hold.toml
 DRAWN    := signoff/input_buffer.toml signoff/sample_switch.toml
 CORNER   ?= tt
-BENCHES  := sfdr overdrive track hold noise function startup input_buffer clock_buffer bias_cell clock_dc clock_window
+BENCHES  := sfdr overdrive track hold noise function startup input_buffer clock_buffer bias_cell clock_dc clock_window model
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SWEEPS   := build/sweeps
 JOBS     ?= 4
 
-.PHONY: setup probes layout picture typical corners mismatch test table tones mismatch30 $(BENCHES)
+.PHONY: setup probes layout picture typical corners mismatch test table tones mismatch30 model_curves $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -90,3 +90,10 @@ mismatch30: setup layout
 	        --samples 30 -j $(JOBS) --out $(SWEEPS)/mismatch_$$bench/out || exit 1; \
 	done
 	$(PYTHON) scripts/sweeps.py mismatch $(SWEEPS)/mismatch_sfdr $(SWEEPS)/mismatch_offset doc/sweeps/mismatch.csv
+
+# Model SFDR and SNDR against frequency at tt and ss_cold, drawn with the
+# transistor points of make tones
+model_curves: setup layout
+	$(PYTHON) scripts/sweeps.py sim $(SWEEPS)/model -- signoff sim $(CONFIG) model --corner tt,ss_cold \
+	    -j 2 --out $(SWEEPS)/model/out
+	$(PYTHON) scripts/model_curves.py $(SWEEPS)/model doc/sweeps/tones.csv doc/sweeps/model.csv doc/model_curves.png

@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from measure import MeasureError
 from model import ModelError
 from model.track_hold import PERIOD, SAMPLES, Parameters, figures
 
@@ -26,7 +27,7 @@ def main(arguments=None):
             result = figures(model, tone)
             print(f"{tone / 1e6:10.3f} {result['sfdr_db']:8.2f} {result['sndr_db']:8.2f} {result['hd2_dbc']:8.2f} "
                   f"{result['hd3_dbc']:8.2f} {result['hd5_dbc']:8.2f}")
-    except (ModelError, OSError) as error:
+    except (ModelError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

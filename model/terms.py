@@ -6,6 +6,7 @@ from math import comb, exp
 
 import numpy as np
 
+from measure.sampling import amplitude_spectrum
 from model import ModelError
 
 
@@ -93,50 +94,19 @@ def follow(state, start, end, tau, step):
 # Spectrum of the held samples
 # ------------------------------------------------------------------------------
 
-def one_sided(samples):
-    # Bins below Nyquist are doubled and the Nyquist bin is not
-    samples = _finite("samples", samples)
-    length = len(samples)
-    if length < 4 or length % 2:
-        raise ModelError(f"{length} samples, expected an even record of four or more")
-    amplitudes = np.abs(np.fft.rfft(samples)) / length
-    amplitudes[1:length // 2] *= 2
-    return amplitudes
-
-
-def _signal(amplitudes, signal_bin):
-    if not 1 <= signal_bin < len(amplitudes) - 1:
-        raise ModelError(f"signal bin {signal_bin} outside 1 to {len(amplitudes) - 2}")
-    if amplitudes[signal_bin] == 0:
-        raise ModelError("no signal in the held samples")
-    return amplitudes[signal_bin]
-
-
-def sfdr_db(samples, signal_bin):
-    amplitudes = one_sided(samples)
-    signal = _signal(amplitudes, signal_bin)
-    spur = np.delete(amplitudes[1:], signal_bin - 1).max()
-    if spur == 0:
-        raise ModelError("no spur in the held samples")
-    return float(20 * np.log10(signal / spur))
-
-
 def sndr_db(samples, signal_bin, noise_rms):
     """Signal over every other non-DC bin and the held noise, by power."""
     if not noise_rms >= 0:
         raise ModelError(f"bad noise {noise_rms}")
-    amplitudes = one_sided(samples)
-    signal = _signal(amplitudes, signal_bin)
+    amplitudes = amplitude_spectrum(samples, signal_bin, len(samples))
+    signal = amplitudes[signal_bin]
+    if signal == 0:
+        raise ModelError("no signal in the held samples")
+
+    # A Nyquist bin is not doubled, so its power is its amplitude squared
     power = amplitudes ** 2 / 2
     power[-1] *= 2
     distortion = power[1:].sum() - power[signal_bin]
     if distortion + noise_rms ** 2 == 0:
         raise ModelError("neither distortion nor noise in the held samples")
     return float(10 * np.log10(signal ** 2 / 2 / (distortion + noise_rms ** 2)))
-
-
-def harmonic_bin(order, signal_bin, length):
-    """Bin of a harmonic of a coherent tone, folded into the first Nyquist zone."""
-    folded = order * signal_bin % length
-    return min(folded, length - folded)
-

@@ -9,8 +9,9 @@ from math import exp
 import numpy as np
 
 from measure.noise import BOLTZMANN, KELVIN
+from measure.sampling import held_harmonic_dbc, sfdr_db
 from model import ModelError
-from model.terms import evaluate, follow, harmonic_bin, sfdr_db, sndr_db
+from model.terms import evaluate, follow, sndr_db
 
 PERIOD     = 1e-9
 SAMPLES    = 64
@@ -217,12 +218,10 @@ def coherent_bin(frequency):
 def figures(parameters, frequency):
     signal_bin = coherent_bin(frequency)
     samples = held_samples(parameters, frequency)
-    spectrum = np.abs(np.fft.rfft(samples))
     result = {
-        "sfdr_db": sfdr_db(samples, signal_bin),
+        "sfdr_db": sfdr_db(samples, signal_bin, SAMPLES),
         "sndr_db": sndr_db(samples, signal_bin, parameters.noise_v),
     }
     for order in (2, 3, 5):
-        where = harmonic_bin(order, signal_bin, SAMPLES)
-        result[f"hd{order}_dbc"] = float(20 * np.log10(max(spectrum[where], 1e-300) / spectrum[signal_bin]))
+        result[f"hd{order}_dbc"] = held_harmonic_dbc(samples, signal_bin, SAMPLES, order)
     return result

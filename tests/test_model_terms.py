@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from model import ModelError
-from model.terms import (evaluate, fit_polynomial, follow, harmonic_amplitudes,
-                         harmonic_bin, harmonic_dbc, pole_tau, sfdr_db, single_pole, sndr_db)
+from model.terms import (evaluate, fit_polynomial, follow, harmonic_amplitudes, harmonic_dbc, pole_tau, single_pole,
+                         sndr_db)
 
 # ------------------------------------------------------------------------------
 # Static transfer
@@ -88,17 +88,6 @@ def tone(bin_, amplitude):
     return amplitude * np.cos(2 * np.pi * bin_ * INSTANTS / 64 + 0.3)
 
 
-@pytest.mark.parametrize("spur_bin", [2, 29])
-def test_sfdr_reads_the_largest_spur(spur_bin):
-    samples = tone(31, 0.3) + tone(spur_bin, 0.3e-3) + tone(5, 0.1e-3)
-    assert sfdr_db(samples, 31) == pytest.approx(60, abs=1e-9)
-
-
-def test_sfdr_counts_a_nyquist_spur_whole():
-    samples = tone(31, 0.3) + 0.3e-3 * np.cos(np.pi * INSTANTS)
-    assert sfdr_db(samples, 31) == pytest.approx(60, abs=1e-9)
-
-
 def test_sndr_adds_distortion_and_noise():
     samples = tone(31, 0.3) + tone(29, 0.3e-3)
     noise = 0.3e-3 / np.sqrt(2)
@@ -107,13 +96,12 @@ def test_sndr_adds_distortion_and_noise():
     assert sndr_db(tone(31, 0.3), 31, noise) == pytest.approx(60, abs=1e-9)
 
 
-@pytest.mark.parametrize("samples, signal_bin", [(np.zeros(64), 31), (tone(31, 0.3), 32), (tone(31, 0.3)[:63], 31),
-                                                 (np.full(64, np.nan), 31)])
-def test_spectrum_refuses_bad_records(samples, signal_bin):
+@pytest.mark.parametrize("noise", [-1e-3, np.nan])
+def test_sndr_refuses_bad_noise(noise):
     with pytest.raises(ModelError):
-        sfdr_db(samples, signal_bin)
+        sndr_db(tone(31, 0.3) + tone(29, 0.3e-3), 31, noise)
 
 
-@pytest.mark.parametrize("order, expected", [(2, 2), (3, 29), (5, 27), (7, 25)])
-def test_harmonics_fold_into_the_first_zone(order, expected):
-    assert harmonic_bin(order, 31, 64) == expected
+def test_sndr_counts_a_nyquist_spur_whole():
+    samples = tone(31, 0.3) + 0.3e-3 * np.cos(np.pi * INSTANTS)
+    assert sndr_db(samples, 31, 0.0) == pytest.approx(60 - 10 * np.log10(2), abs=1e-9)
