@@ -1,6 +1,6 @@
-==========================================
-Track-and-hold, 1 GS/s, differential: data
-==========================================
+=================================================
+1 GS/s differential track-and-hold: datasheet
+=================================================
 
 1 Description
 =============
@@ -25,8 +25,8 @@ Every figure below names its run and its kind: transistors with the input
 buffer and switch extracted from their layout (capacitance only) and the
 other blocks as schematic transistors ("extracted"), transistors with every
 block from its schematic ("schematic"), or the error model ("model").
-«CI» stands for the CI run of commit «COMMIT» on 2026-12-20 (`.ci/run` in a
-clean clone).
+Where no other run is named, a figure is from the CI run of commit b9c0db7
+on 2026-12-20 (``.ci/run`` in a clean clone), called the CI run below.
 
 2 Pins
 ======
@@ -58,8 +58,8 @@ are those at the pins, which equal a generator's amplitude into 50 ohm.
      - VIL 0.8 V, VIH 2.0 V, 100 kohm pull-down
    * - OUTP, OUTN
      - analog out
-     - Common mode as in the table below. 0.58 Vpp differential at full
-       scale (gain 0.58 to 0.60). 150 fF each.
+     - Common mode as in the table below. 0.56 to 0.60 Vpp differential
+       for a full-scale 484.375 MHz input. 150 fF each.
 
 With CLKP equal to CLKN, or with the clock pins open, the macro holds,
 because the clock buffer has an offset of V_T ln 3 toward hold and switches
@@ -71,9 +71,45 @@ VCC - 0.6 V.
 The output common mode follows VCC, less two Vbe and the input buffer's
 load drop, so it moves with supply one to one and falls as the Vbe rise
 when cold. Its value at zero input with TM high, from the function bench of
-«CI» (extracted), is given in the following table.
+the CI run (extracted), is given in the following table.
 
-«OUTPUT_CM_TABLE»
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCC (V)
+     - Temperature (C)
+     - Output common mode (V)
+     - Below VCC (V)
+   * - tt
+     - 3.300
+     - 27
+     - 1.262
+     - 2.038
+   * - ss_cold
+     - 3.135
+     - -20
+     - 1.030
+     - 2.105
+   * - ss_hot
+     - 3.135
+     - 85
+     - 1.196
+     - 1.939
+   * - ff_cold
+     - 3.465
+     - -20
+     - 1.346
+     - 2.119
+   * - ff_hot
+     - 3.465
+     - 85
+     - 1.506
+     - 1.959
+
+The common mode sits 1.94 to 2.12 V below VCC. It rises by about 0.16 V
+from -20 to 85 C at either supply, and process moves it by 0.02 V or less
+against VCC.
 
 3 Operating conditions
 ======================
@@ -105,12 +141,74 @@ resistor, capacitor and HBT, 3.135 V, -20 and 85 C) and ff_cold and ff_hot
 ===============
 
 The rows of the specification are given in the following table, with the
-worst value over the corners of «CI». The whole-macro rows simulate the
+worst value over the corners of the CI run. The whole-macro rows simulate the
 extracted input buffer and switch with the other blocks as schematic
 transistors. signoff's own table, in the README, calls these rows "met on
 the schematic" because a block in each bench is not drawn.
 
-«SPEC_TABLE»
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Kind
+   * - SFDR, 484.375 MHz, full scale, 64 held samples
+     - >= 50 dB
+     - 67.3 dB
+     - ss_cold
+     - extracted
+   * - SFDR with five mismatch samples
+     - >= 50 dB
+     - 73.8 dB
+     - ff_hot
+     - extracted
+   * - Track-mode -3 dB bandwidth
+     - >= 1.2 GHz
+     - 1.287 GHz
+     - ss_hot
+     - extracted
+   * - Hold-mode feedthrough, 484.375 MHz
+     - <= -50 dB
+     - -59.6 dB
+     - ss_hot
+     - extracted
+   * - Output noise in hold at 85 C
+     - <= 400 uV
+     - 307.8 uV
+     - ff
+     - extracted, estimate from .noise plus kT/C
+   * - Test-mode DC gain against sampled gain
+     - <= 1 %
+     - 0.42 %
+     - ff_hot
+     - extracted
+   * - Power at typical
+     - <= 80 mW
+     - 68.4 mW
+     - tt
+     - extracted
+   * - Model SFDR against transistor SFDR, 484.375 MHz
+     - <= 3 dB
+     - 1.37 dB
+     - tt
+     - model against extracted
+   * - Stretch: SFDR at typical
+     - >= 60 dB
+     - 81.2 dB
+     - tt
+     - extracted
+   * - Largest HBT Vce, every bench that checks it
+     - <= 1.5 V
+     - 1.421 V
+     - ff_cold
+     - extracted
+
+Every row is met. The project's own rows (hold leak, start-up, clock
+margins, doublet rows, offset and the rest) are in the README's results
+table of the same run.
 
 The model row compares the model's SFDR with the transistors' at typical.
 Off typical the model is optimistic: at ss_cold it reads 72.98 dB against
@@ -124,13 +222,61 @@ track phase (section 7.2).
 The model's SFDR and SNDR against input frequency at tt and ss_cold are
 drawn below with the transistors' SFDR at six coherent tones. The model
 curves come from ``make model_curves`` and the transistor points from
-``make tones``. Both runs are named in doc/sweeps/README.rst, and
-doc/sweeps/model.csv and doc/sweeps/tones.csv hold the numbers.
+``make tones``. doc/sweeps/model.csv and doc/sweeps/tones.csv hold the
+numbers and name their runs.
 
 .. image:: model_curves.png
    :alt: Model SFDR and SNDR against frequency with transistor SFDR points
 
-«CURVE_TEXT»
+The model's SFDR and the transistors' at the six tones are compared in the
+following table (model bench runs of commit cb91233, transistor runs of
+commit c2f7028, both with the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone (MHz)
+     - tt, model (dB)
+     - tt, transistors (dB)
+     - ss_cold, model (dB)
+     - ss_cold, transistors (dB)
+   * - 46.875
+     - 83.33
+     - 79.24
+     - 71.99
+     - 74.30
+   * - 109.375
+     - 82.76
+     - 79.68
+     - 72.17
+     - 73.89
+   * - 203.125
+     - 81.76
+     - 80.35
+     - 72.63
+     - 72.43
+   * - 296.875
+     - 81.20
+     - 78.52
+     - 73.14
+     - 73.44
+   * - 390.625
+     - 81.39
+     - 78.59
+     - 73.37
+     - 75.97
+   * - 484.375
+     - 82.55
+     - 81.18
+     - 72.98
+     - 67.34
+
+At tt the model is 1.4 to 4.1 dB optimistic, most at the lowest tone, where
+the transistors' held samples carry more third harmonic than the static
+curves of the test-mode sweep. At ss_cold it is within 2.6 dB at five tones
+and 5.6 dB optimistic at 484.375 MHz. The model's SNDR is 57.5 to 58.6 dB
+at both corners, set by the held noise (274 uV at tt and 246 uV at
+ss_cold, at the corner's own temperature) rather than by distortion.
 
 6 Input buffer
 ==============
@@ -163,15 +309,36 @@ pair comes from the emitter terms alone and the degeneration sets its width.
 The two offsets put the two transconductance peaks either side of zero, so
 that their sum is flat at zero input and its third-order term cancels. With
 the degeneration this strong, the flat region narrows as n grows, so n is 2
-rather than the near-4 of undegenerated pairs. The ballast term is fixed in
-temperature and the V_T term moves by 6 mV from -20 to 85 C, about 9 % of
-the offset, which the HD3 rows below show to be tolerable at both ends.
+rather than the near-4 of undegenerated pairs. The ballast term moves only
+with the resistor's temperature coefficient, and the V_T term moves by
+6 mV from -20 to 85 C, about 9 % of the offset, which the HD3 rows below
+show to be tolerable at both ends.
 
 The doublet's static HD3 over +-0.5 V differential, from the input_buffer
-bench of «CI» (extracted input buffer, ideal bias), is given in the
+bench of the CI run (extracted input buffer, ideal bias), is given in the
 following table.
 
-«DOUBLET_TABLE»
+.. list-table::
+   :header-rows: 1
+
+   * - Process corner
+     - HD3 at -20 C (dBc)
+     - HD3 at 85 C (dBc)
+   * - tt
+     - -75.5
+     - -76.4
+   * - ss (wcs resistor, capacitor and HBT, 3.135 V)
+     - -63.8
+     - -63.0
+   * - ff (bcs, 3.465 V)
+     - -64.9
+     - -64.5
+
+The limit of both rows is -62 dBc. The process corners cost 11 to 13 dB
+against tt. In the whole macro the static curve of the test-mode sweep is
+flatter than this bench's, -72.7 dBc at ss_cold (model bench at ss_cold,
+commit bc7a1fa), because the bench feeds the doublet an ideal reference
+instead of the bias cell.
 
 The half-tail sinks fall to 0.72 V at ss_cold at 1.5 times full scale,
 below the 0.8 V that a unit sink needs, so the cold HD3 row has about 1 dB
@@ -188,9 +355,36 @@ analysis. It is the track-mode .noise at the hold nodes from every source
 but the SEF and R_d, integrated to 50 GHz because sampling folds all of it
 into the first Nyquist zone, plus 2kT/C_h for the sampling, plus the
 hold-mode output noise integrated to 5 GHz. The parts at 85 C from the
-noise bench of «CI» (extracted) are given in the following table.
+noise bench of the CI run (extracted) are given in the following table.
 
-«NOISE_TABLE»
+.. list-table::
+   :header-rows: 1
+
+   * - Part (uV rms, differential)
+     - ss, 3.135 V
+     - tt, 3.3 V
+     - ff, 3.465 V
+   * - Track noise at the hold nodes, to 50 GHz
+     - 232.5
+     - 243.4
+     - 256.4
+   * - Sampling, 2kT/C_h
+     - 86.8
+     - 90.5
+     - 95.0
+   * - Hold-mode output noise, to 5 GHz
+     - 144.6
+     - 142.7
+     - 141.2
+   * - Held noise (limit 400)
+     - 287.2
+     - 296.3
+     - 307.8
+
+C_h is the hold node's capacitance in hold at 100 MHz: 1.31 pF at ss,
+1.21 pF at tt and 1.10 pF at ff, including the SEF's and the dummies'
+junctions. The track noise is the largest part, and grows at ff because the
+track pole rises with the bandwidth.
 
 7.2 Distortion
 --------------
@@ -256,23 +450,25 @@ the design notes (section 4.4) beside it.
      - Thirty samples
      - Hand estimate
    * - Mean
-     - «OFFSET_MEAN» mV
+     - 1.94 mV
      - 0
    * - Sigma
-     - «OFFSET_SIGMA» mV
+     - 9.09 mV
      - 7.6 mV
    * - Least and greatest
-     - «OFFSET_RANGE» mV
+     - -14.07 and 18.52 mV
      -
 
 The samples' sigma is above the hand estimate, and the offset row's
 +-23 mV limit is about 2.5 sigma of the samples, so some parts would fall
-outside it. The same samples gave an SFDR of «SFDR_MISMATCH» at 484.375 MHz.
+outside it. The same samples gave an SFDR of 77.55 to 82.18 dB at 484.375 MHz (mean
+80.49 dB, sigma 1.18 dB).
 
 In test mode (TM at or above 2.0 V) the switch stays on and the output
 follows the input at DC. A tester sweeps the input over +-0.5 V
-differential and fits a straight line: its slope is the gain (0.58 to 0.60
-over the corners) and its intercept over the slope the input offset. The
+differential and fits a straight line: its slope is the gain (0.597 to
+0.609 over the corners in the CI run's function bench) and its intercept
+over the slope the input offset. The
 test-mode gain agrees with the sampled gain at 1 GS/s within the figure of
 the testmode_gain row above, so the DC gain stands for the sampled one.
 
@@ -293,7 +489,7 @@ cells pass DRC and LVS in their own sign-off configurations.
 10 Not met or not built
 =======================
 
-Every binding row of the specification is met in «CI». What is still open
+Every binding row of the specification is met in the CI run. What is still open
 is the following.
 
 - The wires between the blocks are estimated loads in the top level,

@@ -420,9 +420,21 @@ table.
 
 Three sigma is 22.7 mV, so the row allows +-23 mV. The five samples at tt
 gave 0.85, -6.44, 4.37, 14.16 and 5.13 mV (seeds 1 to 5), an rms of 7.6 mV,
-and the same seeds at ff_hot gave 1.00, -6.61, 4.60, 15.62 and 6.49 mV. With
+and the same seeds at ff_hot gave 1.00, -6.61, 4.60, 15.62 and 6.49 mV.
+Since the switch was re-split (1.8), the same seeds give 4.29, 2.27,
+-13.77, -2.24 and 1.59 mV at tt (CI runs of commits 051fcbc and later). With
 the measured bleed mismatch the estimate would be 8.2 mV, so the row has
 little margin for a sample near three sigma.
+
+4.5 Offset wider than the estimate
+----------------------------------
+
+Thirty seeded samples at tt (make mismatch30, extracted core) gave an
+untrimmed offset of -14.07 to 18.52 mV with a sigma of 9.09 mV, against the
+7.6 mV of the hand estimate in 4.4, or 8.2 mV with the measured bleed
+mismatch. The +-23 mV of the offset row is then about 2.5 sigma, and the
+five samples of the row are all within it. The source of the extra spread
+was not looked into, and it stays on the pending list.
 
 5 Layout
 ========

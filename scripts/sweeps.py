@@ -2,17 +2,6 @@
 # ==============================================================================
 # sweeps.py    Runs a long sweep and writes its results into doc/sweeps/
 # ==============================================================================
-#
-#   sweeps.py sim STEP -- signoff sim ...    runs the command, keeps its log and names the run
-#   sweeps.py tones STEP CSV                 tone sweep of the sfdr bench, one row per corner and tone
-#   sweeps.py mismatch STEP [STEP ...] CSV   mismatch samples of the sfdr and offset benches
-#   sweeps.py summary FOLDER                 FOLDER/README.rst from the CSV files beside it
-#
-# tones and mismatch rewrite README.rst beside their CSV file too, and exit 1
-# when a run failed, after writing it down.
-#
-# A run that failed is written as a failure with its reason. Output that can't
-# be read (a missing file, a garbled figure, a run that says nothing) raises.
 
 import argparse
 import csv
