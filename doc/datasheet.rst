@@ -212,8 +212,8 @@ table of the same run.
 
 The model row compares the model's SFDR with the transistors' at typical.
 Off typical the model is optimistic: at ss_cold it reads 72.98 dB against
-the transistors' 67.34 dB (model bench at ss_cold outside CI, commit
-bc7a1fa), because it leaves out what L carries out of its clamp at each
+the transistors' 67.34 dB (make model_curves at commit cb91233,
+outside CI), because it leaves out what L carries out of its clamp at each
 track phase (section 7.2).
 
 5 SNDR and SFDR against frequency
@@ -336,9 +336,10 @@ following table.
 
 The limit of both rows is -62 dBc. The process corners cost 11 to 13 dB
 against tt. In the whole macro the static curve of the test-mode sweep is
-flatter than this bench's, -72.7 dBc at ss_cold (model bench at ss_cold,
-commit bc7a1fa), because the bench feeds the doublet an ideal reference
-instead of the bias cell.
+flatter than this bench's, -72.7 dBc at ss_cold (make model_curves at
+commit cb91233). The bench feeds the doublet an ideal reference and
+cascode level where the macro has its bias cell; the difference between
+the two figures was not looked into.
 
 The half-tail sinks fall to 0.72 V at ss_cold at 1.5 times full scale,
 below the 0.8 V that a unit sink needs, so the cold HD3 row has about 1 dB
@@ -383,21 +384,23 @@ noise bench of the CI run (extracted) are given in the following table.
 
 C_h is the hold node's capacitance in hold at 100 MHz: 1.31 pF at ss,
 1.21 pF at tt and 1.10 pF at ff, including the SEF's and the dummies'
-junctions. The track noise is the largest part, and grows at ff because the
-track pole rises with the bandwidth.
+junctions. The track noise is the largest part, and is largest at ff,
+where C_h is smallest and the track pole highest.
 
 7.2 Distortion
 --------------
 
-At 484.375 MHz the third harmonic sets the SFDR at every corner. In the
+The third harmonic sets the SFDR at every tone of make tones, at tt and
+ss_cold. In the
 transistors at tt it is made as follows, from one-off runs on the extracted
-core at commit 368b8c4 (outside CI): in a run in track (TM high) it is
+core with the circuits of commit 8d621c6, which later commits leave
+unchanged (outside CI): in a run in track (TM high) it is
 -76.0 dBc at L, -80.5 dBc at the SEF emitter and -80.3 dBc at the output;
 clocked, it is -80.1 dBc at L just before the edge and -81.2 dBc in the
-held output. The model's terms at tt (model bench of commit bc7a1fa) are
-given in the following table. Each term is the change in the third
-harmonic when it is added to the ones above it, and the terms add as
-vectors.
+held output. The model's terms at tt (parameters of make model_curves at
+commit cb91233) are given in the following table. Each term is the change
+in the third harmonic when it is added to the ones above it, and the terms
+add as vectors.
 
 .. list-table::
    :header-rows: 1
