@@ -83,13 +83,14 @@ The following table gives the twelve findings of the first review.
      - Third-order terms land in one bin and add by amplitude
      - serious
      - Distortion budget summed in phase
-     - The error model, not built yet (on the pending list)
+     - The error model, whose terms add as vectors (datasheet section 7.2),
+       and row model_sfdr at tt
    * - 9
      - The planted fault "C_ff wired to its own side" leaves feedthrough
        passing
      - serious
      - That fault is aimed at the testmode_gain row
-     - The fault entry, not planted yet (on the pending list)
+     - Fault cff_own_side, caught by row testmode_gain
    * - 10
      - With the clock stopped in hold, droop turns the SEF back on after about
        13 ns at ss_hot
@@ -155,9 +156,9 @@ The following table gives the five cases of the second review.
        defined as magnitudes, so an error of the other sign passes
      - serious
      - Held. gain_error_pct is the absolute difference, and its tests cover
-       an error of either sign. The model is not built yet, and its figure is
-       to be defined as an absolute difference too
-     - tests/test_transfer.py; the model row on the pending list
+       an error of either sign. The model's sfdr_error_db is the absolute
+       difference too, and its tests cover both orders
+     - tests/test_transfer.py, tests/test_model.py; row model_sfdr
    * - 5
      - A bias cell that never starts passes both start-up rows, because
        settling is measured against its own final (leakage) value
