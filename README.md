@@ -115,8 +115,11 @@ and its planted fault each add a model bench run at tt (about 6 minutes of
 wall time, its five simulations side by side). The CI run of commit
 b9c0db7, the first with them, took 3812 s (2270 s for the rows and 1462 s
 for the three faults), but for its first half hour it shared the 8 cores
-with four simulations of the long sweeps, so its time does not show the
-run alone.
+with four simulations of the long sweeps. A second CI run, of commit
+7a7e265 (the same circuits, benches and model, with the records and
+documents added), ran alone and took 2934 s: 1548 s for the rows and
+1320 s for the faults, with every figure as in the first. The whole run is
+therefore about 49 minutes on 8 cores, well over the 30-minute aim.
 
 Open items, including every row that is not met yet and every part of the
 specification not built yet, are listed with their reasons in
