@@ -14,7 +14,7 @@ from measure.clock import crossing, falling, rising, smallest_where, value_at
 from measure.netlist import hbts, read_library
 from measure.noise import hold_noise_uv, integrate_density
 from measure.report import main
-from measure.sampling import (fit_sine, harmonic_fold, held_harmonic_dbc, held_samples, hold_change_pct,
+from measure.sampling import (coherent_bin, fit_sine, harmonic_fold, held_harmonic_dbc, held_samples, hold_change_pct,
                                largest_spur_bin, read_spread_db, sample_error_pct, sfdr_db)
 from measure.spicedata import column, read_raw, read_table, voltage
 from measure.transfer import gain_error_pct, harmonic_dbc, input_offset_mv, testmode_gain
@@ -82,11 +82,7 @@ def sfdr_tone():
             frequency = float(text)
         except ValueError:
             raise MeasureError(f"SIGNOFF_TONE is {text!r}") from None
-    cycles = frequency * SAMPLES * PERIOD
-    signal_bin = round(cycles) if np.isfinite(cycles) else 0
-    if abs(cycles - signal_bin) > 1e-9 or signal_bin % 2 == 0 or not 1 <= signal_bin <= SAMPLES // 2 - 1:
-        raise MeasureError(f"tone {frequency:.6g} Hz is not an odd coherent bin of {SAMPLES} samples")
-    return frequency, signal_bin
+    return frequency, coherent_bin(frequency, PERIOD, SAMPLES)
 
 
 def corner_value(name):

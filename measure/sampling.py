@@ -56,6 +56,15 @@ def sfdr_db(samples, signal_bin, length):
     return float(20 * np.log10(fundamental / spur))
 
 
+def coherent_bin(frequency, period, length):
+    """Bin of a tone that falls on an odd bin of length samples below Nyquist."""
+    cycles = frequency * length * period
+    signal_bin = round(cycles) if np.isfinite(cycles) else 0
+    if abs(cycles - signal_bin) > 1e-9 or signal_bin % 2 == 0 or not 1 <= signal_bin <= length // 2 - 1:
+        raise MeasureError(f"tone {frequency:.6g} Hz is not an odd coherent bin of {length} samples")
+    return signal_bin
+
+
 def folded_bin(order, signal_bin, length):
     """Bin of the order-th harmonic of signal_bin, folded into 0 to length / 2."""
     if order < 1 or length < 2:

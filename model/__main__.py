@@ -22,9 +22,9 @@ def main(arguments=None):
     try:
         model = Parameters.from_json(options.parameters.read_text())
         tones = [tone * 1e6 for tone in options.tone] if options.tone else TONES
+        results = [(tone, figures(model, tone)) for tone in tones]
         print(f"{'tone_mhz':>10} {'sfdr_db':>8} {'sndr_db':>8} {'hd2_dbc':>8} {'hd3_dbc':>8} {'hd5_dbc':>8}")
-        for tone in tones:
-            result = figures(model, tone)
+        for tone, result in results:
             print(f"{tone / 1e6:10.3f} {result['sfdr_db']:8.2f} {result['sndr_db']:8.2f} {result['hd2_dbc']:8.2f} "
                   f"{result['hd3_dbc']:8.2f} {result['hd5_dbc']:8.2f}")
     except (ModelError, MeasureError, OSError) as error:

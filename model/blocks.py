@@ -114,8 +114,8 @@ def hold_probe(log):
 def sef_current(log):
     """Emitter current of one side's SEF in track, from the operating point.
 
-    A sef line names one unit and its emitter current, which flows out of
-    the device and so is negative. The units of both sides are listed.
+    A sef line holds one unit's emitter current, which flows out of the
+    device and so is negative. The units of both sides are listed.
     """
     currents = [-value for value in _echoed(log, "sef", 1)[:, 0]]
     if len(currents) != 8 or min(currents) <= 0:

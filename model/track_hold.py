@@ -8,6 +8,7 @@ from math import exp
 
 import numpy as np
 
+from measure import MeasureError, sampling
 from measure.noise import BOLTZMANN, KELVIN
 from measure.sampling import held_harmonic_dbc, sfdr_db
 from model import ModelError
@@ -208,11 +209,10 @@ def held_samples(parameters, frequency, amplitude=FULL_SCALE, read_delay=READ_DE
 # ------------------------------------------------------------------------------
 
 def coherent_bin(frequency):
-    cycles = frequency * SAMPLES * PERIOD
-    signal_bin = int(round(cycles))
-    if abs(cycles - signal_bin) > 1e-6 or not 1 <= signal_bin < SAMPLES // 2 or np.gcd(signal_bin, SAMPLES) != 1:
-        raise ModelError(f"{frequency:.6g} Hz is no coherent tone of {SAMPLES} samples at {1 / PERIOD:.4g} S/s")
-    return signal_bin
+    try:
+        return sampling.coherent_bin(frequency, PERIOD, SAMPLES)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def figures(parameters, frequency):

@@ -19,7 +19,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.sampling import folded_bin, harmonic_fold  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.sampling import coherent_bin, folded_bin, harmonic_fold  # noqa: E402
 
 SCRIPT   = "scripts/sweeps.py"
 SAMPLES  = 64
@@ -232,11 +233,10 @@ def describe_netlists(runs):
 # ------------------------------------------------------------------------------
 
 def tone_bin(frequency):
-    cycles = frequency * SAMPLES * PERIOD
-    signal_bin = round(cycles)
-    if abs(cycles - signal_bin) > 1e-9 or signal_bin % 2 == 0 or not 1 <= signal_bin <= SAMPLES // 2 - 1:
-        raise SweepError(f"tone {frequency:.6g} Hz is not an odd coherent bin of {SAMPLES} samples")
-    return signal_bin
+    try:
+        return coherent_bin(frequency, PERIOD, SAMPLES)
+    except MeasureError as error:
+        raise SweepError(str(error)) from None
 
 
 def number(value):
