@@ -2,7 +2,7 @@
 # terms.py    Error terms of the track-and-hold model
 # ==============================================================================
 
-from math import comb, exp
+from math import exp
 
 import numpy as np
 
@@ -34,34 +34,6 @@ def fit_polynomial(x, y, degree):
 
 def evaluate(coefficients, x):
     return np.polynomial.polynomial.polyval(x, _finite("coefficients", coefficients))
-
-
-def harmonic_amplitudes(coefficients, amplitude, count):
-    """Harmonics 0 to count of y(A cos wt) for a polynomial y.
-
-    cos^k = 2^(1-k) sum_j C(k, j) cos((k - 2j) wt) over j < k/2, plus
-    C(k, k/2) / 2^k at DC for even k.
-    """
-    coefficients = _finite("coefficients", coefficients)
-    if not amplitude > 0 or count < 1:
-        raise ModelError(f"bad amplitude {amplitude} or harmonic count {count}")
-    harmonics = np.zeros(count + 1)
-    for power, coefficient in enumerate(coefficients):
-        scale = coefficient * amplitude ** power
-        for j in range(power // 2 + 1):
-            order = power - 2 * j
-            if order > count:
-                continue
-            share = comb(power, j) / 2 ** power if order == 0 else comb(power, j) / 2 ** (power - 1)
-            harmonics[order] += scale * share
-    return harmonics
-
-
-def harmonic_dbc(coefficients, amplitude, order):
-    harmonics = harmonic_amplitudes(coefficients, amplitude, order)
-    if harmonics[1] == 0:
-        raise ModelError("no fundamental through the polynomial")
-    return float(20 * np.log10(max(abs(harmonics[order]), 1e-300) / abs(harmonics[1])))
 
 
 # ------------------------------------------------------------------------------

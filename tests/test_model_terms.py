@@ -6,27 +6,11 @@ import numpy as np
 import pytest
 
 from model import ModelError
-from model.terms import (evaluate, fit_polynomial, follow, harmonic_amplitudes, harmonic_dbc, pole_tau, single_pole,
-                         sndr_db)
+from model.terms import fit_polynomial, follow, pole_tau, single_pole, sndr_db
 
 # ------------------------------------------------------------------------------
 # Static transfer
 # ------------------------------------------------------------------------------
-
-
-@pytest.mark.parametrize("cubic", [-0.04, 0.04])
-def test_pure_cubic_gives_textbook_hd3(cubic):
-    amplitude = 0.5
-    expected = 20 * np.log10(abs(cubic) * amplitude ** 3 / 4 / (0.6 * amplitude + 3 * cubic * amplitude ** 3 / 4))
-    assert harmonic_dbc([0, 0.6, 0, cubic], amplitude, 3) == pytest.approx(expected, abs=1e-9)
-
-
-def test_harmonics_match_a_sampled_sine():
-    coefficients = [0.1, 0.6, 0.02, -0.05, 0.01, 0.003]
-    phase = 2 * np.pi * np.arange(64) / 64
-    spectrum = np.abs(np.fft.rfft(evaluate(coefficients, 0.4 * np.cos(phase)))) / 64
-    spectrum[1:] *= 2
-    assert np.abs(harmonic_amplitudes(coefficients, 0.4, 5)) == pytest.approx(spectrum[:6], abs=1e-12)
 
 
 def test_fit_recovers_a_polynomial():
