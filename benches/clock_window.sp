@@ -18,9 +18,9 @@ VCCB  vccb  0 {vdd}
 VCCL  vccl  0 {vdd}
 
 * stand-in for the bias cell: 50 uA into one diode-connected unit sink
-IREF  vccl  vbn  50u
-XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u
-XRREF sref 0 0 rppd w=1u l=15.4u
+IREF  vccl  vbn  366.7u
+XMREF vbn vbn sref 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRREF sref 0 0 rppd w=2u l=3.92u
 
 * ------------------------------------------------------------------------------
 * Generators, 50 ohm per side

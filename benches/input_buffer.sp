@@ -10,16 +10,17 @@ Input buffer testbench
 * An ideal 50 uA unit reference and an ideal cascode level stand in for the
 * bias cell, so this bench sees the doublet alone.
 Vcc   vcc 0 {vdd}
-Iref  vcc vbn 50u
-XMref vbn vbn tref 0 sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u
-XRref tref 0 0 rppd w=1u l=15.3u
+Iref  vcc vbn 366.7u
+XMref vbn vbn tref 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRref tref 0 0 rppd w=2u l=3.92u
 Vcasc vcc vcasc 0.30
 
 * ------------------------------------------------------------------------------
 * Source, 50 ohm per side
 * ------------------------------------------------------------------------------
 
-Vcm   cm  0 {vdd-1.10}
+.param cm_drop = 1.10
+Vcm   cm  0 {vdd-cm_drop}
 Vsp   sp  cm 0
 Esn   sn  cm cm sp 1
 Rsp   sp  inp 50

@@ -12,12 +12,12 @@ Sample switch testbench
 * Ideal 50 uA references and ideal levels stand in for the bias cell, and
 * the clock buffer's settled levels for its outputs.
 Vcc    vcc 0 {vdd}
-Iref   vcc vbn 50u
-XMref  vbn vbn tref 0 sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u
-XRref  tref 0 0 rppd w=1u l=15.3u
-Iptat  vcc vbn_ptat 50u
-XMptat vbn_ptat vbn_ptat tptat 0 sg13_hv_nmos w=2u l=1u ng=1 as=1e-12 ad=1e-12 ps=5u pd=5u
-XRptat tptat 0 0 rppd w=1u l=15.3u
+Iref   vcc vbn 366.7u
+XMref  vbn vbn tref 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRref  tref 0 0 rppd w=2u l=3.92u
+Iptat  vcc vbn_ptat 366.7u
+XMptat vbn_ptat vbn_ptat tptat 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRptat tptat 0 0 rppd w=2u l=3.92u
 Vcasc  vcc vcasc 0.30
 Vcasch vcc vcasc_hold 0.65
 Vtrack vcc ck_track 1.40

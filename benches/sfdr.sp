@@ -13,7 +13,10 @@ SFDR testbench
 
 Vcc   vcc 0 {vdd}
 
-Vcm   cm  0 {vdd-1.10}
+* The input common mode sits cm_drop below VCC. The window's edges are
+* reached with --at cm_drop=1.05 and 1.15.
+.param cm_drop = 1.10
+Vcm   cm  0 {vdd-cm_drop}
 * The tone is a coherent bin of the 64 held samples. A sweep sets it with
 * --at tone=VALUE, and the post reads the same 484.375 MHz when none is set.
 .param tone = 484.375e6

@@ -92,7 +92,7 @@ let fref_settle = vecmax(time * fref_out * framped) - 100n
 let fptat_settle = vecmax(time * fptat_out * framped) - 100n
 let fast_settle_us = 1e6 * max(max(fref_settle, fptat_settle), 0)
 let fast_bias_ua = 1e6 * fref_final
-let fast_error_pct = 100 * abs(fref_final - 50u) / 50u
+let fast_error_pct = 100 * abs(fref_final - 366.7u) / 366.7u
 
 * largest hbt vce once vcc is final
 let vce_core1 = v(xdut.ncore1)
@@ -103,7 +103,7 @@ let vce_max_v = max(vce_max_v, vecmax(vce_vbe * (time ge 10u)))
 
 let bias_ua = 1e6 * ref_final
 let ptat_ua = 1e6 * ptat_final
-let bias_error_pct = 100 * abs(ref_final - 50u) / 50u
+let bias_error_pct = 100 * abs(ref_final - 366.7u) / 366.7u
 
 * A dead cell leaves currents near leakage, which would make the band and the
 * overshoot meaningless, so those figures are withheld.

@@ -44,6 +44,11 @@ TOP       = "track_hold"
 TOP_NETS  = ["vcc", "0", "inp", "inn", "clkp", "clkn", "tm", "outp", "outn"]
 BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_hv_nmos[ids]"
 
+# Held reads of the hold_gain bench, three at each DC level: edges 3 to 5 ns
+# before the input steps, 8 to 10 ns after it
+HOLD_GAIN_EDGES = (3e-9, 8e-9)
+HOLD_GAIN_READS = 3
+
 # TM input levels of the pin table
 TM_LOW  = 0.8
 TM_HIGH = 2.0
@@ -165,6 +170,34 @@ def function(folder):
         "offset_mv":        offset,
         "vce_max_v":        max(vce_dc, vce_tran),
         "bias_ua":          bias_ua(names, table),
+    }
+
+
+def hold_gain(folder):
+    names, table = read_table(folder / "hold_gain_dc.dat")
+    vin = differential(names, table, "inp", "inn")
+    vout = differential(names, table, "outp", "outn")
+    if len(vin) != 2 or vin[0] == vin[1]:
+        raise MeasureError(f"hold_gain_dc.dat holds {len(vin)} test-mode points, expected two levels")
+    gain_dc = float((vout[1] - vout[0]) / (vin[1] - vin[0]))
+
+    names, table = read_table(folder / "hold_gain_tran.dat")
+    time = table[:, 0]
+    output = differential(names, table, "outp", "outn")
+    applied = differential(names, table, "inp", "inn")
+    held, level = [], []
+    for first_edge in HOLD_GAIN_EDGES:
+        held.append(held_samples(time, output, first_edge, PERIOD, READ_DELAY, HOLD_GAIN_READS).mean())
+        level.append(held_samples(time, applied, first_edge, PERIOD, READ_DELAY, HOLD_GAIN_READS).mean())
+    if level[0] == level[1]:
+        raise MeasureError("the clocked run holds one input level only")
+    gain_sampled = float((held[1] - held[0]) / (level[1] - level[0]))
+
+    return {
+        "gain_error_pct": gain_error_pct(gain_dc, gain_sampled),
+        "testmode_gain":  gain_dc,
+        "sampled_gain":   gain_sampled,
+        "bias_ua":        bias_ua(names, table),
     }
 
 
@@ -391,7 +424,7 @@ def input_buffer(folder):
 
 
 BENCHES = {"input_buffer": input_buffer, "sfdr": sfdr, "overdrive": overdrive, "function": function, "hold": hold,
-           "noise": noise, "clock_dc": clock_dc, "clock_window": clock_window, "offset": offset}
+           "hold_gain": hold_gain, "noise": noise, "clock_dc": clock_dc, "clock_window": clock_window, "offset": offset}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -62,19 +62,19 @@ XCVBE   nvbe       vss                  cap_cmim w=18u l=18u                    
 * Outputs
 * ------------------------------------------------------------------------------
 
-* constant current, one PTAT and two Vbe/R units
-XMP5    vbn        pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMP6A   vbn        pctat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMP6B   vbn        pctat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMREF   vbn        vbn      sref   vss  sg13_hv_nmos w=2u  l=1u ng=1 as=1p  ad=1p  ps=5u  pd=5u   $ unit sink
-XRREF   sref       vss      vss         rppd w=1u l=15.3u                                        $ unit sink, 4.00 kohm
+* constant current, one PTAT and two Vbe/R units, each 22/3 of the core's own
+XMP5    vbn        pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
+XMP6A   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
+XMP6B   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
+XMREF   vbn        vbn      sref   vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
+XRREF   sref       vss      vss         rppd w=2u l=3.92u                                        $ unit resistor, 545 ohm
 
-* PTAT, three PTAT units
-XMP7A   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMP7B   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMP7C   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=8u  l=2u ng=1 as=4p  ad=4p  ps=17u pd=17u  $ unit
-XMPTAT  vbn_ptat   vbn_ptat sptat  vss  sg13_hv_nmos w=2u  l=1u ng=1 as=1p  ad=1p  ps=5u  pd=5u   $ unit sink
-XRPTATS sptat      vss      vss         rppd w=1u l=15.3u                                        $ unit sink, 4.00 kohm
+* PTAT, three PTAT units, each 22/3 of the core's own
+XMP7A   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
+XMP7B   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
+XMP7C   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
+XMPTAT  vbn_ptat   vbn_ptat sptat  vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
+XRPTATS sptat      vss      vss         rppd w=2u l=3.92u                                        $ unit resistor, 545 ohm
 
 * decoupling
 XCPG    vcc        pgate                cap_cmim w=26u l=26u                                     $ 1 pF, holds Vsg through supply steps
@@ -89,10 +89,10 @@ XCVPT   vbn_ptat   vss                  cap_cmim w=36u l=36u                    
 
 * The string is sized with the full base load on every level (30 and
 * 10 uA). With no load the drops fall by 6 to 13 %.
-XRCASC  vcc        vcasc    vss         rppd w=2u l=4.8u                                         $ 300 mV at 455 uA
-XRHOLD  vcasc      vcasc_hold vss       rppd w=2u l=6.08u                                        $ 350 mV at 425 uA
-XMLVL   vcasc_hold vbn      slvl   vss  sg13_hv_nmos w=16u l=1u ng=8 as=8p  ad=8p  ps=33u pd=33u  $ eight unit sinks, 415 uA at 2.6 V
-XRLVL   slvl       vss      vss         rppd w=8u l=15.3u                                        $ eight unit sinks
+XRCASC  vcc        vcasc    vss         rppd w=2u l=5.42u                                        $ 300 mV at 407 uA
+XRHOLD  vcasc      vcasc_hold vss       rppd w=2u l=6.9u                                         $ 350 mV at 377 uA
+XMLVL   vcasc_hold vbn      slvl   vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
+XRLVL   slvl       vss      vss         rppd w=2u l=3.92u                                        $ unit resistor
 XCCASC  vcc        vcasc                cap_cmim w=36u l=36u                                     $ 2 pF
 XCHOLD  vcc        vcasc_hold           cap_cmim w=36u l=36u                                     $ 2 pF
 

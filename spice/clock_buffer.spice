@@ -23,9 +23,9 @@ XCBF  vbf      vss      cap_cmim w=20u l=20u       ; 0.6 pF, 10 ns with XRBF
 XRTP  clkp     ckcm     vss rppd w=8u l=1.27u      ; 50 ohm
 XRTN  clkn     ckcm     vss rppd w=8u l=1.27u      ; as XRTP
 XCTC  vcc      ckcm     cap_cmim w=26u l=26u       ; 1 pF
-XRCB  vcc      ckcm     vss rppd w=1u l=23u        ; 6 kohm, 0.3 V at 50 uA
-XMCB  ckcm     vbf      scb vss sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u  ; one unit, 50 uA
-XRCS  scb      vss      vss rppd w=1u l=15.4u      ; unit degeneration
+XRCB  vcc      ckcm     vss rppd w=1u l=25.1u      ; 6.5 kohm, 0.3 V at 46 uA
+XMCB  ckcm     vbf      scb vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; an eighth of a unit, 46 uA
+XRCS  scb      vss      vss rppd w=1u l=16.6u      ; 8 unit resistors
 
 * ------------------------------------------------------------------------------
 * Stage 1
@@ -34,9 +34,9 @@ XRCS  scb      vss      vss rppd w=1u l=15.4u      ; unit degeneration
 * loads
 * The common resistor drops stage 2's bases by 0.1 V. That raises the Vce of
 * the conducting stage 2 device, which is only Vbe - 0.4 V when hot.
-XR1C  vcc      n1c      vss rppd w=4u l=2.3u       ; 167 ohm, 0.1 V at 0.6 mA
-XR1P  n1c      n1p      vss rppd w=2u l=4.0u       ; 550 ohm, 0.33 V swing at 0.6 mA
-XR1N  n1c      n1n      vss rppd w=2u l=4.0u       ; as XR1P
+XR1C  vcc      n1c      vss rppd w=4u l=1.83u      ; 136 ohm, 0.1 V at 0.73 mA
+XR1P  n1c      n1p      vss rppd w=2u l=3.2u       ; 450 ohm, 0.33 V swing at 0.73 mA
+XR1N  n1c      n1n      vss rppd w=2u l=3.2u       ; as XR1P
 
 * pair
 * The CLKN side has three times the emitter area, so a balanced or open
@@ -60,25 +60,25 @@ XMS1  e1       vsteer   t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=
 XMTM  n1p      tmi      t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; low Vgs keeps XMS1 off in test mode
 XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; dummy, matches XMTM drain on n1p
 
-* tail, 12 units
-XM1   t1       vbf      s1  vss sg13_hv_nmos w=24u l=1u ng=12 as=12p ad=12p ps=49u pd=49u   ; 0.6 mA
-XRS1  s1       vss      vss rppd w=12u l=15.4u     ; unit degeneration over 12
+* tail, 2 units
+XM1   t1       vbf      s1  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u   ; 0.73 mA
+XRS1  s1       vss      vss rppd w=4u l=3.92u      ; 2 unit resistors
 
 * ------------------------------------------------------------------------------
 * Stage 2
 * ------------------------------------------------------------------------------
 
 * loads
-XR2T  vcc      n2t      vss rppd w=2u l=3.6u       ; 500 ohm, 0.4 V swing at 0.8 mA
-XR2H  vcc      n2h      vss rppd w=2u l=3.6u       ; as XR2T
+XR2T  vcc      n2t      vss rppd w=2u l=3.93u      ; 545 ohm, 0.4 V swing at 0.73 mA
+XR2H  vcc      n2h      vss rppd w=2u l=3.93u      ; as XR2T
 
 * pair
 XQ2T  n2t      n1p      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.8 mA, near peak fT
 XQ2H  n2h      n1n      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ2T
 
-* tail, 16 units
-XM2   e2       vbf      s2  vss sg13_hv_nmos w=32u l=1u ng=16 as=16p ad=16p ps=65u pd=65u   ; 0.8 mA
-XRS2  s2       vss      vss rppd w=16u l=15.4u     ; unit degeneration over 16
+* tail, 2 units
+XM2   e2       vbf      s2  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u   ; 0.73 mA
+XRS2  s2       vss      vss rppd w=4u l=3.92u      ; 2 unit resistors
 
 * ------------------------------------------------------------------------------
 * Output followers and level shift
@@ -98,11 +98,11 @@ XR3H  e3h      ck_hold  vss rppd w=2u l=1.85u      ; as XR3T
 XC3T  e3t      ck_track cap_cmim w=26u l=26u       ; 1 pF, keeps most of the edge on the line
 XC3H  e3h      ck_hold  cap_cmim w=26u l=26u       ; as XC3T
 
-* tails, 30 units each
-XM3T  ck_track vbf      s3t vss sg13_hv_nmos w=60u l=1u ng=30 as=30p ad=30p ps=121u pd=121u  ; 1.5 mA, sets the fall edge
-XRS3T s3t      vss      vss rppd w=30u l=15.4u     ; unit degeneration over 30
-XM3H  ck_hold  vbf      s3h vss sg13_hv_nmos w=60u l=1u ng=30 as=30p ad=30p ps=121u pd=121u  ; as XM3T
-XRS3H s3h      vss      vss rppd w=30u l=15.4u     ; as XRS3T
+* tails, 4 units each
+XM3T  ck_track vbf      s3t vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u  ; 1.47 mA, sets the fall edge
+XRS3T s3t      vss      vss rppd w=8u l=3.92u      ; 4 unit resistors
+XM3H  ck_hold  vbf      s3h vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u  ; as XM3T
+XRS3H s3h      vss      vss rppd w=8u l=3.92u      ; as XRS3T
 
 * ------------------------------------------------------------------------------
 * Test mode
@@ -118,9 +118,9 @@ XMTP2 tmi      tmb      vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u 
 XMTN2 tmi      tmb      vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
 
 * steering reference, VCC - 0.8 V
-XRST  vcc      vsteer   vss rppd w=1u l=62u        ; 16 kohm at one unit
-XMST  vsteer   vbf      sst vss sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u  ; one unit, 50 uA
-XRSS  sst      vss      vss rppd w=1u l=15.4u      ; unit degeneration
+XRST  vcc      vsteer   vss rppd w=1u l=67.6u      ; 17.5 kohm at an eighth of a unit
+XMST  vsteer   vbf      sst vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; an eighth of a unit, 46 uA
+XRSS  sst      vss      vss rppd w=1u l=16.6u      ; 8 unit resistors
 XCST  vcc      vsteer   cap_cmim w=15u l=15u       ; 0.34 pF, holds vsteer to VCC
 
 .ends clock_buffer
