@@ -29,7 +29,9 @@ Ecp   cpi ckcm ckd 0 1
 Ecn   cni ckcm ckd 0 -1
 Rcp   cpi clkp 50
 Rcn   cni clkn 50
-Vtm   tm  0 {vdd}
+* The run starts in test mode and TM falls at 0.3 ns, so the SEF starts at
+* its test-mode temperature rather than cold from a hold.
+Vtm   tm  0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
 
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
@@ -47,7 +49,6 @@ set wr_vecnames
 dc vsp -0.2 0.2 0.4
 wrdata hold_gain_dc.dat all
 
-alter vtm dc=0
 tran 5p 10.5n 0 5p
 wrdata hold_gain_tran.dat all
 .endc

@@ -89,8 +89,8 @@ XCVPT   vbn_ptat   vss                  cap_cmim w=36u l=36u                    
 
 * The string is sized with the full base load on every level (30 and
 * 10 uA). With no load the drops fall by 6 to 13 %.
-XRCASC  vcc        vcasc    vss         rppd w=2u l=5.42u                                        $ 300 mV at 407 uA
-XRHOLD  vcasc      vcasc_hold vss       rppd w=2u l=6.9u                                         $ 350 mV at 377 uA
+XRCASC  vcc        vcasc    vss         rppd w=2u l=5.29u                                        $ 300 mV at 416 uA
+XRHOLD  vcasc      vcasc_hold vss       rppd w=2u l=6.73u                                        $ 350 mV at 386 uA
 XMLVL   vcasc_hold vbn      slvl   vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
 XRLVL   slvl       vss      vss         rppd w=2u l=3.92u                                        $ unit resistor
 XCCASC  vcc        vcasc                cap_cmim w=36u l=36u                                     $ 2 pF

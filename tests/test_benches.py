@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.benches import (BIAS_PROBE, analysis_temperature, figure_from_log, load_noise_nv, load_resistor, offset,
-                             sampled_density)
+from measure.benches import (BIAS_PROBE, analysis_temperature, figure_from_log, hold_gain, load_noise_nv, load_resistor,
+                             offset, sampled_density)
 from test_spicedata import write_raw
 
 LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
@@ -193,3 +193,53 @@ def test_offset_with_a_garbled_sweep_fails(tmp_path):
     (tmp_path / "offset_dc.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasureError):
         offset(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Hold gain bench
+# ------------------------------------------------------------------------------
+
+def write_hold_gain_run(folder, testmode=0.6, sampled=0.603, levels=(0.4, -0.4), step=5.45e-9):
+    vin = np.array(levels)
+    vout = testmode * vin
+    rows = np.column_stack([vin / 2, 2.2 + vin / 2, 2.2 - vin / 2, 1.3 + vout / 2, 1.3 - vout / 2])
+    np.savetxt(folder / "hold_gain_dc.dat", rows, header="v-sweep v(inp) v(inn) v(outp) v(outn)", comments="")
+
+    # Held output reads sampled gain times the applied level; between the
+    # holds it carries a large swing that no read may see
+    time = np.arange(0, 10.5e-9 + 1e-12, 5e-12)
+    applied = np.where(time < step, levels[0], levels[1])
+    phase = (time % 1e-9) / 1e-9
+    output = np.where((phase > 0.1) & (phase < 0.45), sampled * applied, 5.0)
+    rows = np.column_stack([time, 2.2 + applied / 2, 2.2 - applied / 2, 1.3 + output / 2, 1.3 - output / 2,
+                            np.full(len(time), 367e-6)])
+    header = f"time v(inp) v(inn) v(outp) v(outn) {BIAS_PROBE}"
+    np.savetxt(folder / "hold_gain_tran.dat", rows, header=header, comments="")
+
+
+def test_hold_gain_against_test_mode_both_ways(tmp_path):
+    write_hold_gain_run(tmp_path, testmode=0.6, sampled=0.603)
+    figures = hold_gain(tmp_path)
+    assert figures["sampled_gain"] == pytest.approx(0.603)
+    assert figures["testmode_gain"] == pytest.approx(0.6)
+    assert figures["gain_error_pct"] == pytest.approx(100 * (1 - 0.6 / 0.603))
+    assert figures["bias_ua"] == pytest.approx(367.0)
+
+    write_hold_gain_run(tmp_path, testmode=0.6, sampled=0.588)
+    assert hold_gain(tmp_path)["gain_error_pct"] == pytest.approx(100 * (0.6 / 0.588 - 1))
+
+
+def test_hold_gain_levels_in_either_order(tmp_path):
+    write_hold_gain_run(tmp_path, sampled=0.612, levels=(-0.4, 0.4))
+    assert hold_gain(tmp_path)["sampled_gain"] == pytest.approx(0.612)
+
+
+def test_hold_gain_without_a_record_or_with_one_level_fails(tmp_path):
+    write_hold_gain_run(tmp_path)
+    (tmp_path / "hold_gain_tran.dat").unlink()
+    with pytest.raises(MeasureError):
+        hold_gain(tmp_path)
+
+    write_hold_gain_run(tmp_path, levels=(0.4, 0.4))
+    with pytest.raises(MeasureError):
+        hold_gain(tmp_path)
