@@ -12,7 +12,7 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SWEEPS   := build/sweeps
 JOBS     ?= 4
 
-.PHONY: setup probes layout picture typical corners mismatch test table tones mismatch30 model_curves $(BENCHES)
+.PHONY: setup probes layout picture typical corners mismatch test table tones window mismatch30 model_curves $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -83,6 +83,12 @@ tones: setup layout
 	$(PYTHON) scripts/sweeps.py sim $(SWEEPS)/tones -- signoff sim $(CONFIG) sfdr --corner tt,ss_cold \
 	    --samples 0 --at tone=$(TONES) -j $(JOBS) --out $(SWEEPS)/tones/out
 	$(PYTHON) scripts/sweeps.py tones $(SWEEPS)/tones doc/sweeps/tones.csv
+
+# Centre and edges of the input common-mode window of the pin table
+window: setup layout
+	$(PYTHON) scripts/sweeps.py sim $(SWEEPS)/window -- signoff sim $(CONFIG) sfdr --corner ss_cold \
+	    --samples 0 --at cm_drop=1.05,1.10,1.15 -j 3 --out $(SWEEPS)/window/out
+	$(PYTHON) scripts/sweeps.py window $(SWEEPS)/window doc/sweeps/window.csv
 
 mismatch30: setup layout
 	for bench in sfdr offset; do \

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
+from measure.benches import NYQUIST_TONE  # noqa: E402
 from measure.sampling import coherent_bin, folded_bin, harmonic_fold  # noqa: E402
 
 SCRIPT   = "scripts/sweeps.py"
@@ -35,7 +36,11 @@ SEED   = re.compile(r"^\.option seed=(\d+)\b", re.MULTILINE)
 
 TONE_COLUMNS     = ["corner", "tone_mhz", "bin", "sfdr_db", "hd2_dbc", "hd3_dbc", "hd5_dbc", "largest_spur_bin",
                     "status"]
+WINDOW_COLUMNS   = ["corner", "cm_below_vcc_v", "sfdr_db", "hd3_dbc", "hd2_dbc", "cost_db", "status"]
 MISMATCH_COLUMNS = ["bench", "figure", "corner", "sample", "seed", "value", "status"]
+
+# Common mode of the pin table, below VCC
+CENTRE_DROP = 1.10
 
 # Figure that each bench's mismatch rows record
 MISMATCH_FIGURES = {"sfdr": "sfdr_db", "offset": "offset_mv"}
@@ -288,6 +293,57 @@ def tones(step):
 
 
 # ------------------------------------------------------------------------------
+# Input common-mode window
+# ------------------------------------------------------------------------------
+
+def window_row(corner, drop, run):
+    row = {"corner": corner, "cm_below_vcc_v": number(drop), "cost_db": ""}
+    if run["failure"]:
+        row.update({column: "" for column in WINDOW_COLUMNS[2:5]}, status=f"failed: {run['failure']}")
+        return row
+    figures = run["figures"]
+    signal_bin = tone_bin(NYQUIST_TONE)
+    if figures.get("signal_bin") != signal_bin:
+        raise SweepError(f"{corner} at {drop:.6g} V below VCC: the post gives bin {figures.get('signal_bin')}, "
+                         f"not the deck's {signal_bin}")
+    for name in WINDOW_COLUMNS[2:5]:
+        if name not in figures:
+            raise SweepError(f"{corner} at {drop:.6g} V below VCC: no {name} printed")
+        row[name] = number(figures[name])
+    row["status"] = "ok"
+    return row
+
+
+def window(step):
+    run = read_run(step)
+    command = parse_command(run["command"])
+    if command["benches"] != ["sfdr"] or command["parameter"] != "cm_drop" or not command["values"]:
+        raise SweepError(f"not a common-mode sweep of the sfdr bench: {run['command']}")
+    if command["samples"] != 0:
+        raise SweepError(f"a common-mode sweep runs no mismatch samples (--samples 0): {run['command']}")
+    if CENTRE_DROP not in command["values"]:
+        raise SweepError(f"the sweep leaves out the centre, {CENTRE_DROP} V below VCC: {run['command']}")
+    rows, folders = [], []
+    for corner in command["corners"]:
+        centre = None
+        mine = []
+        # signoff names a run's folder after the value read as a float, so the
+        # centre's folder ends in 1.1, not 1.10
+        for drop in command["values"]:
+            folder = command["out"] / "spec" / "sfdr" / f"{corner}_cm_drop_{drop}"
+            result = read_folder(folder, "sfdr_db", run["status"])
+            folders.append(result)
+            mine.append((window_row(corner, drop, result), result))
+            if drop == CENTRE_DROP and not result["failure"]:
+                centre = result["figures"]["sfdr_db"]
+        for row, result in mine:
+            if centre is not None and not result["failure"]:
+                row["cost_db"] = number(centre - result["figures"]["sfdr_db"])
+            rows.append(row)
+    return header_lines("window", [run], describe_netlists(folders)), WINDOW_COLUMNS, rows
+
+
+# ------------------------------------------------------------------------------
 # Mismatch
 # ------------------------------------------------------------------------------
 
@@ -398,6 +454,14 @@ def worst_tone(rows, path):
     return min(ok, key=lambda row: value_of(row, "sfdr_db", path))
 
 
+def largest_cost(rows, path):
+    """Row of largest cost against the centre among the rows that have one; None if none has."""
+    costed = [row for row in rows if row["cost_db"]]
+    if not costed:
+        return None
+    return max(costed, key=lambda row: value_of(row, "cost_db", path))
+
+
 def rst_table(head, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(head, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -451,6 +515,33 @@ def tones_section(path):
     return lines
 
 
+def window_section(path):
+    if not path.is_file():
+        return ["No run of make window is recorded yet."]
+    header, rows = read_csv(path, WINDOW_COLUMNS)
+    lines = [f"From ``{path.name}``, written from this run:", "", *run_lines(header), ""]
+    table = [[row[column] for column in WINDOW_COLUMNS] for row in rows]
+    lines += rst_table(["Corner", "Below VCC (V)", "SFDR (dB)", "HD3 (dBc)", "HD2 (dBc)", "Cost (dB)", "Status"],
+                       table)
+    lines.append("")
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        mine = [row for row in rows if row["corner"] == corner]
+        worst = worst_tone(mine, path)
+        if worst is None:
+            lines.append(f"- {corner}: no common mode gave a figure.")
+            continue
+        line = f"- {corner}: least SFDR {worst['sfdr_db']} dB, at {worst['cm_below_vcc_v']} V below VCC"
+        costly = largest_cost(mine, path)
+        if costly is None:
+            lines.append(f"{line}, and no cost, as the centre gave no figure.")
+        else:
+            lines.append(f"{line}, and largest cost {costly['cost_db']} dB, at {costly['cm_below_vcc_v']} V.")
+    failed = [row for row in rows if row["status"] != "ok"]
+    lines.append(f"- Failed runs: {len(failed)} of {len(rows)}." if failed else
+                 f"- Every one of the {len(rows)} runs gave its figures.")
+    return lines
+
+
 def mismatch_section(path):
     if not path.is_file():
         return ["No run of make mismatch30 is recorded yet."]
@@ -482,18 +573,26 @@ def mismatch_section(path):
 
 
 def summary(folder):
-    tones_csv, mismatch_csv = folder / "tones.csv", folder / "mismatch.csv"
+    tones_csv, window_csv, mismatch_csv = folder / "tones.csv", folder / "window.csv", folder / "mismatch.csv"
     title = "Long sweeps"
-    lines = [f".. Generated by {SCRIPT} from {tones_csv.name} and {mismatch_csv.name}; do not edit by hand.",
+    lines = [f".. Generated by {SCRIPT} from {tones_csv.name}, {window_csv.name} and {mismatch_csv.name}; "
+             "do not edit by hand.",
              "", "=" * len(title), title, "=" * len(title), "",
-             "Records too long for CI, made by ``make tones`` and ``make mismatch30``. Each CSV file names",
-             "its run in its first lines. Every whole-macro bench simulates the extracted input buffer and",
-             "switch, with the other blocks as transistors. Sigma is the sample standard deviation.", "",
+             "Records too long for CI, made by ``make tones``, ``make window`` and ``make mismatch30``.",
+             "Each CSV file names its run in its first lines. Every whole-macro bench simulates the",
+             "extracted input buffer and switch, with the other blocks as transistors. Sigma is the",
+             "sample standard deviation.", "",
              "Tones", "=====", "",
              "SFDR and the 2nd, 3rd and 5th harmonics of the sfdr bench (1 GS/s, full scale, 64 held",
              "samples) at coherent tones k x 15.625 MHz. A harmonic h of bin k is read at bin h k folded",
              "into 0 to 32; one that folds onto DC or the fundamental is named so, not given a number.", "",
              *tones_section(tones_csv), "",
+             "Input common-mode window", "========================", "",
+             "SFDR and the 3rd and 2nd harmonics of the sfdr bench at its 484.375 MHz tone, with the",
+             "input common mode at the centre and at the edges of the window in the pin table. The cost",
+             "of a row is the SFDR of its corner at the centre less its own, so a negative cost is a",
+             "common mode better than the centre. It is empty where the centre gave no figure.", "",
+             *window_section(window_csv), "",
              "Mismatch", "========", "",
              "Seeded mismatch samples at tt of the sfdr bench (sfdr_db) and of the offset bench",
              "(offset_mv); the statistics are over the samples that gave a figure. No mismatch is the",
@@ -520,6 +619,9 @@ def main(argv=None):
     tone = verbs.add_parser("tones", help="write the tone sweep's CSV file")
     tone.add_argument("step", type=Path)
     tone.add_argument("csv", type=Path)
+    common = verbs.add_parser("window", help="write the common-mode sweep's CSV file")
+    common.add_argument("step", type=Path)
+    common.add_argument("csv", type=Path)
     sampled = verbs.add_parser("mismatch", help="write the mismatch samples' CSV file")
     sampled.add_argument("paths", type=Path, nargs="+", help="run folders, then the CSV file")
     written = verbs.add_parser("summary", help="write README.rst from the CSV files")
@@ -536,6 +638,9 @@ def main(argv=None):
             return 0
         if arguments.verb == "tones":
             header, columns, rows = tones(arguments.step)
+            path = arguments.csv
+        elif arguments.verb == "window":
+            header, columns, rows = window(arguments.step)
             path = arguments.csv
         else:
             if len(arguments.paths) < 2:
