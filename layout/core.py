@@ -2,6 +2,7 @@
 # core.py    Drawn core of the track-and-hold
 # ==============================================================================
 
+import math
 import os
 
 import pya
@@ -72,13 +73,25 @@ HBT_RING      = 8.15      # ring width at Nx 2, so rings abut at this pitch
 # rppd, relative to its origin: bars centred 0.28 um outside the body
 BAR           = 0.28
 
-# nmosHV, relative to the lower left of its diffusion
+# nmosHV, relative to the lower left of its diffusion. DRAIN_Y and GATE_BAR_Y
+# are for 2 um fingers; drain_height() and gate_bar_height() give them for any.
 STRIP_PITCH   = 1.38
 STRIP_X       = 0.15
 GATE_X        = 0.84
 SOURCE_Y      = 0.5
 DRAIN_Y       = 1.5
 GATE_BAR_Y    = 2.34
+SOURCE_PITCH  = 4.0       # most between the cuts along a long source strip
+
+
+def drain_height(finger=2):
+    """Height of the drain strap above the diffusion's lower edge."""
+    return finger - 0.5
+
+
+def gate_bar_height(finger=2):
+    """Height of the contacted gate bar above the diffusion's lower edge."""
+    return finger + 0.34
 
 
 def hbt(cell, nx, cx, cy, mirror=False):
@@ -90,31 +103,48 @@ def hbt(cell, nx, cx, cy, mirror=False):
         place(cell, "npn13G2", params, cx - offset, cy)
 
 
-def sink(cell, x, y, fingers):
-    """nmosHV with its gates joined by a contacted poly bar above the diffusion.
+def sink(cell, x, y, fingers, finger=2):
+    """nmosHV of `fingers` fingers, each `finger` um wide, with its gates joined
+    by a contacted poly bar above the diffusion; gives the strips' x.
 
     The PCell leaves each gate of a multi-finger device apart and uncontacted,
-    so LVS would see fingers with floating gates.
+    so LVS would see fingers with floating gates. The even strips are joined
+    in Metal2 at y + SOURCE_Y, the odd ones at y + drain_height(finger), and
+    the gate bar lies at y + gate_bar_height(finger). A finger longer than
+    2 um gets a Metal2 line along each even strip, cut down to it every 4 um
+    or less, so that the source current does not run the length of a 0.16 um
+    Metal1 strip.
     """
-    params = {"w": f"{2 * fingers}u", "l": "1u", "ng": str(fingers)}
+    params = {"w": f"{finger * fingers:g}u", "l": "1u", "ng": str(fingers)}
     place(cell, "nmosHV", params, x, y)
     gates = [x + GATE_X + STRIP_PITCH * k for k in range(fingers)]
     strips = [x + STRIP_X + STRIP_PITCH * k for k in range(fingers + 1)]
+    sources, drains = strips[0::2], strips[1::2]
+    gate_y = y + gate_bar_height(finger)
+    drain_y = y + drain_height(finger)
 
-    box(cell, "GatPoly", gates[0] - 0.5, y + 2.18, gates[-1] + 0.5, y + 2.50)
+    box(cell, "GatPoly", gates[0] - 0.5, gate_y - 0.16, gates[-1] + 0.5, gate_y + 0.16)
     for gx in gates:
-        box(cell, "Cont", gx - 0.08, y + 2.26, gx + 0.08, y + 2.42)
-    box(cell, "Metal1", gates[0] - 0.13, y + 2.21, gates[-1] + 0.13, y + 2.47)
+        box(cell, "Cont", gx - 0.08, gate_y - 0.08, gx + 0.08, gate_y + 0.08)
+    box(cell, "Metal1", gates[0] - 0.13, gate_y - 0.13, gates[-1] + 0.13, gate_y + 0.13)
 
     # A Via1 straight on a 0.16 um strip breaks V1.c1, so each strip gets a
-    # two-cut stack with its own pad.
-    for strip in strips[0::2]:
-        via(cell, strip, y + SOURCE_Y, columns=1, rows=2)
-    for strip in strips[1::2]:
-        via(cell, strip, y + DRAIN_Y, columns=1, rows=2)
-    if fingers > 1:
-        wire(cell, "Metal2", [(strips[0], y + SOURCE_Y), (strips[-1], y + SOURCE_Y)], 0.3)
-        wire(cell, "Metal2", [(strips[1], y + DRAIN_Y), (strips[-2], y + DRAIN_Y)], 0.3)
+    # two-cut stack with its own pad. The highest cut on a source strip stays
+    # clear of the drain strap.
+    top = finger - 1.5
+    spans = math.ceil((top - SOURCE_Y) / SOURCE_PITCH) if top - SOURCE_Y >= 1.0 else 0
+    heights = [SOURCE_Y + (top - SOURCE_Y) * k / spans for k in range(spans + 1)] if spans else [SOURCE_Y]
+    for strip in sources:
+        for h in heights:
+            via(cell, strip, y + h, columns=1, rows=2)
+        if spans:
+            box(cell, "Metal2", strip - 0.15, y + SOURCE_Y - 0.35, strip + 0.15, y + top + 0.35)
+    for strip in drains:
+        via(cell, strip, drain_y, columns=1, rows=2)
+    if len(sources) > 1:
+        wire(cell, "Metal2", [(sources[0], y + SOURCE_Y), (sources[-1], y + SOURCE_Y)], 0.3)
+    if len(drains) > 1:
+        wire(cell, "Metal2", [(drains[0], drain_y), (drains[-1], drain_y)], 0.3)
     return strips
 
 
@@ -131,7 +161,7 @@ def input_buffer():
         "vcasc": 6.4, "xp": 5.5, "xn": 4.6,
         "vss": -4.3, "inp": -5.2, "inn": -6.1,
         "sa1": -10.0, "sa2": -10.9, "sb1": -11.8, "sb2": -12.7,
-        "vbn": -29.0,
+        "vbn": -17.4,
     }
     taps = {net: [] for net in bus}
 
@@ -207,54 +237,53 @@ def input_buffer():
     # Half-tail sinks
     # --------------------------------------------------------------------------
 
-    # Two rows, pair A's sinks on one diagonal and pair B's on the other.
-    # The source resistors sit in the middle around a vss spine, and vbn
-    # runs down both outer edges.
-    fingers = 22
+    # One row of four, three 40 um fingers each, in the order sa2 sb1 sb2 sa1:
+    # both pairs are centred on the centre line and every sink is drawn the
+    # same way round. Each drain rises from the top of its sink to its bus,
+    # each source resistor hangs below its own sink from the source strips,
+    # and a vbn gate line runs over each half. The vss spine runs up the
+    # centre line between the halves.
+    finger, fingers = 40.0, 3
     width = STRIP_PITCH * fingers + 0.3
-    inner = 5.27
-    sink_rows = (
-        (-19.5, ("sa1", "sb2"), 11),
-        (-25.0, ("sb1", "sa2"), 9),
-    )
-    top_y = sink_rows[0][0]
-    spine_top = top_y + 3.0
-    for sink_y, (left_net, right_net), riser in sink_rows:
-        for side, net in ((-1, left_net), (1, right_net)):
-            x = -inner - width if side < 0 else inner
-            strips = sink(cell, x, sink_y, fingers)
+    sink_top = -18.6
+    sink_y = sink_top - finger
+    gate_y = sink_y + gate_bar_height(finger)
+    drain_y = sink_y + drain_height(finger)
+    resistor_y = sink_y - 1.4 - BAR - 3.92      # origin of the source resistors
+    vss_y = resistor_y - 1.8
+    centres = {"sa2": -10.7, "sb1": -3.7, "sb2": 3.7, "sa1": 10.7}
+    for net, centre in centres.items():
+        x = centre - width / 2
+        strips = sink(cell, x, sink_y, fingers, finger)
 
-            # Drain riser to its bus
-            k = riser if side < 0 else fingers - riser
-            drain_x = strips[k]
-            via(cell, drain_x, sink_y + DRAIN_Y, "Metal2", "Metal4", 2, 2)
-            tap(net, drain_x, sink_y + DRAIN_Y, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
+        # Drain riser to its bus
+        via(cell, strips[1], drain_y, "Metal2", "Metal4", 2, 2)
+        tap(net, strips[1], drain_y, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
 
-            # Source resistor, 4k/22 ohm
-            resistor_x = -1.23 if side < 0 else 3.76
-            place(cell, "rppd", {"w": "4u", "l": "2.53u"}, resistor_x, sink_y - 1.0, 90)
-            source_bar = -4.04 if side < 0 else 4.04
-            source_end = strips[0] if side < 0 else strips[-1]
-            via(cell, source_bar, sink_y + SOURCE_Y, columns=1, rows=2)
-            wire(cell, "Metal2", [(source_end, sink_y + SOURCE_Y), (source_bar, sink_y + SOURCE_Y)], 0.3)
+        # Source resistor, three units side by side, 182 ohm: its top bar
+        # takes the source strips straight down, its bottom bar meets the rail.
+        place(cell, "rppd", {"w": "6u", "l": "3.92u"}, centre - 3.0, resistor_y)
+        for strip in strips[0::2]:
+            box(cell, "Metal1", strip - 0.08, resistor_y + 3.92 + BAR, strip + 0.08, sink_y + 0.1)
+        box(cell, "Metal1", centre - 2.98, vss_y, centre + 2.98, resistor_y - 0.13)
 
-            # Gate bar out to the vbn line at the edge
-            edge_x = x - 1.0 if side < 0 else x + width + 1.0
-            gate_y = sink_y + GATE_BAR_Y
-            box(cell, "Metal1", edge_x, gate_y - 0.13, x + width / 2, gate_y + 0.13)
-            via(cell, edge_x, gate_y)
+    # Gate lines over each half, each tapped to the vbn bus
+    for half in (("sa2", "sb1"), ("sb2", "sa1")):
+        first = min(centres[net] for net in half) - width / 2 + GATE_X
+        last = max(centres[net] for net in half) - width / 2 + GATE_X + (fingers - 1) * STRIP_PITCH
+        box(cell, "Metal1", first - 0.13, gate_y - 0.13, last + 0.13, gate_y + 0.13)
+        tap("vbn", sum(centres[net] for net in half) / 2, gate_y, "Metal1", 0.3, "Metal1", "Metal3")
 
-    vss_y = -27.5
-    box(cell, "Metal1", -1.1, vss_y, 1.1, spine_top)
-    for edge_x in (-inner - width - 1.0, inner + width + 1.0):
-        tap("vbn", edge_x, top_y + GATE_BAR_Y, "Metal2", 0.3, "Metal2", "Metal3")
-
-    # vss rail, substrate ties and the riser to the dummies' bus
+    # vss rail, substrate ties and the spine up to the riser to the dummies' bus
+    spine_top = -16.4
     box(cell, "Metal1", left + 0.5, vss_y - 0.4, right - 0.5, vss_y + 0.4)
     for x in (-30.0, -10.0, 10.0, 30.0):
         place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, vss_y - 0.39)
-    via(cell, 0, spine_top - 1.0, "Metal1", "Metal4", 2, 2)
-    tap("vss", 0, spine_top - 1.0, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
+    box(cell, "Metal1", -0.3, vss_y, 0.3, spine_top + 0.3)
+    for y in (sink_y + 1.6, sink_y + finger / 2, sink_top - 1.6):
+        place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, -0.39, y - 0.39)
+    via(cell, 0, spine_top, "Metal1", "Metal4", 2, 2)
+    tap("vss", 0, spine_top, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
 
     # --------------------------------------------------------------------------
     # Cascodes, loads and bleeds

@@ -36,10 +36,10 @@ XRBD sb1 sb2 vss rppd w=2u l=11.7u                   ; 1.55 kohm, gain 0.6 with 
 
 * Three units each. Junctions are the drawn totals of the three fingers,
 * source on the first strip.
-XMA1 sa1 vbn ta1 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.4u pd=161.4u   ; 3 units, 1.1 mA
-XMA2 sa2 vbn ta2 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.4u pd=161.4u   ; 3 units
-XMB1 sb1 vbn tb1 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.4u pd=161.4u   ; 3 units
-XMB2 sb2 vbn tb2 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.4u pd=161.4u   ; 3 units
+XMA1 sa1 vbn ta1 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u pd=161.44u   ; 3 units, 1.1 mA
+XMA2 sa2 vbn ta2 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u pd=161.44u   ; 3 units
+XMB1 sb1 vbn tb1 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u pd=161.44u   ; 3 units
+XMB2 sb2 vbn tb2 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u pd=161.44u   ; 3 units
 XRA1S ta1 vss vss rppd w=6u l=3.92u                  ; 3 unit resistors, 182 ohm
 XRA2S ta2 vss vss rppd w=6u l=3.92u                  ; 3 unit resistors
 XRB1S tb1 vss vss rppd w=6u l=3.92u                  ; 3 unit resistors
