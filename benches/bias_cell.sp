@@ -19,10 +19,10 @@ xdut    vdd 0 vbn vbn_ptat vcasc vcasc_hold bias_cell
 * unit sinks
 VDUNIT  dunit  0        1.0
 XMUNIT  dunit  vbn      sunit  0  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XRUNIT  sunit  0        0         rppd w=2u l=3.92u
+XRUNIT  sunit  0        0         rppd w=2u l=1.83u
 VDPTAT  dptat  0        1.0
 XMPTAT  dptat  vbn_ptat sptat  0  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XRPTAT  sptat  0        0         rppd w=2u l=3.92u
+XRPTAT  sptat  0        0         rppd w=2u l=1.83u
 
 * base currents of the cascodes and followers
 ICASC   vcasc      0 30u

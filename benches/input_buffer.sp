@@ -12,7 +12,7 @@ Input buffer testbench
 Vcc   vcc 0 {vdd}
 Iref  vcc vbn 366.7u
 XMref vbn vbn tref 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XRref tref 0 0 rppd w=2u l=3.92u
+XRref tref 0 0 rppd w=2u l=1.83u
 Vcasc vcc vcasc 0.30
 
 * ------------------------------------------------------------------------------

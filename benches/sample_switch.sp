@@ -14,10 +14,10 @@ Sample switch testbench
 Vcc    vcc 0 {vdd}
 Iref   vcc vbn 366.7u
 XMref  vbn vbn tref 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XRref  tref 0 0 rppd w=2u l=3.92u
+XRref  tref 0 0 rppd w=2u l=1.83u
 Iptat  vcc vbn_ptat 366.7u
 XMptat vbn_ptat vbn_ptat tptat 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XRptat tptat 0 0 rppd w=2u l=3.92u
+XRptat tptat 0 0 rppd w=2u l=1.83u
 Vcasc  vcc vcasc 0.30
 Vcasch vcc vcasc_hold 0.65
 Vtrack vcc ck_track 1.40

@@ -243,13 +243,13 @@ def input_buffer():
     # each source resistor hangs below its own sink from the source strips,
     # and a vbn gate line runs over each half. The vss spine runs up the
     # centre line between the halves.
-    finger, fingers = 40.0, 3
+    finger, fingers, length = 40.0, 3, 1.83
     width = STRIP_PITCH * fingers + 0.3
     sink_top = -18.6
     sink_y = sink_top - finger
     gate_y = sink_y + gate_bar_height(finger)
     drain_y = sink_y + drain_height(finger)
-    resistor_y = sink_y - 1.4 - BAR - 3.92      # origin of the source resistors
+    resistor_y = sink_y - 1.4 - BAR - length    # origin of the source resistors
     vss_y = resistor_y - 1.8
     centres = {"sa2": -10.7, "sb1": -3.7, "sb2": 3.7, "sa1": 10.7}
     for net, centre in centres.items():
@@ -260,11 +260,11 @@ def input_buffer():
         via(cell, strips[1], drain_y, "Metal2", "Metal4", 2, 2)
         tap(net, strips[1], drain_y, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
 
-        # Source resistor, three units side by side, 182 ohm: its top bar
+        # Source resistor, three units side by side, 91 ohm: its top bar
         # takes the source strips straight down, its bottom bar meets the rail.
-        place(cell, "rppd", {"w": "6u", "l": "3.92u"}, centre - 3.0, resistor_y)
+        place(cell, "rppd", {"w": "6u", "l": f"{length}u"}, centre - 3.0, resistor_y)
         for strip in strips[0::2]:
-            box(cell, "Metal1", strip - 0.08, resistor_y + 3.92 + BAR, strip + 0.08, sink_y + 0.1)
+            box(cell, "Metal1", strip - 0.08, resistor_y + length + BAR, strip + 0.08, sink_y + 0.1)
         box(cell, "Metal1", centre - 2.98, vss_y, centre + 2.98, resistor_y - 0.13)
 
     # Gate lines over each half, each tapped to the vbn bus

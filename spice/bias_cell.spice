@@ -67,14 +67,14 @@ XMP5    vbn        pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p
 XMP6A   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
 XMP6B   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
 XMREF   vbn        vbn      sref   vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
-XRREF   sref       vss      vss         rppd w=2u l=3.92u                                        $ unit resistor, 545 ohm
+XRREF   sref       vss      vss         rppd w=2u l=1.83u                                        $ unit resistor, 272 ohm
 
 * PTAT, three PTAT units, each 22/3 of the core's own
 XMP7A   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
 XMP7B   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
 XMP7C   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=8 as=29.3p ad=29.3p ps=118.3u pd=118.3u  $ 22/3 units
 XMPTAT  vbn_ptat   vbn_ptat sptat  vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
-XRPTATS sptat      vss      vss         rppd w=2u l=3.92u                                        $ unit resistor, 545 ohm
+XRPTATS sptat      vss      vss         rppd w=2u l=1.83u                                        $ unit resistor, 272 ohm
 
 * decoupling
 XCPG    vcc        pgate                cap_cmim w=26u l=26u                                     $ 1 pF, holds Vsg through supply steps
@@ -92,7 +92,7 @@ XCVPT   vbn_ptat   vss                  cap_cmim w=36u l=36u                    
 XRCASC  vcc        vcasc    vss         rppd w=2u l=5.29u                                        $ 300 mV at 416 uA
 XRHOLD  vcasc      vcasc_hold vss       rppd w=2u l=6.73u                                        $ 350 mV at 386 uA
 XMLVL   vcasc_hold vbn      slvl   vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
-XRLVL   slvl       vss      vss         rppd w=2u l=3.92u                                        $ unit resistor
+XRLVL   slvl       vss      vss         rppd w=2u l=1.83u                                        $ unit resistor
 XCCASC  vcc        vcasc                cap_cmim w=36u l=36u                                     $ 2 pF
 XCHOLD  vcc        vcasc_hold           cap_cmim w=36u l=36u                                     $ 2 pF
 

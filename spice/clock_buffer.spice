@@ -25,7 +25,7 @@ XRTN  clkn     ckcm     vss rppd w=8u l=1.27u      ; as XRTP
 XCTC  vcc      ckcm     cap_cmim w=26u l=26u       ; 1 pF
 XRCB  vcc      ckcm     vss rppd w=1u l=25.1u      ; 6.5 kohm, 0.3 V at 46 uA
 XMCB  ckcm     vbf      scb vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; an eighth of a unit, 46 uA
-XRCS  scb      vss      vss rppd w=1u l=16.6u      ; 8 unit resistors
+XRCS  scb      vss      vss rppd w=1u l=8.16u      ; 8 unit resistors
 
 * ------------------------------------------------------------------------------
 * Stage 1
@@ -62,7 +62,7 @@ XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=
 
 * tail, 2 units
 XM1   t1       vbf      s1  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u   ; 0.73 mA
-XRS1  s1       vss      vss rppd w=4u l=3.92u      ; 2 unit resistors
+XRS1  s1       vss      vss rppd w=4u l=1.83u      ; 2 unit resistors
 
 * ------------------------------------------------------------------------------
 * Stage 2
@@ -78,7 +78,7 @@ XQ2H  n2h      n1n      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ2T
 
 * tail, 2 units
 XM2   e2       vbf      s2  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u   ; 0.73 mA
-XRS2  s2       vss      vss rppd w=4u l=3.92u      ; 2 unit resistors
+XRS2  s2       vss      vss rppd w=4u l=1.83u      ; 2 unit resistors
 
 * ------------------------------------------------------------------------------
 * Output followers and level shift
@@ -100,9 +100,9 @@ XC3H  e3h      ck_hold  cap_cmim w=26u l=26u       ; as XC3T
 
 * tails, 4 units each
 XM3T  ck_track vbf      s3t vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u  ; 1.47 mA, sets the fall edge
-XRS3T s3t      vss      vss rppd w=8u l=3.92u      ; 4 unit resistors
+XRS3T s3t      vss      vss rppd w=8u l=1.83u      ; 4 unit resistors
 XM3H  ck_hold  vbf      s3h vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u  ; as XM3T
-XRS3H s3h      vss      vss rppd w=8u l=3.92u      ; as XRS3T
+XRS3H s3h      vss      vss rppd w=8u l=1.83u      ; as XRS3T
 
 * ------------------------------------------------------------------------------
 * Test mode
@@ -120,7 +120,7 @@ XMTN2 tmi      tmb      vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u 
 * steering reference, VCC - 0.8 V
 XRST  vcc      vsteer   vss rppd w=1u l=67.6u      ; 17.5 kohm at an eighth of a unit
 XMST  vsteer   vbf      sst vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; an eighth of a unit, 46 uA
-XRSS  sst      vss      vss rppd w=1u l=16.6u      ; 8 unit resistors
+XRSS  sst      vss      vss rppd w=1u l=8.16u      ; 8 unit resistors
 XCST  vcc      vsteer   cap_cmim w=15u l=15u       ; 0.34 pF, holds vsteer to VCC
 
 .ends clock_buffer

@@ -40,10 +40,10 @@ XMA1 sa1 vbn ta1 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u 
 XMA2 sa2 vbn ta2 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u pd=161.44u   ; 3 units
 XMB1 sb1 vbn tb1 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u pd=161.44u   ; 3 units
 XMB2 sb2 vbn tb2 vss sg13_hv_nmos w=120u l=1u ng=3 as=28.8p ad=28.8p ps=161.44u pd=161.44u   ; 3 units
-XRA1S ta1 vss vss rppd w=6u l=3.92u                  ; 3 unit resistors, 182 ohm
-XRA2S ta2 vss vss rppd w=6u l=3.92u                  ; 3 unit resistors
-XRB1S tb1 vss vss rppd w=6u l=3.92u                  ; 3 unit resistors
-XRB2S tb2 vss vss rppd w=6u l=3.92u                  ; 3 unit resistors
+XRA1S ta1 vss vss rppd w=6u l=1.83u                  ; 3 unit resistors, 91 ohm
+XRA2S ta2 vss vss rppd w=6u l=1.83u                  ; 3 unit resistors
+XRB1S tb1 vss vss rppd w=6u l=1.83u                  ; 3 unit resistors
+XRB2S tb2 vss vss rppd w=6u l=1.83u                  ; 3 unit resistors
 
 * ------------------------------------------------------------------------------
 * Cascodes, bleeds and loads

@@ -54,9 +54,9 @@ XQEP  c   vstop ep vss npn13G2 Nx=1 le=0.9u we=0.07u   ; smallest device, least 
 * Sinks. The keep-alive is an eighth of a unit, one finger of an eighth of
 * the unit's width over eight unit resistors.
 XMTP  tp  vbn stp vss sg13_hv_nmos w=360u l=1u ng=9 as=74.4p ad=74.4p ps=403.7u pd=403.7u   ; 9 units, 3.3 mA
-XRTP  stp vss vss rppd w=18u l=3.92u                 ; 9 unit resistors
+XRTP  stp vss vss rppd w=18u l=1.83u                 ; 9 unit resistors
 XMKP  hp  vbn skp vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; keep-alive, 46 uA
-XRKP  skp vss vss rppd w=1u l=16.6u                  ; 8 unit resistors
+XRKP  skp vss vss rppd w=1u l=8.16u                  ; 8 unit resistors
 
 * ------------------------------------------------------------------------------
 * Clamp and stop levels
@@ -78,18 +78,18 @@ XRCB  vcc   bcl    vss rppd w=1u l=38u               ; 10 kohm, keeps the base o
 XRCE  ycl   zcl    vss rppd w=1u l=8u                ; 2.1 kohm
 XRCZ  vcc   zcl    vss rppd w=2u l=32.6u             ; 4.3 kohm, 0.78 V at 183 uA
 XMCZ  zcl   vbn    scz vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; half a unit, 183 uA
-XRCS  scz   vss    vss rppd w=1u l=3.92u             ; 2 unit resistors
+XRCS  scz   vss    vss rppd w=1u l=1.83u             ; 2 unit resistors
 
 * Stop level, VCC - 0.75 V at -20 C to VCC - 0.95 V at 85 C, from two PTAT
 * eighths and one constant eighth of a unit
 XRST  vcc   vstop  vss rppd w=1u l=22.1u             ; 5.8 kohm
 XCST  vcc   vstop  cap_cmim w=18.3u l=18.3u          ; 0.5 pF
 XMST1 vstop vbn_ptat sst1 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; PTAT eighth
-XRSS1 sst1  vss    vss rppd w=1u l=16.6u             ; 8 unit resistors
+XRSS1 sst1  vss    vss rppd w=1u l=8.16u             ; 8 unit resistors
 XMST2 vstop vbn_ptat sst2 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; PTAT eighth
-XRSS2 sst2  vss    vss rppd w=1u l=16.6u             ; 8 unit resistors
+XRSS2 sst2  vss    vss rppd w=1u l=8.16u             ; 8 unit resistors
 XMST3 vstop vbn sst3 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; constant eighth
-XRSS3 sst3  vss    vss rppd w=1u l=16.6u             ; 8 unit resistors
+XRSS3 sst3  vss    vss rppd w=1u l=8.16u             ; 8 unit resistors
 
 * ------------------------------------------------------------------------------
 * Negative side
@@ -116,8 +116,8 @@ XQFN4 holdn holdn inp vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQEN  c   vstop en vss npn13G2 Nx=1 le=0.9u we=0.07u
 
 XMTN  tn  vbn stn vss sg13_hv_nmos w=360u l=1u ng=9 as=74.4p ad=74.4p ps=403.7u pd=403.7u
-XRTN  stn vss vss rppd w=18u l=3.92u
+XRTN  stn vss vss rppd w=18u l=1.83u
 XMKN  hn  vbn skn vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRKN  skn vss vss rppd w=1u l=16.6u
+XRKN  skn vss vss rppd w=1u l=8.16u
 
 .ends sample_switch
