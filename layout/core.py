@@ -318,15 +318,21 @@ def input_buffer():
 # is its mirror image.
 INNER      = 12.0       # inner edge of rows 1 and 2
 ROW_2      = -13.0
-SINK_ROWS  = (-29.0, -34.5)
-SINK_IN    = 16.5
-RT_BAR     = SINK_IN - 1.23
-VSS_BAR    = RT_BAR - 1.65 - 2 * BAR
+SINK_TOP   = -25.0      # upper edge of the tail and keep-alive diffusions
+TAIL_IN    = 17.0       # inner end of the tail fingers
+KEEP_IN    = 65.0       # inner end of the keep-alive finger
 VSS_Y      = -47.0
 CAP_Y      = 14.0
 RES_TOP    = -52.0      # top bars of the level resistors
-LEVEL_MOS  = -56.0
+LEVEL_TOP  = -55.0      # upper edge of the level sinks' diffusions
 STACK_Y    = 1.45       # Metal1-Metal4 stack on a collector bar, clear of the emitter pads
+
+# Strapped sinks, relative to the lower left of the diffusion
+CUT_PITCH  = 0.41       # Via1 along a strap
+GATE_EXIT  = 1.2        # gate via beyond the outer strip
+DRAIN_COMB = -0.8       # below the diffusion
+SOURCE_GAP = 1.0        # source comb above the diffusion
+MIRROR     = pya.DCplxTrans(1, 180, True, 0, 0)
 
 
 def cap(cell, x, y, size):
@@ -337,6 +343,71 @@ def resistor(cell, x, top, width, length):
     """Vertical rppd hanging from its top bar; gives the bottom bar's height."""
     place(cell, "rppd", {"w": f"{width}u", "l": f"{length}u"}, x, top - BAR - length)
     return top - length - 2 * BAR
+
+
+def facing(s, frame):
+    """The frame as drawn on the N half, or its mirror image on the P half."""
+    return frame if s > 0 else MIRROR * frame
+
+
+def place_framed(cell, pcell, params, frame):
+    device = layout.create_cell(pcell, "SG13_dev", params)
+    cell.insert(pya.DCellInstArray(device.cell_index(), frame))
+
+
+def strapped_sink(cell, frame, fingers, width, gate_side, source_comb=None):
+    """nmosHV of wide fingers, every strip strapped on Metal2 along its length.
+
+    Drawn upright in the frame: gate bar and source comb above the diffusion,
+    drain comb below it. The gate bar runs out past the first strip
+    (gate_side -1) or the last (gate_side 1) to a Metal1-Metal2 via. Gives
+    the gate via and the comb ends of the sources and drains, in the cell.
+    """
+    params = {"w": f"{fingers * width}u", "l": "1u", "ng": str(fingers)}
+    place_framed(cell, "nmosHV", params, frame)
+    gates = [GATE_X + STRIP_PITCH * k for k in range(fingers)]
+    strips = [STRIP_X + STRIP_PITCH * k for k in range(fingers + 1)]
+    source_comb = width + SOURCE_GAP if source_comb is None else source_comb
+
+    def local_box(layer, x1, y1, x2, y2):
+        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        cell.shapes(index[layer]).insert(shape.transformed(frame))
+
+    def local_via(x, y, columns, rows):
+        params = {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": columns, "vn_rows": rows}
+        place_framed(cell, "via_stack", params, frame * pya.DCplxTrans(1, 0, False, x, y))
+
+    def point(x, y):
+        p = frame * pya.DPoint(x, y)
+        return p.x, p.y
+
+    # Gate bar
+    exit_x = strips[0] - GATE_EXIT if gate_side < 0 else strips[-1] + GATE_EXIT
+    local_box("GatPoly", gates[0] - 0.5, width + 0.18, gates[-1] + 0.5, width + 0.50)
+    for gx in gates:
+        local_box("Cont", gx - 0.08, width + 0.26, gx + 0.08, width + 0.42)
+    local_box("Metal1", min(gates[0] - 0.13, exit_x), width + 0.21,
+              max(gates[-1] + 0.13, exit_x), width + 0.47)
+    local_via(exit_x, width + 0.34, 2, 1)
+
+    # Straps, each on a column of cuts that stops short of the strip's ends
+    cuts = int((width - 0.08) / CUT_PITCH + 1e-6)
+    pad = CUT_PITCH * cuts - 0.12
+    low, high = (width - pad) / 2, (width + pad) / 2
+    for k, x in enumerate(strips):
+        local_via(x, width / 2, 1, cuts)
+        if k % 2 == 0:
+            local_box("Metal2", x - 0.25, low - 0.25, x + 0.25, source_comb + 0.2)
+        else:
+            local_box("Metal2", x - 0.25, DRAIN_COMB - 0.2, x + 0.25, high + 0.25)
+
+    # Combs
+    sources, drains = strips[0::2], strips[1::2]
+    local_box("Metal2", sources[0] - 0.25, source_comb - 0.2, sources[-1] + 0.25, source_comb + 0.2)
+    local_box("Metal2", drains[0] - 0.25, DRAIN_COMB - 0.2, drains[-1] + 0.25, DRAIN_COMB + 0.2)
+    return (point(exit_x, width + 0.34),
+            [point(x, source_comb) for x in sources],
+            [point(x, DRAIN_COMB) for x in drains])
 
 
 def sample_switch():
@@ -442,46 +513,40 @@ def sample_switch():
         # Sinks
         # ----------------------------------------------------------------------
 
-        # The 64-unit tail sink is drawn as two rows of 32, with the source
-        # resistor on the inner end and vbn down the outer end.
-        width = STRIP_PITCH * 32 + 0.3
-        left = SINK_IN if s > 0 else -SINK_IN - width
-        edge = SINK_IN + width + 1.0
-        keep = SINK_IN + width + 3.0
-        for sink_y in SINK_ROWS:
-            strips = sink(cell, left, sink_y, 32)
-            drain = strips[3] if s > 0 else strips[-4]
-            via(cell, drain, sink_y + DRAIN_Y, "Metal2", "Metal4", 2, 2)
-            end = strips[0] if s > 0 else strips[-1]
-            wire(cell, "Metal2", [(end, sink_y + SOURCE_Y), (at(RT_BAR), sink_y + SOURCE_Y)], 0.3)
-            via(cell, at(RT_BAR), sink_y + SOURCE_Y, columns=1, rows=2)
-            gate_y = sink_y + GATE_BAR_Y
-            reach = keep + 1.1 if sink_y == SINK_ROWS[0] else edge
-            box(cell, "Metal1", at(SINK_IN + width / 2), gate_y - 0.13, at(reach), gate_y + 0.13)
-            via(cell, at(edge), gate_y)
-        tap(t, drain, SINK_ROWS[1] + DRAIN_Y, "Metal4")
-        tap("vbn", at(edge), SINK_ROWS[0] + GATE_BAR_Y, "Metal2")
-        label(cell, "Metal2", st, at(RT_BAR + 0.6), SINK_ROWS[0] + SOURCE_Y)
+        # Tail of nine 40 um fingers lying along the row. Its drains are
+        # combed at the inner end under the steering pair, and its gates and
+        # sources at the outer end, where its 9-unit resistor stands turned.
+        tail_out = TAIL_IN + 40 + SOURCE_GAP + 0.5
+        frame = facing(s, pya.DCplxTrans(1, 270, False, TAIL_IN, SINK_TOP))
+        gate, sources, drains = strapped_sink(cell, frame, 9, 40, 1, tail_out - TAIL_IN)
+        tap("vbn", *gate, "Metal2")
+        via(cell, *drains[0], "Metal2", "Metal4", 2, 2)
+        tap(t, *drains[0], "Metal4")
 
-        # Tail source resistor, 4k/64 ohm, turned across both rows
-        origin = at(RT_BAR if s > 0 else VSS_BAR) - BAR
-        place(cell, "rppd", {"w": "8u", "l": "1.65u"}, origin, SINK_ROWS[1] - 0.5, 90)
-        wire(cell, "Metal1", [(at(VSS_BAR), SINK_ROWS[1]), (at(VSS_BAR), VSS_Y)], 0.3)
+        resistor_bottom = SINK_TOP - 17.5
+        vss_bar = tail_out + 3.92 + 2 * BAR
+        origin = at(vss_bar if s > 0 else tail_out) - BAR
+        place(cell, "rppd", {"w": "18u", "l": "3.92u"}, origin, resistor_bottom, 90)
+        comb_top, comb_bottom = sources[0][1], sources[-1][1]
+        rows = int((comb_top - comb_bottom) / CUT_PITCH)
+        via(cell, at(tail_out), (comb_top + comb_bottom) / 2, columns=1, rows=rows)
+        wire(cell, "Metal1", [(at(vss_bar), resistor_bottom + 0.5), (at(vss_bar), VSS_Y)], 0.3)
+        label(cell, "Metal2", st, *sources[0])
 
-        # Keep-alive sink beside row a, its gate on the row's gate bar, and
-        # its 4 kohm resistor hanging below it to the vss rail
-        strips = sink(cell, keep if s > 0 else -keep - 1.68, SINK_ROWS[0], 1)
-        source, drain = (strips[0], strips[1]) if s > 0 else (strips[1], strips[0])
-        source_y = SINK_ROWS[0] + (SOURCE_Y if s > 0 else DRAIN_Y)
-        drain_y = SINK_ROWS[0] + (DRAIN_Y if s > 0 else SOURCE_Y)
-        via(cell, drain, drain_y, "Metal2", "Metal4", 2, 2)
-        tap(h, drain, drain_y, "Metal4")
-        top = SINK_ROWS[0] - 1.5
-        bottom = resistor(cell, at(keep - 0.3) if s > 0 else at(keep + 0.7), top, 1, 15.3)
-        wire(cell, "Metal2", [(source, source_y), (source, top)], 0.3)
-        via(cell, source, top)
-        box(cell, "Metal1", at(keep - 0.28), VSS_Y, at(keep + 0.68), bottom + 0.1)
-        label(cell, "Metal2", sk, source, top + 0.5)
+        # Keep-alive, one 5 um finger beside the tail, its 8-unit resistor
+        # hanging from the source comb to the vss rail
+        frame = facing(s, pya.DCplxTrans(1, 270, False, KEEP_IN, SINK_TOP))
+        gate, sources, drains = strapped_sink(cell, frame, 1, 5, 1, 5 + SOURCE_GAP + 0.5)
+        tap("vbn", *gate, "Metal2")
+        via(cell, *drains[0], "Metal2", "Metal4", 2, 2)
+        tap(h, *drains[0], "Metal4")
+        source_x, source_y = sources[0]
+        top = SINK_TOP - 3.0
+        bottom = resistor(cell, source_x - 0.5, top, 1, 16.6)
+        wire(cell, "Metal2", [(source_x, source_y), (source_x, top)], 0.3)
+        via(cell, source_x, top)
+        wire(cell, "Metal1", [(source_x, bottom), (source_x, VSS_Y)], 0.3)
+        label(cell, "Metal2", sk, source_x, top + 0.5)
 
         # ----------------------------------------------------------------------
         # Capacitors and R_d
@@ -546,13 +611,13 @@ def sample_switch():
     resistors = [
         (-9.0,  1, 38.0, "vcc", "bcl"),
         (-12.0, 1, 26.0, "vcc", "vclamp_low"),
-        (-16.0, 2, 30.0, "vcc", "zcl"),
+        (-16.0, 2, 32.6, "vcc", "zcl"),
         (-19.0, 1, 8.0,  "zcl", "ycl"),
-        (8.0,   1, 20.6, "vcc", "vstop_low"),
-        (11.0,  1, 15.3, "vss", "sst1"),
-        (14.0,  1, 15.3, "vss", "sst2"),
-        (17.0,  1, 15.3, "vss", "sst3"),
-        (20.0,  4, 15.3, "vss", "scz"),
+        (8.0,   1, 22.1, "vcc", "vstop_low"),
+        (11.0,  1, 16.6, "vss", "sst1"),
+        (14.0,  1, 16.6, "vss", "sst2"),
+        (17.0,  1, 16.6, "vss", "sst3"),
+        (20.0,  1, 3.92, "vss", "scz"),
     ]
     for x, width, length, upper, lower in resistors:
         middle = x + width / 2
@@ -575,28 +640,24 @@ def sample_switch():
     emitter("ycl", x, y)
     tap("bcl", x, y + BASE_Y, "Metal1")
 
-    # Clamp sink, four units
-    x = -37.0
-    strips = sink(cell, x, LEVEL_MOS, 4)
-    gate_y = LEVEL_MOS + GATE_BAR_Y
-    box(cell, "Metal1", x - 1.0, gate_y - 0.13, x + 2.0, gate_y + 0.13)
-    via(cell, x - 1.0, gate_y)
-    tap("vbn", x - 1.0, gate_y, "Metal2")
-    via(cell, strips[1], LEVEL_MOS + DRAIN_Y, "Metal2", "Metal4", 2, 2)
-    tap("zcl", strips[1], LEVEL_MOS + DRAIN_Y, "Metal4")
-    via(cell, strips[2], LEVEL_MOS + SOURCE_Y, "Metal2", "Metal4", 2, 2)
-    tap("scz", strips[2], LEVEL_MOS + SOURCE_Y, "Metal4")
+    # Clamp sink, half a unit
+    frame = pya.DCplxTrans(1, 0, False, -37.0, LEVEL_TOP - 20)
+    gate, sources, drains = strapped_sink(cell, frame, 1, 20, -1)
+    tap("vbn", *gate, "Metal2")
+    via(cell, *drains[0], "Metal2", "Metal4", 2, 2)
+    tap("zcl", *drains[0], "Metal4")
+    via(cell, *sources[0], "Metal2", "Metal4", 2, 2)
+    tap("scz", *sources[0], "Metal4")
 
-    # Stop sinks, two PTAT units and one constant unit
-    for k, (x, gate) in enumerate(((28.0, "vbn_ptat"), (32.0, "vbn_ptat"), (36.0, "vbn")), start=1):
-        strips = sink(cell, x, LEVEL_MOS, 1)
-        box(cell, "Metal1", x + 0.71, gate_y - 0.13, x + 2.9, gate_y + 0.13)
-        via(cell, x + 2.5, gate_y)
-        tap(gate, x + 2.5, gate_y, "Metal2")
-        via(cell, strips[1], LEVEL_MOS + DRAIN_Y, "Metal2", "Metal4", 2, 2)
-        tap("vstop_low", strips[1], LEVEL_MOS + DRAIN_Y, "Metal4")
-        via(cell, strips[0], LEVEL_MOS + SOURCE_Y, "Metal2", "Metal4", 2, 2)
-        tap(f"sst{k}", strips[0], LEVEL_MOS + SOURCE_Y, "Metal4")
+    # Stop sinks, two PTAT eighths and one constant eighth
+    for k, (x, gate_net) in enumerate(((28.0, "vbn_ptat"), (32.0, "vbn_ptat"), (36.0, "vbn")), start=1):
+        frame = pya.DCplxTrans(1, 0, False, x, LEVEL_TOP - 5)
+        gate, sources, drains = strapped_sink(cell, frame, 1, 5, 1)
+        tap(gate_net, *gate, "Metal2")
+        via(cell, *drains[0], "Metal2", "Metal4", 2, 2)
+        tap("vstop_low", *drains[0], "Metal4")
+        via(cell, *sources[0], "Metal2", "Metal4", 2, 2)
+        tap(f"sst{k}", *sources[0], "Metal4")
 
     # Level capacitors, 1 pF and 0.5 pF from vcc
     for x, y, size, net in ((-72.0, -90.0, 26, "vclamp_low"), (44.0, -82.0, 18.3, "vstop_low")):
