@@ -73,6 +73,11 @@ HBT_RING      = 8.15      # ring width at Nx 2, so rings abut at this pitch
 # rppd, relative to its origin: bars centred 0.28 um outside the body
 BAR           = 0.28
 
+# Source resistor lengths: a unit (w=2u, 272 ohm) and an eighth of a unit
+# (w=1u, 2.18 kohm); k units are one resistor k times as wide
+UNIT_L        = 1.83
+EIGHTH_L      = 8.16
+
 # nmosHV, relative to the lower left of its diffusion. DRAIN_Y and GATE_BAR_Y
 # are for 2 um fingers; drain_height() and gate_bar_height() give them for any.
 STRIP_PITCH   = 1.38
@@ -243,7 +248,7 @@ def input_buffer():
     # each source resistor hangs below its own sink from the source strips,
     # and a vbn gate line runs over each half. The vss spine runs up the
     # centre line between the halves.
-    finger, fingers, length = 40.0, 3, 1.83
+    finger, fingers, length = 40.0, 3, UNIT_L
     width = STRIP_PITCH * fingers + 0.3
     sink_top = -18.6
     sink_y = sink_top - finger
@@ -553,9 +558,9 @@ def sample_switch():
         tap(t, *drains[0], "Metal4")
 
         resistor_bottom = SINK_TOP - 17.5
-        vss_bar = tail_out + 3.92 + 2 * BAR
+        vss_bar = tail_out + UNIT_L + 2 * BAR
         origin = at(vss_bar if s > 0 else tail_out) - BAR
-        place(cell, "rppd", {"w": "18u", "l": "3.92u"}, origin, resistor_bottom, 90)
+        place(cell, "rppd", {"w": "18u", "l": f"{UNIT_L}u"}, origin, resistor_bottom, 90)
         comb_top, comb_bottom = sources[0][1], sources[-1][1]
         rows = int((comb_top - comb_bottom) / CUT_PITCH)
         via(cell, at(tail_out), (comb_top + comb_bottom) / 2, columns=1, rows=rows)
@@ -571,7 +576,7 @@ def sample_switch():
         tap(h, *drains[0], "Metal4")
         source_x, source_y = sources[0]
         top = SINK_TOP - 3.0
-        bottom = resistor(cell, source_x - 0.5, top, 1, 16.6)
+        bottom = resistor(cell, source_x - 0.5, top, 1, EIGHTH_L)
         wire(cell, "Metal2", [(source_x, source_y), (source_x, top)], 0.3)
         via(cell, source_x, top)
         wire(cell, "Metal1", [(source_x, bottom), (source_x, VSS_Y)], 0.3)
@@ -643,10 +648,10 @@ def sample_switch():
         (-16.0, 2, 32.6, "vcc", "zcl"),
         (-19.0, 1, 8.0,  "zcl", "ycl"),
         (8.0,   1, 22.1, "vcc", "vstop_low"),
-        (11.0,  1, 16.6, "vss", "sst1"),
-        (14.0,  1, 16.6, "vss", "sst2"),
-        (17.0,  1, 16.6, "vss", "sst3"),
-        (20.0,  1, 3.92, "vss", "scz"),
+        (11.0,  1, EIGHTH_L, "vss", "sst1"),
+        (14.0,  1, EIGHTH_L, "vss", "sst2"),
+        (17.0,  1, EIGHTH_L, "vss", "sst3"),
+        (20.0,  1, UNIT_L,   "vss", "scz"),
     ]
     for x, width, length, upper, lower in resistors:
         middle = x + width / 2
