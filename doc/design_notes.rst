@@ -138,6 +138,40 @@ by 20 mV, but SFDR at tt fell from 82 to 75 dB in an experiment with the
 bias levels from ideal sources. The capacitor's current, C dV/dt, moves
 the SEF's current and so its Vbe with the signal. It stays at 600 fF.
 
+1.11 SFDR lost at the lower edge of the input window
+---------------------------------------------------
+
+At ss_cold the extracted core read 67.3 dB of SFDR with the input common
+mode at VCC - 1.10 V and 63.8 dB at VCC - 1.15 V, the lower edge of the pin
+table's window. The doublet's half-tail sinks were 22 fingers of 2 um with
+0.2 V on their source resistors, and their drains fell to 0.67 V at the
+lower edge, about 0.13 V below their knee. With the sinks redrawn as
+three 40 um fingers each (2.7), the static HD3 of the input buffer bench at
+the lower edge improved from -64 to -87 dBc, but the sfdr bench on the
+schematic still lost 4.3 dB there (73.1 dB at the centre, 68.8 dB at the
+edge). Fingers of 20 and 30 um lost 3.5 and 3.7 dB.
+
+A track-mode run (TM high, full-scale 484.375 MHz, ss_cold) printed the
+third harmonic at each stage. With ideal current sources in place of the
+four sinks, L read -67.5 dBc at both common modes: the doublet's collector
+currents carry -76.7 dBc and the input cascode stage adds the rest, of
+which ideal bleeds remove about 4.5 dB (the bleed current follows the
+cascode's Vbe). The real sinks add a term of their own at the doublet's
+collectors, -69 dBc at the centre and -64.6 dBc at the edge. At the centre
+it cancels most of the cascode term (L at -87.6 dBc), and at the edge
+much less (-73.2 dBc), so the centre figure rested on a cancellation. The
+term stayed when the sinks' drain junctions were removed, and when vbn was
+held by 100 pF, so it is the channel's own response near the knee and not
+the junction or the shared gate line.
+
+The unit source resistor was then cut from 0.2 V (545 ohm) to 0.1 V
+(272 ohm), which moves the knee 0.1 V down. The sink term fell to -80 and
+-74.5 dBc, L read -71.1 and -74.6 dBc, and the sfdr bench on the schematic
+read 75.9 dB at the centre and 76.8 dB at the lower edge at ss_cold, while
+tt fell from 74.1 to 71.5 dB. The cascode term is now the largest at L. The
+sinks' noise rose with the smaller resistors: the noise bench on the
+schematic at tt and 85 C read 331 uV at 0.2 V and 340.6 uV at 0.1 V.
+
 2 Bias cell
 ===========
 
@@ -160,8 +194,8 @@ diode). The PTAT and Vbe resistors were shortened by 2 %.
 
 A k-unit sink drawn as one wide finger carried 3 to 8 % less than k units,
 from the hv NMOS narrow-width effect. The level sink was redrawn with eight
-fingers of 2 um. The signal-path sinks still use fingers wider than 2 um and
-carry a few percent less than their nominal current.
+fingers of 2 um. Since 2.7 every sink and both references are built from
+one wide unit finger, so no ratio depends on the width any more.
 
 2.4 Self-biased core left the operating point unsolved
 ------------------------------------------------------
@@ -202,6 +236,53 @@ within 1 % 0.31 us (ff_hot) to 0.55 us (ss_cold) after the end of the ramp,
 and the final current equals that after the 10 us ramp. The first-cut cell
 with its injector also started on this ramp, in 0.26 to 0.48 us, so the fast
 ramp found no failure in either cell.
+
+2.7 Wide unit sink
+------------------
+
+Magic extracts every MOS finger as a device, and each costs about 1 s of
+CPU in every 80 ns run of the whole macro, so the drawn core's 225 fingers
+of 2 um made the extracted sfdr run 3.4 times slower than the schematic's.
+The unit sink is now one finger of 40 um at 367 uA (1.1 mA / 3), l = 1 um,
+over a unit source resistor of 272 ohm (rppd w=2u l=1.83u, 0.1 V). A k-unit
+sink is k such fingers over one resistor k times as wide, and the bias
+cell's two references (vbn and vbn_ptat) are one unit each, so every ratio
+is a count of identical fingers and the narrow-width loss of 2.3 does not
+arise. The sinks are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink
+     - Units
+     - Current at tt (mA)
+   * - Doublet half-tail, four
+     - 3
+     - 1.10
+   * - Switch tail, two
+     - 9
+     - 3.30
+   * - Output follower, two
+     - 5
+     - 1.83
+   * - Clock stages 1 and 2
+     - 2 each
+     - 0.73
+   * - Clock followers, two
+     - 4
+     - 1.47
+   * - Level string of the bias cell
+     - 1
+     - 0.37
+
+The sinks below one unit (keep-alives, stop level, clock centre tap and
+steering reference at 46 uA, clamp level at 183 uA) are an eighth or a half
+of a unit: one finger of 5 or 20 um over eight or two unit resistors, at
+the unit's current density. The drawn core holds 36 hv NMOS devices in
+place of 225. The switch tail carries 3.3 mA in place of 3.2 mA, and the
+output followers 1.83 mA in place of 2.0 mA. The level string's resistors
+were shortened for its 367 uA. The PMOS mirrors that feed each reference
+are 22/3 times the core's own unit, given as eight fingers of 7.3 um.
 
 3 Clock buffer
 ==============
@@ -435,6 +516,24 @@ untrimmed offset of -14.07 to 18.52 mV with a sigma of 9.09 mV, against the
 mismatch. The +-23 mV of the offset row is then about 2.5 sigma, and the
 five samples of the row are all within it. The source of the extra spread
 was not looked into, and it stays on the pending list.
+
+4.6 Short bench for the gain faults
+-----------------------------------
+
+The two planted faults that change the pedestal (C_ff on its own side, and
+the other side's L under C_E) were caught by the function bench, an 80 ns
+run at every corner for each fault. The hold_gain bench instead holds two
+DC levels 0.8 V apart for a few clocked holds each (10.5 ns) and compares
+the held step with the same step in test mode at DC. Its first form solved
+the operating point with the clock resting in hold, so the SEF started
+cold. The SEF units' thermal time constant is about 5 ns (Nx 2: 6.1 K/mW,
+0.83 pJ/K), so the reads at 3 to 10 ns caught the SEF still heating, and
+the clean circuit of commit a626c61 read 0.27 to 0.73 % (extracted core).
+The run now starts in test mode, with TM falling at 0.3 ns, so the SEF
+starts at its test-mode temperature, and the same circuit read 0.12 to
+0.55 % at tt, ss_cold, ff_cold and ff_hot. On that circuit the first form
+read 2.37 to 2.90 % with C_ff on its own side and 1.60 to 2.42 % with the
+layout fault, at tt, ss_cold, ff_cold and ff_hot.
 
 5 Layout
 ========
