@@ -14,7 +14,8 @@ from measure.benches import noise, sampling_devices, sfdr
 from measure.report import print_figures, run_folder
 from model import ModelError
 from model.blocks import parameters
-from model.track_hold import figures
+from model.terms import evaluate
+from model.track_hold import FULL_SCALE, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 TONE = 484.375e6
@@ -93,12 +94,18 @@ def model_bench(folder):
                                   held_noise)
     (folder / "model_parameters.json").write_text(model.to_json())
     predicted = figures(model, TONE)
+    half = model.half
+    ends = evaluate(half.buffer, [-FULL_SCALE, 0.0, FULL_SCALE]) - half.level_zero
+    delays = evaluate(half.buffer_delay, ends) * 1e12
     return {
         "sfdr_db":            predicted["sfdr_db"],
         "sndr_db":            predicted["sndr_db"],
         "hd3_dbc":            predicted["hd3_dbc"],
         "noise_uv":           held_noise * 1e6,
         "switch_fit_pct":     fit_error * 100,
+        "delay_low_ps":       delays[0],
+        "delay_zero_ps":      delays[1],
+        "delay_high_ps":      delays[2],
         "transistor_sfdr_db": transistors["sfdr_db"],
         "sfdr_error_db":      sfdr_error_db(predicted["sfdr_db"], transistors["sfdr_db"]),
         "bias_ua":            transistors["bias_ua"],

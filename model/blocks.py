@@ -7,7 +7,7 @@ import numpy as np
 from measure import MeasureError
 from measure.spicedata import read_table, voltage
 from model import ModelError
-from model.terms import fit_polynomial, pole_tau
+from model.terms import fit_polynomial, phase_delay
 from model.track_hold import Half, Parameters, thermal_voltage
 
 # Nodes of the half circuit that the model keeps
@@ -18,7 +18,7 @@ OUTPUT = "outp"
 BUFFER_DEGREE   = 7
 FOLLOWER_DEGREE = 3
 OUTPUT_DEGREE   = 3
-TAU_DEGREE      = 2
+DELAY_DEGREE    = 2
 HOLD_DEGREE     = 3
 
 # The hold bench reads the last of each three holds of a level
@@ -56,7 +56,7 @@ def _echoed(log, keyword, count):
 
 
 # ------------------------------------------------------------------------------
-# Track bench: static curves, poles and feedthrough
+# Track bench: static curves, delay, poles and feedthrough
 # ------------------------------------------------------------------------------
 
 def static_curves(path):
@@ -83,8 +83,8 @@ def static_curves(path):
     }
 
 
-def buffer_pole(log, curves):
-    """Pole at L against L, and the transfer from L to the hold node at zero input.
+def buffer_delay(log, curves):
+    """Delay at L against L, and the transfer from L to the hold node at zero input.
 
     A track line holds the source level, the frequency and the real and
     imaginary parts of the differential input, L and the hold node of each
@@ -93,14 +93,14 @@ def buffer_pole(log, curves):
     rows = _echoed(log, "track", 12)
     zero = rows[rows[:, 0] == 0]
     rows = rows[np.abs(rows[:, 1] / TRACK_TONE - 1) < 1e-6]
-    if len(rows) <= TAU_DEGREE or len(zero) < 2:
+    if len(rows) <= DELAY_DEGREE or len(zero) < 2:
         raise ModelError(f"{len(rows)} track lines at {TRACK_TONE:.6g} Hz and {len(zero)} at zero input")
-    level_tau, levels = [], []
+    delays, levels = [], []
     for row in rows:
-        level_tau.append(pole_tau(row[1], complex(row[4], row[5]) / complex(row[2], row[3])))
+        delays.append(phase_delay(row[1], complex(row[4], row[5]) / complex(row[2], row[3])))
         levels.append(np.interp(row[0], curves["sweep"], curves["level"]) - curves["level_zero"])
     switch = [(row[1], complex(row[8], row[9]) / complex(row[4], row[5])) for row in zero]
-    return {"buffer_tau": fit_polynomial(levels, level_tau, TAU_DEGREE), "switch": switch}
+    return {"buffer_delay": fit_polynomial(levels, delays, DELAY_DEGREE), "switch": switch}
 
 
 def hold_probe(log):
@@ -202,13 +202,13 @@ def hold_errors(path):
 
 def parameters(corner, temp_c, track_data, track_log, sef_log, hold_data, noise_v):
     curves = static_curves(track_data)
-    pole = buffer_pole(track_log, curves)
+    track = buffer_delay(track_log, curves)
     current = sef_current(sef_log)
-    switch = switch_terms(track_log, current, pole["switch"], curves["follower"][1], thermal_voltage(temp_c))
+    switch = switch_terms(track_log, current, track["switch"], curves["follower"][1], thermal_voltage(temp_c))
     fit_error = switch.pop("fit_error")
     errors = hold_errors(hold_data)
     half = Half(level_zero=curves["level_zero"], hold_zero=curves["hold_zero"],
-                buffer=curves["buffer"].tolist(), buffer_tau=pole["buffer_tau"].tolist(),
+                buffer=curves["buffer"].tolist(), buffer_delay=track["buffer_delay"].tolist(),
                 follower=curves["follower"].tolist(), output=curves["output"].tolist(), sef_current=current,
                 **switch)
     result = Parameters(corner=corner, temp_c=float(temp_c), first_read=FIRST_READ, half=half,

@@ -37,22 +37,22 @@ def evaluate(coefficients, x):
 
 
 # ------------------------------------------------------------------------------
-# Track-mode pole
+# Track-mode delay and poles
 # ------------------------------------------------------------------------------
 
 def single_pole(frequency, tau):
     return 1 / (1 + 2j * np.pi * np.asarray(frequency) * tau)
 
 
-def pole_tau(frequency, ratio):
-    """Time constant of a single pole from its phase at one frequency."""
+def phase_delay(frequency, ratio):
+    """Delay of a transfer from its phase at one frequency, negative for a lead."""
     if not frequency > 0:
         raise ModelError(f"bad frequency {frequency}")
     ratio = complex(ratio)
     phase = np.angle(ratio)
-    if not np.isfinite(phase) or abs(ratio) == 0 or not -np.pi / 2 < phase <= 0:
-        raise ModelError(f"transfer {ratio:.4g} is no single pole at {frequency:.4g} Hz")
-    return float(-np.tan(phase) / (2 * np.pi * frequency))
+    if not np.isfinite(ratio) or ratio == 0 or not -np.pi / 2 < phase < np.pi / 2:
+        raise ModelError(f"transfer {ratio:.4g} at {frequency:.4g} Hz is no delay within a quarter period")
+    return float(-phase / (2 * np.pi * frequency))
 
 
 def follow(state, start, end, tau, step):

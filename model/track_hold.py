@@ -35,7 +35,7 @@ class Half:
     level_zero:      float   # L at zero input (V)
     hold_zero:       float   # hold node at zero input (V)
     buffer:          list    # L against the differential input
-    buffer_tau:      list    # pole at L (s) against L
+    buffer_delay:    list    # delay at L (s) against L, negative for a lead
     follower:        list    # hold node in track against L, at DC
     output:          list    # output against the hold node
     sef_current:     float   # SEF emitter current in track (A)
@@ -92,7 +92,7 @@ class Parameters:
         emitter_tau = self.half.sef_capacitance * thermal_voltage(self.temp_c) / self.half.sef_current
         if emitter_tau < 2 * STEP / SEF_STEPS:
             raise ModelError(f"the SEF emitter's time constant {emitter_tau:.3g} s is shorter than two steps")
-        curves = [(name, getattr(self.half, name)) for name in ("buffer", "buffer_tau", "follower", "output")]
+        curves = [(name, getattr(self.half, name)) for name in ("buffer", "buffer_delay", "follower", "output")]
         for name, value in [*curves, ("pedestal", self.pedestal), ("drift", self.drift)]:
             try:
                 values = np.asarray(value, dtype=float)
@@ -123,30 +123,34 @@ def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
 
-def tracked(half, source, times, thermal):
-    """Hold node of one half circuit in track.
+def tracked(half, tone, times, thermal):
+    """Hold node of one half circuit in track, for an input tone(t) known at every instant.
 
-    L follows the buffer's static curve through a pole that moves with its
-    level. The SEF's emitter current is exponential in its base-emitter
-    drive against the constant tail I_T, and charges the capacitance C on
-    the emitter side. The hold node follows the emitter through its own pole:
+    L follows the buffer's static curve with a delay that moves with its
+    level, so it holds a lag or a lead alike. The delay is taken at the
+    undelayed level, which changes L only to second order. The SEF's
+    emitter current is exponential in its base-emitter drive against the
+    constant tail I_T, and charges the capacitance C on the emitter side.
+    The hold node follows the emitter through its own pole:
 
+        L(t) = buffer(x(t - d(L)))
         C dV_E/dt = I_T (exp((follower(L) - V_E)/V_T) - 1)
         tau_H dV_H/dt = V_E - V_H
     """
-    targets = evaluate(half.buffer, source)
-    buffer_tau, follower = _horner(half.buffer_tau), _horner(half.follower)
+    undelayed = evaluate(half.buffer, tone(times))
+    delays = evaluate(half.buffer_delay, undelayed - half.level_zero)
+    levels = evaluate(half.buffer, tone(times - delays))
+    # Plain floats, because numpy is slow on one number at a time
+    drives = evaluate(half.follower, levels - half.level_zero).tolist()
     current, hold_tau = half.sef_current, half.hold_tau
     substep = STEP / SEF_STEPS
     charge = substep / half.sef_capacitance
 
-    level = targets[0]
-    emitter = hold = follower(level - half.level_zero)
+    emitter = hold = drives[0]
     nodes = np.empty(len(times))
     nodes[0] = hold
     for index in range(1, len(times)):
-        reached = follow(level, targets[index - 1], targets[index], buffer_tau(level - half.level_zero), STEP)
-        start, end = follower(level - half.level_zero), follower(reached - half.level_zero)
+        start, end = drives[index - 1], drives[index]
         for part in range(SEF_STEPS):
             # Midpoint step of the emitter, exact step of the hold node
             drive = start + (end - start) * (part + 0.5) / SEF_STEPS
@@ -154,21 +158,8 @@ def tracked(half, source, times, thermal):
             reached_emitter = emitter + current * (exp((drive - middle) / thermal) - 1) * charge
             hold = follow(hold, emitter, reached_emitter, hold_tau, substep)
             emitter = reached_emitter
-        level = reached
         nodes[index] = hold
     return nodes
-
-
-def _horner(coefficients):
-    # Plain floats, because numpy is slow on one number at a time
-    rising = [float(value) for value in coefficients]
-
-    def curve(x):
-        total = 0.0
-        for value in reversed(rising):
-            total = total * x + value
-        return total
-    return curve
 
 
 # ------------------------------------------------------------------------------
@@ -178,21 +169,22 @@ def _horner(coefficients):
 def held_samples(parameters, frequency, amplitude=FULL_SCALE, read_delay=READ_DELAY):
     """Differential output at each read, for a sine of this frequency at the input.
 
-    Each half circuit tracks the input through its poles and its static
-    curves. At the edge the output takes the pedestal and the drift up to the
-    read, and feedthrough adds the input at the read instant.
+    Each half circuit tracks the input through its delay, its poles and its
+    static curves. At the edge the output takes the pedestal and the drift up
+    to the read, and feedthrough adds the input at the read instant.
     """
     if not frequency > 0 or not amplitude > 0 or not read_delay >= parameters.first_read:
         raise ModelError(f"bad tone {frequency}, amplitude {amplitude} or read delay {read_delay}")
     steps = int(round(PERIOD / STEP))
     times = np.arange(-SETTLE * steps, SAMPLES * steps + 1) * STEP
-    source = amplitude * np.sin(2 * np.pi * frequency * times)
     edge_index = (SETTLE + 1 + np.arange(SAMPLES)) * steps
     half = parameters.half
     thermal = thermal_voltage(parameters.temp_c)
     outputs = []
     for sign in (1, -1):
-        edges = tracked(half, sign * source, times, thermal)[edge_index]
+        def tone(instants):
+            return sign * amplitude * np.sin(2 * np.pi * frequency * instants)
+        edges = tracked(half, tone, times, thermal)[edge_index]
         outputs.append(evaluate(half.output, edges - half.hold_zero))
     output = outputs[0] - outputs[1]
     output = output + evaluate(parameters.pedestal, output) + evaluate(parameters.drift, output) * (

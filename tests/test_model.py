@@ -12,7 +12,7 @@ from measure.sampling import fit_sine
 from model import ModelError
 from model.__main__ import main
 from model.bench import sfdr_error_db
-from model.blocks import (buffer_pole, capacitance, feedthrough, hold_errors, hold_probe, sef_current, switch_response,
+from model.blocks import (buffer_delay, capacitance, feedthrough, hold_errors, hold_probe, sef_current, switch_response,
                           switch_terms)
 from model.terms import single_pole
 from model.track_hold import PERIOD, SAMPLES, Half, Parameters, coherent_bin, figures, held_samples, thermal_voltage
@@ -22,8 +22,8 @@ FAST = 484.375e6
 
 
 def linear(**changes):
-    """A half circuit with unit gain after the buffer and poles too fast to matter."""
-    half = Half(level_zero=2.9, hold_zero=2.1, buffer=[2.9, 0.3], buffer_tau=[1e-15], follower=[2.1, 1.0],
+    """A half circuit with unit gain after the buffer, no delay and poles too fast to matter."""
+    half = Half(level_zero=2.9, hold_zero=2.1, buffer=[2.9, 0.3], buffer_delay=[0.0], follower=[2.1, 1.0],
                 output=[1.3, 1.0], sef_current=3.2e-3, sef_capacitance=2e-13, hold_tau=1e-15)
     parameters = Parameters(corner="tt", temp_c=27.0, first_read=200e-12, half=half, pedestal=[0.0], drift=[0.0],
                             feedthrough=[[1e6, 0.0, 0.0], [1e10, 0.0, 0.0]], noise_v=0.0)
@@ -55,6 +55,24 @@ def test_cubic_buffer_gives_textbook_hd3(cubic):
     expected = 20 * np.log10(abs(2 * cubic) * amplitude ** 3 / 4 / (0.6 * amplitude + 6 * cubic * amplitude ** 3 / 4))
     assert result["hd3_dbc"] == pytest.approx(expected, abs=0.01)
     assert result["sfdr_db"] == pytest.approx(-expected, abs=0.01)
+
+
+@pytest.mark.parametrize("delay", [-20e-12, 30e-12])
+def test_constant_delay_shifts_the_phase_and_leaves_sfdr(delay):
+    buffer = [2.9, 0.3, 0.0, 0.02]
+    plain, delayed = (linear(buffer=buffer, buffer_delay=[value]) for value in (0.0, delay))
+    assert figures(delayed, FAST)["sfdr_db"] == pytest.approx(figures(plain, FAST)["sfdr_db"], abs=1e-6)
+    shift = fit_sine(edge_times(), held_samples(delayed, FAST), FAST)[1] - fit_sine(
+        edge_times(), held_samples(plain, FAST), FAST)[1]
+    assert shift == pytest.approx(-2 * np.pi * FAST * delay, abs=1e-6)
+
+
+@pytest.mark.parametrize("curvature", [-2e-10, 2e-10])
+def test_delay_moving_with_the_level_gives_textbook_hd3(curvature):
+    # sin(wt - w d2 a^2 sin^2(wt)) carries (w d2 a^2/4) cos(3wt), a = 0.15 V at L
+    result = figures(linear(buffer_delay=[0.0, 0.0, curvature]), FAST)
+    expected = 20 * np.log10(2 * np.pi * FAST * abs(curvature) * 0.15 ** 2 / 4)
+    assert result["hd3_dbc"] == pytest.approx(expected, abs=0.01)
 
 
 @pytest.mark.parametrize("tau", [50e-12, 105e-12])
@@ -129,6 +147,8 @@ def test_parameters_survive_json():
     lambda data: data.update(noise_v=float("nan")),
     lambda data: data["half"].update(buffer=[]),
     lambda data: data["half"].update(buffer=["a"]),
+    lambda data: data["half"].update(buffer_delay=[float("nan")]),
+    lambda data: data["half"].update(buffer_tau=data["half"].pop("buffer_delay")),
     lambda data: data.update(feedthrough=[[1e6, 0.0, 0.0]]),
     lambda data: data["half"].update(sef_current=-1e-3),
     lambda data: data["half"].update(sef_capacitance=1e-16),
@@ -162,13 +182,13 @@ def test_command_line_fails_on_a_missing_file(tmp_path):
 # ------------------------------------------------------------------------------
 
 
-def track_log(levels, level_tau, hold_ratio):
+def track_log(levels, level_delay, hold_ratio):
     lines = []
     for level in levels:
         for frequency in (FAST, 3 * FAST):
             applied = 1.0 + 0j
-            positive = 0.3 * single_pole(frequency, level_tau(level)) * applied
-            negative = -0.3 * single_pole(frequency, level_tau(-level)) * applied
+            positive = 0.3 * np.exp(-2j * np.pi * frequency * level_delay(level)) * applied
+            negative = -0.3 * np.exp(-2j * np.pi * frequency * level_delay(-level)) * applied
             numbers = [applied, positive, negative, positive * hold_ratio(frequency), negative * hold_ratio(frequency)]
             parts = " ".join(f"{value.real:.12g} {value.imag:.12g}" for value in numbers)
             lines.append(f"track {level / 2:g} {frequency:.6g} {parts}")
@@ -180,20 +200,29 @@ def curves():
     return {"sweep": sweep, "level": 2.9 + 0.6 * sweep, "hold": 2.1 + 0.6 * sweep, "level_zero": 2.9, "hold_zero": 2.1}
 
 
-def test_buffer_pole_follows_the_level():
-    levels = np.linspace(-0.5, 0.5, 11)
-    log = track_log(levels, lambda level: 13e-12 + 2e-12 * level ** 2, lambda frequency: 1.0)
-    pole = buffer_pole(log, curves())
+@pytest.mark.parametrize("centre, slope, curvature", [(13e-12, 1e-12, 2e-12), (-8.6e-12, -1e-12, -2e-12)])
+def test_buffer_delay_follows_the_level(centre, slope, curvature):
+    def law(level):
+        return centre + slope * level + curvature * level ** 2
+
+    track = buffer_delay(track_log(np.linspace(-0.5, 0.5, 11), law, lambda frequency: 1.0), curves())
     # The positive side's L sits 0.3 V above its zero for each volt of input
-    assert np.polynomial.polynomial.polyval(0.3 * 0.4, pole["buffer_tau"]) == pytest.approx(13e-12 + 2e-12 * 0.16,
-                                                                                         rel=1e-6)
+    for level in (-0.4, 0.4):
+        assert np.polynomial.polynomial.polyval(0.3 * level, track["buffer_delay"]) == pytest.approx(law(level),
+                                                                                                  rel=1e-6)
+
+
+def test_buffer_delay_refuses_a_quarter_period():
+    log = track_log(np.linspace(-0.5, 0.5, 11), lambda level: 0.6e-9, lambda frequency: 1.0)
+    with pytest.raises(ModelError, match="is no delay"):
+        buffer_delay(log, curves())
 
 
 @pytest.mark.parametrize("log, message", [("", "no track lines"), ("track 0 4.84375e8 1 0 x\n", "garbled"),
                                           ("track 0 4.84375e8 1 0\n", "expected 12")])
 def test_track_log_must_be_whole(log, message):
     with pytest.raises(ModelError, match=message):
-        buffer_pole(log, curves())
+        buffer_delay(log, curves())
 
 
 @pytest.mark.parametrize("hold_tau", [60e-12, 95e-12])
@@ -203,7 +232,7 @@ def test_switch_fit_finds_the_hold_pole(hold_tau):
     def ratio(frequency):
         return switch_response(frequency, 0.99, 3.2e-3, 1.2e-12, hold_tau, thermal)
 
-    switch = buffer_pole(track_log(np.linspace(-0.5, 0.5, 11), lambda level: 13e-12, ratio), curves())["switch"]
+    switch = buffer_delay(track_log(np.linspace(-0.5, 0.5, 11), lambda level: 13e-12, ratio), curves())["switch"]
     probe = f"probe 1e8 0 {-1 / (2 * np.pi * 1e8 * 1.2e-12):.12g}\n"
     terms = switch_terms(probe, 3.2e-3, switch, 0.99, thermal)
     assert terms["hold_tau"] == pytest.approx(hold_tau, rel=1e-3)

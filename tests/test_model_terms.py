@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import ModelError
-from model.terms import fit_polynomial, follow, pole_tau, single_pole, sndr_db
+from model.terms import fit_polynomial, follow, phase_delay, single_pole, sndr_db
 
 # ------------------------------------------------------------------------------
 # Static transfer
@@ -25,7 +25,7 @@ def test_fit_refuses_bad_input(x, y):
 
 
 # ------------------------------------------------------------------------------
-# Track-mode pole
+# Track-mode delay and poles
 # ------------------------------------------------------------------------------
 
 
@@ -36,15 +36,22 @@ def test_single_pole_has_textbook_phase():
     assert abs(single_pole(corner, tau)) == pytest.approx(1 / np.sqrt(2), abs=1e-12)
 
 
-@pytest.mark.parametrize("tau", [13e-12, 105e-12])
-def test_pole_tau_inverts_a_single_pole(tau):
-    assert pole_tau(484.375e6, 0.95 * single_pole(484.375e6, tau)) == pytest.approx(tau, rel=1e-9)
+@pytest.mark.parametrize("delay", [13e-12, -8.6e-12])
+def test_phase_delay_inverts_a_lag_and_a_lead(delay):
+    ratio = 0.31 * np.exp(-2j * np.pi * 484.375e6 * delay)
+    assert phase_delay(484.375e6, ratio) == pytest.approx(delay, rel=1e-9)
 
 
-@pytest.mark.parametrize("ratio", [1 + 0.1j, 0, -1, complex(np.nan, 0)])
-def test_pole_tau_refuses_what_is_no_pole(ratio):
-    with pytest.raises(ModelError):
-        pole_tau(484.375e6, ratio)
+@pytest.mark.parametrize("ratio", [1j, -1j, -1e-3 + 1j, -1e-3 - 1j, -1, 0, complex(np.nan, 0), complex(np.inf, 0)])
+def test_phase_delay_refuses_a_quarter_period_or_no_transfer(ratio):
+    with pytest.raises(ModelError, match="Hz is no delay"):
+        phase_delay(484.375e6, ratio)
+
+
+@pytest.mark.parametrize("frequency", [0, -484.375e6, np.nan])
+def test_phase_delay_refuses_a_bad_frequency(frequency):
+    with pytest.raises(ModelError, match="bad frequency"):
+        phase_delay(frequency, 1 + 0.1j)
 
 
 def test_follow_is_exact_for_a_ramp():
