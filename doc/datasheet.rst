@@ -397,10 +397,11 @@ core with the circuits of commit 8d621c6, which later commits leave
 unchanged (outside CI): in a run in track (TM high) it is
 -76.0 dBc at L, -80.5 dBc at the SEF emitter and -80.3 dBc at the output;
 clocked, it is -80.1 dBc at L just before the edge and -81.2 dBc in the
-held output. The model's terms at tt (parameters of make model_curves at
-commit cb91233) are given in the following table. Each term is the change
+held output. The model's terms at tt (parameters of the model bench at
+commit bccb400) are given in the following table. Each term is the change
 in the third harmonic when it is added to the ones above it, and the terms
-add as vectors.
+add as vectors. In the first row the SEF charges a tenth of its capacitance,
+which leaves its own term out.
 
 .. list-table::
    :header-rows: 1
@@ -411,29 +412,28 @@ add as vectors.
      - HD3 so far (dBc)
    * - Static curves of input buffer, follower and output buffer
      - DC sweep, TM high
-     - -82.7
-     - -82.7
-   * - Pole at L, moving with the level
-     - AC at eleven levels, TM high
-     - -79.7
-     - -77.5
+     - -72.0
+     - -72.0
+   * - Delay at L, moving with the level
+     - phase of AC runs at eleven levels, TM high
+     - -73.3
+     - -69.3
    * - SEF's exponential law on the capacitance it charges
      - operating point and the hold node's capacitance in hold
-     - -84.6
-     - -80.7
+     - -85.5
+     - -70.4
    * - Pedestal of a settled level
      - hold bench, seven levels
-     - -93.5
-     - -82.4
+     - -93.6
+     - -70.9
    * - Drift to the read
      - hold bench, seven levels
-     - -117.3
-     - -82.6
+     - -93.4
+     - -70.4
 
-The SEF term nearly opposes the L term, which is why the transistors'
-third harmonic falls from L to the SEF emitter. The model leaves out the
-acquisition of each track phase: L climbing out of its clamp and the SEF
-re-acquiring a moving input. In the transistors at tt this changes the held
+The SEF term nearly opposes the delay term at L and takes 1.1 dB off the
+third harmonic. The model leaves out the acquisition of each track phase: L
+climbing out of its clamp and the SEF re-acquiring a moving input. In the transistors at tt this changes the held
 third harmonic by -75 dBc in a phase that happens to leave its size close
 to the continuous track's, and at ss_cold it costs 5.6 dB that the model
 does not see (design notes, sections 6.1 to 6.5).

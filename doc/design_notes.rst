@@ -685,10 +685,10 @@ reads a gain error of 2.92 %.
 6 Error model
 =============
 
-The figures in this section are from the model bench and from one-off runs
-at tt on the extracted input buffer and switch (commit 368b8c4 for the
-model's final form), against the transistors' 81.18 dB SFDR at 484.375 MHz
-(third harmonic at bin 29, -81.2 dBc).
+The figures in sections 6.1 to 6.5 are from the model bench and from one-off
+runs at tt on the extracted input buffer and switch (commit 368b8c4), against
+the transistors' 81.18 dB SFDR at 484.375 MHz (third harmonic at bin 29,
+-81.2 dBc). Section 6.6 names its own run.
 
 6.1 Hold errors taken from steps between levels
 -----------------------------------------------
@@ -754,3 +754,48 @@ the model row at tt alone). The static curve of the whole path gives
 the track-to-hold edge. The missing part is made at L in the clocked
 circuit, where L climbs out of its clamp at each track phase, and the model
 tracks continuously. It is left as a stated limit of the model.
+
+6.6 Lead at L after the wide sinks
+----------------------------------
+
+Once the doublet's sinks were redrawn as wide fingers, the model bench
+stopped at tt with "transfer 0.3033+0.00747j is no single pole at
+4.844e+08 Hz". The wide fingers put more capacitance on the degeneration
+nodes, and L now leads the input by 1.41 to 1.59 degrees at 484.375 MHz over
+the eleven levels (2.9 to 3.2 degrees at 968.75 MHz, 4.1 to 4.5 degrees at
+1453.125 MHz). A single pole cannot lead. Read as delays, the three
+frequencies give -8.1 to -9.1 ps, -8.2 to -9.1 ps and -7.9 to -8.5 ps, so
+the lead is close to a pure negative delay.
+
+L is now the buffer's static curve of a delayed input, L(t) = buffer(x(t -
+d(L))), with d taken from the phase at 484.375 MHz at each level and fitted
+as a quadratic in L. The same form holds a lag. The delay is evaluated at
+the undelayed level, and the input tone is known at every instant, so a
+lead needs no future samples.
+
+The model bench at tt (commit bccb400, extracted input buffer and switch)
+gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Model SFDR
+     - 70.42 dB
+   * - Transistor SFDR
+     - 71.37 dB
+   * - Model error
+     - 0.94 dB
+   * - Model SNDR
+     - 56.45 dB
+   * - Model HD3
+     - -70.42 dBc
+   * - Delay at L, input -0.5, 0 and +0.5 V
+     - -8.08, -8.93 and -9.06 ps
+
+The delay's curvature (15.6 ps/V^2) adds -73.3 dBc of third harmonic to the
+static curves' -72.0 dBc, nearly in quadrature. At L alone it would give
+-71.3 dBc (w d_2 a^2/4 for an amplitude a of 0.151 V at L), but the
+harmonic at 1453.125 MHz passes the hold node's 93 ps pole at 0.79 of the
+fundamental's gain.

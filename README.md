@@ -189,12 +189,12 @@ then `scripts/sweeps.py` writes the CSV files and the summary
 `model/` is a Python model of the macro's errors and noise. Its parameters
 come from block runs at one corner, which the model bench makes: the static
 curves of the input buffer, the SEF and the output buffer from a DC sweep
-with TM high, the pole at L and its movement with the level from AC runs at
-eleven levels, the SEF's current at the operating point and the capacitance
-that it charges, the hold node's pole fitted to the measured transfer, the
-pedestal and drift of a settled held level, feedthrough from an AC run in
-hold, and the held noise from the noise bench. It computes the held samples
-of a coherent tone and their SFDR and SNDR. The model bench leaves the
+with TM high, the delay at L and its movement with the level from the phase
+of AC runs at eleven levels, the SEF's current at the operating point and
+the capacitance that it charges, the hold node's pole fitted to the measured
+transfer, the pedestal and drift of a settled held level, feedthrough from
+an AC run in hold, and the held noise from the noise bench. It computes the
+held samples of a coherent tone and their SFDR and SNDR. The model bench leaves the
 parameters in `model_parameters.json`, and
 
 ```
