@@ -182,7 +182,7 @@ CWH6  ckh6 0 30f
 .nodeset v(xcase6.n2t)={vdd-0.4} v(xcase6.n2h)={vdd} v(xcase6.e2)={vdd-0.95} v(xcase6.c3t)={vdd-0.15} v(xcase6.c3h)={vdd-0.15}
 .nodeset v(xcase6.e3t)={vdd-1.25} v(xcase6.e3h)={vdd-0.85} v(ckt6)={vdd-1.75} v(ckh6)={vdd-1.35}
 
-.tran 1p 8n
+.tran 2p 8n
 
 .control
 set num_threads=1

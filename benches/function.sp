@@ -49,7 +49,7 @@ dc vsp -0.375 0.375 0.005
 wrdata function_dc.dat all
 
 alter vtm dc=0
-tran 5p 80n 0 5p
+tran 10p 80n 0 10p
 wrdata function_tran.dat all
 .endc
 

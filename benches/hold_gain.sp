@@ -49,7 +49,7 @@ set wr_vecnames
 dc vsp -0.2 0.2 0.4
 wrdata hold_gain_dc.dat all
 
-tran 5p 10.5n 0 5p
+tran 10p 10.5n 0 10p
 wrdata hold_gain_tran.dat all
 .endc
 

@@ -42,7 +42,7 @@ Con   outn 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 24n 0 5p
+tran 10p 24n 0 10p
 wrdata overdrive_tran.dat all
 .endc
 

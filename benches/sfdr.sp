@@ -48,7 +48,7 @@ Con   outn 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 80n 0 5p
+tran 10p 80n 0 10p
 wrdata sfdr_tran.dat all
 .endc
 
