@@ -535,6 +535,61 @@ starts at its test-mode temperature, and the same circuit read 0.12 to
 read 2.37 to 2.90 % with C_ff on its own side and 1.60 to 2.42 % with the
 layout fault, at tt, ss_cold, ff_cold and ff_hot.
 
+4.7 Largest time step of the transients
+---------------------------------------
+
+The whole-macro transients ran at a largest step of 5 ps, the clock window
+at 1 ps. At 10 ps the extracted sfdr run at tt took 125 s of ngspice time
+in place of 162 s (14175 time points in place of 20377). Each bench was run
+at both steps on the same circuit at tt and ss_cold, extracted core, and the
+figures are given in the following table. No figure moved by more than
+0.44 dB, 0.001 % or 5 mV, so the transients now run at 10 ps and the clock
+window at 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt, 5 ps (1 ps)
+     - tt, 10 ps (2 ps)
+     - ss_cold, 5 ps (1 ps)
+     - ss_cold, 10 ps (2 ps)
+   * - sfdr, sfdr_db
+     - 71.365
+     - 71.657
+     - 75.650
+     - 75.210
+   * - function, gain_error_pct
+     - 0.2405
+     - 0.2413
+     - 0.0488
+     - 0.0496
+   * - function, sample_error_pct
+     - 0.02131
+     - 0.02105
+     - 0.01785
+     - 0.01785
+   * - hold_gain, gain_error_pct
+     - 0.3674
+     - 0.3681
+     - 0.1553
+     - 0.1557
+   * - overdrive, vce_max_v
+     - 1.4069
+     - 1.4068
+     - 1.4108
+     - 1.4112
+   * - clock_window, vce_max_v
+     - 1.3531
+     - 1.3483
+     - 1.4044
+     - 1.4013
+   * - clock_window, swing_min_v
+     - 0.3521
+     - 0.3522
+     - 0.3777
+     - 0.3778
+
 5 Layout
 ========
 

@@ -151,14 +151,15 @@ A single bench runs at one corner with, for example,
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| sfdr | 80 ns clocked run, full-scale 484.375 MHz, or the tone that `--at tone=` sets | sfdr_db, sfdr_200ps_db, sfdr_450ps_db, sfdr_spread_db, hold_change_pct, vce_max_v, power_mw, and signal_bin, hd2_dbc, hd3_dbc, hd5_dbc and spur_bin (the bin of the largest spur) for the tone sweep |
+| sfdr | 80 ns clocked run, full-scale 484.375 MHz, or the tone that `--at tone=` sets, at the input common mode that `--at cm_drop=` sets | sfdr_db, sfdr_200ps_db, sfdr_450ps_db, sfdr_spread_db, hold_change_pct, vce_max_v, power_mw, and signal_bin, hd2_dbc, hd3_dbc, hd5_dbc and spur_bin (the bin of the largest spur) for the tone sweep |
 | overdrive | 24 ns clocked run at 1.5 times full scale, 484.375 MHz | vce_max_v |
 | function | test-mode DC sweep to +-0.75 V, then 80 ns clocked at 15.625 MHz | sample_error_pct, gain_error_pct, offset_mv, vce_max_v |
 | track | AC with TM high | bandwidth_ghz |
 | hold | clock stopped in hold, 484.375 MHz | feedthrough_db |
+| hold_gain | two DC levels 0.8 V apart, a few clocked holds at each, and test mode at both | gain_error_pct, testmode_gain, sampled_gain |
 | noise | .noise in track and hold, at 85 C | hold_noise_uv and its parts, load_noise_nv |
 | startup | 10 us supply ramp, then 5 % supply steps, and a second cell ramped in 100 ns | settle_us, overshoot_pct, bias_error_pct, fast_settle_us, fast_error_pct |
-| input_buffer | doublet DC transfer at the corner, -20 C and 85 C | hd3_cold_dbc, hd3_hot_dbc, tail_min_v, cascode_min_ma |
+| input_buffer | doublet DC transfer at the corner, -20 C and 85 C, at the input common mode that `--at cm_drop=` sets (VCC - 1.10 V unless set) | hd3_cold_dbc, hd3_hot_dbc, tail_min_v, cascode_min_ma |
 | clock_buffer | clock buffer into its switch load, TM toggled | levels, edges, tm_margin_v, vce_max_v |
 | bias_cell | bias cell with stand-in loads | unit_ua, ptat_ua, level drops, vce_max_v |
 | sample_switch | switch alone with stand-in neighbours (`signoff/sample_switch.toml`) | track gain at 484.375 MHz |
@@ -170,17 +171,18 @@ A single bench runs at one corner with, for example,
 Every bench that runs the whole macro also prints bias_ua, the bias cell's
 output current taken from a transient, so that a dead bias state cannot pass.
 
-Three records are too long for CI, and are make targets whose results are
+Four records are too long for CI, and are make targets whose results are
 committed in `doc/sweeps/`, failed runs included, each file naming the run
 that made it (command, commit, date and netlists):
 
 | Target | What it runs | Written |
 |---|---|---|
 | `make tones` | sfdr bench at the coherent tones of bins 3, 7, 13, 19, 25 and 31 (46.875 to 484.375 MHz), at tt and ss_cold | `doc/sweeps/tones.csv`: SFDR, HD2, HD3 and HD5 at each corner and tone |
+| `make window` | sfdr bench at ss_cold with the input common mode at VCC - 1.05, 1.10 and 1.15 V, the centre and both edges of the pin table's window | `doc/sweeps/window.csv`: SFDR, HD3, HD2 and the cost against the centre |
 | `make mismatch30` | sfdr and offset benches at tt with 30 seeded mismatch samples | `doc/sweeps/mismatch.csv`: sfdr_db and offset_mv of each sample |
 | `make model_curves` | model bench at tt and ss_cold, then the model at every odd bin | `doc/sweeps/model.csv` and `doc/model_curves.png`, drawn with the points of `doc/sweeps/tones.csv` |
 
-The first two run four simulations at once (`JOBS=4`) in `build/sweeps/`,
+Tones and mismatch30 run four simulations at once (`JOBS=4`), window three, in `build/sweeps/`,
 then `scripts/sweeps.py` writes the CSV files and the summary
 `doc/sweeps/README.rst`.
 
