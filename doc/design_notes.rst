@@ -590,6 +590,112 @@ window at 2 ps.
      - 0.3777
      - 0.3778
 
+4.8 CPU of the benches
+----------------------
+
+The CPU time of one run of each bench at tt, with the core extracted, was
+measured with /usr/bin/time around `signoff sim ... --corner tt --samples 0`,
+four benches running at once on an otherwise idle machine of eight cores,
+at commit a626c61 (2 um sinks, 5 ps steps) and again on the wide-unit
+circuit with the steps of 4.7. The following table gives each figure and the
+number of runs that the CI makes of that bench, faults and mismatch samples
+included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - Runs before
+     - After (s)
+     - Runs after
+   * - sfdr
+     - 357
+     - 15
+     - 110
+     - 15
+   * - function
+     - 366
+     - 15
+     - 116
+     - 5
+   * - model
+     - 620
+     - 2
+     - 252
+     - 2
+   * - overdrive
+     - 116
+     - 5
+     - 40
+     - 5
+   * - hold
+     - 119
+     - 5
+     - 48
+     - 5
+   * - clock_dc
+     - 86
+     - 5
+     - 54
+     - 5
+   * - clock_window
+     - 70
+     - 5
+     - 96
+     - 5
+   * - noise
+     - 59
+     - 5
+     - 26
+     - 5
+   * - track
+     - 35
+     - 5
+     - 18
+     - 5
+   * - clock_buffer
+     - 22
+     - 5
+     - 23
+     - 5
+   * - offset, one sample
+     - 16
+     - 5
+     - 15
+     - 5
+   * - input_buffer
+     - 11
+     - 5
+     - 9
+     - 15
+   * - startup
+     - 7
+     - 5
+     - 7
+     - 5
+   * - bias_cell
+     - 3
+     - 5
+     - 3
+     - 5
+   * - hold_gain
+     - not built
+     - 0
+     - 20
+     - 15
+
+Summed over the CI's runs these give 247 CPU minutes before and 80 after,
+without the layout, extraction, DRC, LVS and pytest. The whole-macro
+transients run three times faster, because the extracted core holds 36 hv
+NMOS in place of 225 and because of the 10 ps step. The clock window bench
+is slower, because its operating point now needs true gmin stepping after
+dynamic gmin stepping fails (about 75 s of the 96 s), and no guess of the
+node voltages, taken from the solved point itself, let the direct iteration
+converge. Note that a run's CPU time grows when more runs share the
+machine, so the CI, which keeps all eight cores busy, reads more than the
+sum above.
+
 5 Layout
 ========
 

@@ -369,7 +369,68 @@ least 0.334 V between its lines and at most 1.34 V of Vce, the bias cell's
 unit current stayed within 44.9 to 56.6 uA, and the sfdr runs held their
 200 and 450 ps reads within 2.0 dB (X10).
 
-7 Not checked
+7 Review of the drawn core
+==========================
+
+The drawn core of commit a626c61 was run whole in a clean clone and timed
+bench by bench, run at the edges of the input common-mode window, at two
+tighter solver settings and three netlist forms, and with five mismatch
+samples at ss_cold. The following table gives its four cases, each with its
+fix and the run that covers it. Figures marked CI are from the CI run named
+in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The whole CI run took 238 CPU minutes, about two hours on a machine of
+       two cores. The extracted core held 225 hv NMOS fingers of 2 um, each
+       a device of its own in every whole-macro transient, and two faults
+       reran the 80 ns function bench at five corners
+     - serious
+     - Every sink and both bias references built from one unit finger of
+       40 um (design notes 2.7), so the core extracts to 36 hv NMOS. The two
+       gain faults aim at the 10.5 ns hold_gain bench (design notes 4.6).
+       The whole-macro transients run at a 10 ps largest step (design notes
+       4.7). .ci/run prints its CPU time
+     - .ci/run's CPU line, CI_CPU_LINE; the design notes give the CPU of
+       every bench at tt before and after (4.8)
+   * - 22
+     - At ss_cold the SFDR fell 3.5 dB for every 50 mV that the input common
+       mode dropped, 63.8 dB at the window's lower edge against 67.3 dB at
+       its centre
+     - serious
+     - The unit's source drop cut from 0.2 to 0.1 V with 40 um fingers, so
+       the doublet's sinks stay clear of their knee (design notes 1.11).
+       make window at ss_cold, extracted core: 74.13, 75.21 and 76.26 dB at
+       VCC - 1.05, 1.10 and 1.15 V, so the lower edge costs nothing
+     - The doublet rows at VCC - 1.05, 1.10 and 1.15 V at every corner;
+       doc/sweeps/window.csv
+   * - 23
+     - The SFDR at tt was 76.9 dB on the schematic, 81.2 dB extracted and
+       84.6 dB with merged sink fingers, a partial cancellation of
+       third-order terms
+     - minor
+     - Figures at tt are quoted with their netlist, and the margin of the
+       design is stated at its worst corner and at the window's edges in
+       the datasheet and the README. The cancellation found at ss_cold
+       (design notes 1.11) is gone with the 0.1 V unit; the extraction is
+       simulated as Magic gives it
+     - Datasheet section 4, README section 2
+   * - 24
+     - sfdr_mismatch ran its samples at ff_hot, which since the switch was
+       re-split is not the corner of least SFDR (ss_cold)
+     - minor
+     - Locked limits copied: the row runs five samples at tt and at ss_cold
+     - Row sfdr_mismatch, CI_MISMATCH_LINE
+
+8 Not checked
 =============
 
 Neither review checked the test-mode pin toggled while the clock runs beyond
