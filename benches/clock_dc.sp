@@ -1,6 +1,6 @@
 Clock DC testbench
 * ==============================================================================
-* clock_dc.sp    Clock and TM swept at DC, full-scale input
+* clock_dc.sp    Clock and TM swept slowly, full-scale input
 * ==============================================================================
 
 .include $ROOT/spice/track_hold.spice
@@ -20,14 +20,14 @@ Esn   sn  cm cm sp 1
 Rsp   sp  inp 50
 Rsn   sn  inn 50
 
-* One DC sweep of s drives the clock's differential EMF up from -0.4 to
-* 0.4 V and down to 0, then TM up to VCC with the clock balanced. TM is
-* brought down again in a transient ramp, because the DC sweep loses the
-* operating point where TM releases at some corners.
-Vs    s    0 0
+* One slow ramp of s drives the clock's differential EMF up from -0.4 to
+* 0.4 V and down to 0, then TM up to VCC with the clock balanced, 10 ns for
+* each. It runs as a transient, because a DC sweep loses the operating point
+* where the clock buffer's hysteresis snaps (ff_hot) or where TM releases.
+Vs    s    0 dc 0 pwl(0 0 10n 1 20n 2 30n 3)
 Bck   ckd  0 V = pwl(v(s), 0, -0.4, 1, 0.4, 2, 0, 3, 0)
 Btmf  tmf  0 V = pwl(v(s), 0, 0, 2, 0, 3, 1)
-Vtmr  tmr  0 pwl(0 0 6n 0 16n 1 18n 1 28n 0)
+Vtmr  tmr  0 pwl(0 0 100n 0)
 
 * generator of 50 ohm per side, halved at the pins by the terminations
 Vckcm ckcm 0 {vdd-0.30}
@@ -48,18 +48,18 @@ Con   outn 0 150f
 .save @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
 
 * ------------------------------------------------------------------------------
-* DC sweep, clock pins open, then the TM ramp
+* Clock and TM ramps, clock pins open, then the TM ramp
 * ------------------------------------------------------------------------------
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vs 0 3 0.0025
+tran 10p 30n 0 20p
 wrdata clock_dc_sweep.dat all
 
-* TM stays low for the first 6 ns of each run
-alter vs dc=2
+* balanced clock, pins open, TM low
+alter @vs[pwl] = [ 0 2 100n 2 ]
 alter rcp 1e12
 alter rcn 1e12
 tran 10p 5n
@@ -68,6 +68,7 @@ wrdata clock_dc_open.dat all
 * balanced clock, TM up in 10 ns and down in 10 ns
 alter rcp 50
 alter rcn 50
+alter @vtmr[pwl] = [ 0 0 6n 0 16n 1 18n 1 28n 0 ]
 tran 10p 30n 0 20p
 wrdata clock_dc_ramp.dat all
 .endc

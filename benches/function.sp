@@ -30,7 +30,11 @@ Ecp   cpi ckcm ckd 0 1
 Ecn   cni ckcm ckd 0 -1
 Rcp   cpi clkp 50
 Rcn   cni clkn 50
-Vtm   tm  0 {vdd}
+* The transient starts in test mode and TM falls at 0.3 ns, because the
+* operating point with the clock resting in hold is not found at every
+* corner and mismatch sample, while the one in track is. The overdrive
+* bench keeps the start from a long hold.
+Vtm   tm  0 dc {vdd} pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
 
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
@@ -48,7 +52,6 @@ set wr_vecnames
 dc vsp -0.375 0.375 0.005
 wrdata function_dc.dat all
 
-alter vtm dc=0
 tran 10p 80n 0 10p
 wrdata function_tran.dat all
 .endc

@@ -27,7 +27,11 @@ Ecp   cpi ckcm ckd 0 1
 Ecn   cni ckcm ckd 0 -1
 Rcp   cpi clkp 50
 Rcn   cni clkn 50
-Vtm   tm  0 {vdd}
+* The transient starts in test mode and TM falls at 0.3 ns, because the
+* operating point with the clock resting in hold is not found at every
+* corner and mismatch sample, while the one in track is. The overdrive
+* bench keeps the start from a long hold.
+Vtm   tm  0 dc {vdd} pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
 
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
@@ -48,7 +52,6 @@ ac lin 1 484.375e6 484.375e6
 let track_gain = mag(v(outp) - v(outn))/mag(v(inp) - v(inn))
 echo "track_gain = $&track_gain"
 
-alter vtm dc=0
 tran 2p 12.5n 0 2p
 wrdata hold_tran.dat all
 .endc

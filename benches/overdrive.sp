@@ -29,6 +29,11 @@ Rcp   cpi clkp 50
 Rcn   cni clkn 50
 Vtm   tm  0 0
 
+* The run starts from the operating point with the clock resting in hold,
+* the state after a long hold, whose first track edge stresses the SEF most.
+* That point is found at ff_hot only with a larger gmin, 10 fA per volt.
+.option gmin=1e-14
+
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
 Con   outn 0 150f

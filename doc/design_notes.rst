@@ -696,6 +696,36 @@ converge. Note that a run's CPU time grows when more runs share the
 machine, so the CI, which keeps all eight cores busy, reads more than the
 sum above.
 
+4.9 Operating point lost after the sinks were widened
+-----------------------------------------------------
+
+The first CI run of the wide-unit circuit (commit 8e5c978) found no
+operating point for the sfdr, function, hold, overdrive and clock_dc benches
+at ff_hot, nor for the sfdr bench at tt with mismatch samples 1 and 5. Each
+failed the same way: a NaN in an HBT's temperature limiting function in the
+first iterations, then dynamic and true gmin stepping, source stepping and
+the transient fallback. The same decks solved in about 330 iterations with
+the bias cell of commit a626c61, and with either the new references or the
+new 22/3 PMOS outputs alone, but not with both. None of these solved every
+failing deck: noopiter, gmin of 1e-14 or 1e-13, more gmin and source steps,
+guesses on the bias lines and the PMOS gates, and thermal guesses for the
+19 extracted HBTs that lose their names (parallel units). The operating
+point with TM high, in track, solved every one of them in 340 to 900
+iterations.
+
+The sfdr, function and hold benches therefore start their transient in
+test mode, and TM falls at 0.3 ns, before the first clock edge at 0.485 ns.
+The overdrive bench keeps its start from the clock resting in hold, which
+stands for a long hold and gives the first track edge its largest Vce, and
+solves it with a gmin of 1e-14 of its own. The clock_dc bench's DC sweep
+stopped where the clock buffer's hysteresis snaps (0.092 V of generator at
+ff_hot), so the clock and TM are now ramped in a transient, 10 ns a
+segment. Its thresholds then include the buffer's lag on the ramp: at tt
+the clock crossed at 48 mV on the rising ramp (39 mV in the DC sweep) and
+TM at 1.70 V (1.29 V at DC). The hold and track margins that the rows read
+moved by 10 mV or less, and the largest Vce rose by up to 25 mV, to 1.460 V
+at ff_cold.
+
 5 Layout
 ========
 

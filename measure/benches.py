@@ -331,14 +331,16 @@ def clock_dc(folder):
     def lines(names, table):
         return differential(names, table, "xdut.ck_track", "xdut.ck_hold")
 
-    # clock both ways and TM up, at DC
+    # clock both ways, then TM up with the clock balanced, in one slow ramp
     names, table = read_table(folder / "clock_dc_sweep.dat")
     sweep = lines(names, table)
     pins = differential(names, table, "clkp", "clkn")
     generator = voltage(names, table, "ckd")
     tm = voltage(names, table, "tm")
     rise, fall = rising(generator), falling(generator)
-    tm_rise = rising(tm)
+    # TM carries a few microvolts of the clock's edges while the clock moves,
+    # which is not its rise
+    tm_rise = rising(tm) & (generator == 0)
     vce = [largest_vce(names, table, devices)[0]]
     figures = {
         "clk_rise_mv": crossing(pins[rise], sweep[rise]) * 1e3,
