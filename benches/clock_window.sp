@@ -17,7 +17,7 @@ Clock input window testbench
 VCCB  vccb  0 {vdd}
 VCCL  vccl  0 {vdd}
 
-* stand-in for the bias cell: 50 uA into one diode-connected unit sink
+* stand-in for the bias cell: 367 uA into one diode-connected unit sink
 IREF  vccl  vbn  366.7u
 XMREF vbn vbn sref 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XRREF sref 0 0 rppd w=2u l=1.83u

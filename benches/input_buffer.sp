@@ -7,7 +7,7 @@ Input buffer testbench
 * Supply and stand-in bias
 * ------------------------------------------------------------------------------
 
-* An ideal 50 uA unit reference and an ideal cascode level stand in for the
+* An ideal 367 uA unit reference and an ideal cascode level stand in for the
 * bias cell, so this bench sees the doublet alone.
 Vcc   vcc 0 {vdd}
 Iref  vcc vbn 366.7u

@@ -9,7 +9,7 @@ Sample switch testbench
 * Supply and stand-in bias
 * ------------------------------------------------------------------------------
 
-* Ideal 50 uA references and ideal levels stand in for the bias cell, and
+* Ideal 367 uA references and ideal levels stand in for the bias cell, and
 * the clock buffer's settled levels for its outputs.
 Vcc    vcc 0 {vdd}
 Iref   vcc vbn 366.7u

@@ -41,7 +41,7 @@ XR1N  n1c      n1n      vss rppd w=2u l=3.2u       ; as XR1P
 * pair
 * The CLKN side has three times the emitter area, so a balanced or open
 * clock gives hold. The offset is V_T ln 3, about 28 mV at the pins.
-XQ1P  n1p      clkp     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.6 mA, below peak fT
+XQ1P  n1p      clkp     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.73 mA, below peak fT
 XQ1N1 n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
 XQ1N2 n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
 XQ1N3 n1n      clkn     e1  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ1P
@@ -73,7 +73,7 @@ XR2T  vcc      n2t      vss rppd w=2u l=3.93u      ; 545 ohm, 0.4 V swing at 0.7
 XR2H  vcc      n2h      vss rppd w=2u l=3.93u      ; as XR2T
 
 * pair
-XQ2T  n2t      n1p      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.8 mA, near peak fT
+XQ2T  n2t      n1p      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.73 mA, near peak fT
 XQ2H  n2h      n1n      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ2T
 
 * tail, 2 units
@@ -89,11 +89,11 @@ XRS2  s2       vss      vss rppd w=4u l=1.83u      ; 2 unit resistors
 XRC3T vcc      c3t      vss rppd w=4u l=1.3u       ; 100 ohm
 XRC3H vcc      c3h      vss rppd w=4u l=1.3u       ; as XRC3T
 
-XQ3T  c3t      n2t      e3t vss npn13G2 Nx=2 le=0.9u we=0.07u  ; 1.5 mA, 0.75 mA per stripe
+XQ3T  c3t      n2t      e3t vss npn13G2 Nx=2 le=0.9u we=0.07u  ; 1.47 mA, 0.73 mA per stripe
 XQ3H  c3h      n2h      e3h vss npn13G2 Nx=2 le=0.9u we=0.07u  ; as XQ3T
 
 * level shift
-XR3T  e3t      ck_track vss rppd w=2u l=1.85u      ; 270 ohm, 0.4 V at 1.5 mA, keeps XQTP and XQTN under 1.5 V after the hold edge
+XR3T  e3t      ck_track vss rppd w=2u l=1.85u      ; 270 ohm, 0.4 V at 1.47 mA, keeps XQTP and XQTN under 1.5 V after the hold edge
 XR3H  e3h      ck_hold  vss rppd w=2u l=1.85u      ; as XR3T
 XC3T  e3t      ck_track cap_cmim w=26u l=26u       ; 1 pF, keeps most of the edge on the line
 XC3H  e3h      ck_hold  cap_cmim w=26u l=26u       ; as XC3T

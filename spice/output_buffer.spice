@@ -14,7 +14,7 @@ XQFP1 cp   inp outp vss npn13G2 Nx=2 le=0.9u we=0.07u   ; Nx 8 in all, small sel
 XQFP2 cp   inp outp vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQFP3 cp   inp outp vss npn13G2 Nx=2 le=0.9u we=0.07u
 XQFP4 cp   inp outp vss npn13G2 Nx=2 le=0.9u we=0.07u
-XQCP  vcc  vcasc cp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; cascode, 2 mA
+XQCP  vcc  vcasc cp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; cascode, 1.83 mA
 XMSP  outp vbn sp vss sg13_hv_nmos w=200u l=1u ng=5 as=44p ad=44p ps=242.2u pd=242.2u   ; 5 units, 1.83 mA
 XRSP  sp   vss vss rppd w=10u l=1.83u                   ; 5 unit resistors
 

@@ -9,11 +9,11 @@
 * ------------------------------------------------------------------------------
 
 * Both SEFs, both clamps and both stops share one collector node. It drops
-* 0.51 V in track and carries both clamp currents in hold, so the SEF's Vce
+* 0.53 V in track and carries both clamp currents in hold, so the SEF's Vce
 * stays below 1.5 V at the hold-to-track edge, when its emitter falls before
 * L has left the clamp, and after a long hold on the side whose clamp
 * carries little current.
-XRC   vcc c   vss rppd w=16u l=4.85u                 ; 80 ohm, 0.51 V at 6.4 mA
+XRC   vcc c   vss rppd w=16u l=4.85u                 ; 80 ohm, 0.53 V at 6.6 mA
 XCC   vcc c   cap_cmim w=36u l=36u                   ; 2 pF, keeps the clamps' drop through the edge
 
 * ------------------------------------------------------------------------------
@@ -33,8 +33,8 @@ XCHP  holdp vss cap_cmim w=18.3u l=18.3u             ; C_h 500 fF
 XCEP  vcc ep cap_cmim w=20u l=20u                    ; 600 fF
 
 * Steering pair and hold-side cascode
-XQTP  ep  ck_track tp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; 3.2 mA in track
-XQHP  hp  ck_hold  tp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; 3.2 mA in hold
+XQTP  ep  ck_track tp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; 3.3 mA in track
+XQHP  hp  ck_hold  tp vss npn13G2 Nx=4 le=0.9u we=0.07u   ; 3.3 mA in hold
 XQKP  inp vcasc_hold hp vss npn13G2 Nx=4 le=0.9u we=0.07u ; pulls L down in hold
 XQLP  c   vclamp inp vss npn13G2 Nx=4 le=0.9u we=0.07u    ; clamp catches L
 
