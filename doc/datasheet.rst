@@ -25,7 +25,7 @@ Every figure below names its run and its kind: transistors with the input
 buffer and switch extracted from their layout (capacitance only) and the
 other blocks as schematic transistors ("extracted"), transistors with every
 block from its schematic ("schematic"), or the error model ("model").
-Where no other run is named, a figure is from the CI run of commit b9c0db7
+Where no other run is named, a figure is from the CI run of commit a1c6779
 on 2026-12-20 (``.ci/run`` in a clean clone), called the CI run below.
 
 2 Pins
@@ -58,7 +58,7 @@ are those at the pins, which equal a generator's amplitude into 50 ohm.
      - VIL 0.8 V, VIH 2.0 V, 100 kohm pull-down
    * - OUTP, OUTN
      - analog out
-     - Common mode as in the table below. 0.56 to 0.60 Vpp differential
+     - Common mode as in the table below. 0.56 to 0.61 Vpp differential
        for a full-scale 484.375 MHz input. 150 fF each.
 
 With CLKP equal to CLKN, or with the clock pins open, the macro holds,
@@ -84,30 +84,30 @@ the CI run (extracted), is given in the following table.
    * - tt
      - 3.300
      - 27
-     - 1.262
-     - 2.038
+     - 1.258
+     - 2.042
    * - ss_cold
      - 3.135
      - -20
-     - 1.030
-     - 2.105
+     - 1.029
+     - 2.106
    * - ss_hot
      - 3.135
      - 85
-     - 1.196
-     - 1.939
+     - 1.194
+     - 1.941
    * - ff_cold
      - 3.465
      - -20
-     - 1.346
-     - 2.119
+     - 1.339
+     - 2.126
    * - ff_hot
      - 3.465
      - 85
-     - 1.506
-     - 1.959
+     - 1.500
+     - 1.965
 
-The common mode sits 1.94 to 2.12 V below VCC. It rises by about 0.16 V
+The common mode sits 1.94 to 2.13 V below VCC. It rises by about 0.16 V
 from -20 to 85 C at either supply, and process moves it by 0.02 V or less
 against VCC.
 
@@ -157,27 +157,27 @@ the schematic" because a block in each bench is not drawn.
      - Kind
    * - SFDR, 484.375 MHz, full scale, 64 held samples
      - >= 50 dB
-     - 67.3 dB
-     - ss_cold
+     - 68.8 dB
+     - ff_hot
      - extracted
    * - SFDR with five mismatch samples
      - >= 50 dB
-     - 73.8 dB
-     - ff_hot
+     - 70.6 dB
+     - tt
      - extracted
    * - Track-mode -3 dB bandwidth
      - >= 1.2 GHz
-     - 1.287 GHz
+     - 1.575 GHz
      - ss_hot
      - extracted
    * - Hold-mode feedthrough, 484.375 MHz
      - <= -50 dB
-     - -59.6 dB
+     - -60.4 dB
      - ss_hot
      - extracted
    * - Output noise in hold at 85 C
      - <= 400 uV
-     - 307.8 uV
+     - 339.9 uV
      - ff
      - extracted, estimate from .noise plus kT/C
    * - Test-mode DC gain against sampled gain
@@ -187,34 +187,60 @@ the schematic" because a block in each bench is not drawn.
      - extracted
    * - Power at typical
      - <= 80 mW
-     - 68.4 mW
+     - 70.5 mW
      - tt
      - extracted
    * - Model SFDR against transistor SFDR, 484.375 MHz
      - <= 3 dB
-     - 1.37 dB
+     - 0.56 dB
      - tt
      - model against extracted
    * - Stretch: SFDR at typical
      - >= 60 dB
-     - 81.2 dB
+     - 71.0 dB
      - tt
      - extracted
    * - Largest HBT Vce, every bench that checks it
      - <= 1.5 V
-     - 1.421 V
+     - 1.460 V
      - ff_cold
      - extracted
 
-Every row is met. The project's own rows (hold leak, start-up, clock
-margins, doublet rows, offset and the rest) are in the README's results
-table of the same run.
+Every binding row is met. Of the project's own rows (hold leak, start-up,
+clock margins, doublet rows, offset and the rest, in the README's results
+table of the same run), the untrimmed offset is missed at one of its five
+mismatch samples (section 8).
+
+The SFDR of the CI run at each corner is given in the following table, with
+the input buffer and the switch extracted. The least is at ff_hot, 8.8 dB
+over the 60 dB that the design aims at and 18.8 dB over the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - SFDR (dB)
+     - 71.0
+     - 74.8
+     - 71.7
+     - 71.5
+     - 68.8
+
+At tt the figure depends on the netlist, because the third harmonic is the
+sum of terms of opposite sign (design notes, section 1.11): 71.0 dB with the
+core extracted in the CI run, TT_SCHEMATIC dB on the schematic (SCHEMATIC_RUN).
+The input common mode may sit anywhere in its window. At ss_cold the
+recorded sweep of the window (``make window``, doc/sweeps/window.csv) reads
+WINDOW_FIGURES, so the window's edges cost no more than WINDOW_COST dB
+against its centre.
 
 The model row compares the model's SFDR with the transistors' at typical.
-Off typical the model is optimistic: at ss_cold it reads 72.98 dB against
-the transistors' 67.34 dB (make model_curves at commit cb91233,
-outside CI), because it leaves out what L carries out of its clamp at each
-track phase (section 7.2).
+MODEL_OFF_TYPICAL
 
 5 SNDR and SFDR against frequency
 =================================
@@ -316,7 +342,8 @@ show to be tolerable at both ends.
 
 The doublet's static HD3 over +-0.5 V differential, from the input_buffer
 bench of the CI run (extracted input buffer, ideal bias), is given in the
-following table.
+following table at the centre of the input common-mode window and at its
+edges (VCC - 1.05 and VCC - 1.15 V).
 
 .. list-table::
    :header-rows: 1
@@ -324,26 +351,27 @@ following table.
    * - Process corner
      - HD3 at -20 C (dBc)
      - HD3 at 85 C (dBc)
+     - Lowest sink drain at +-0.75 V (V)
    * - tt
-     - -75.5
-     - -76.4
+     - -69.2 to -69.6
+     - -67.9 to -68.3
+     - 0.888
    * - ss (wcs resistor, capacitor and HBT, 3.135 V)
-     - -63.8
-     - -63.0
+     - -76.0 to -82.1
+     - -74.3 to -79.5
+     - 0.665
    * - ff (bcs, 3.465 V)
-     - -64.9
-     - -64.5
+     - -64.7 to -64.7
+     - -63.8 to -63.8
+     - 1.031
 
-The limit of both rows is -62 dBc. The process corners cost 11 to 13 dB
-against tt. In the whole macro the static curve of the test-mode sweep is
-flatter than this bench's, -72.7 dBc at ss_cold (make model_curves at
-commit cb91233). The bench feeds the doublet an ideal reference and
-cascode level where the macro has its bias cell; the difference between
-the two figures was not looked into.
-
-The half-tail sinks fall to 0.72 V at ss_cold at 1.5 times full scale,
-below the 0.8 V that a unit sink needs, so the cold HD3 row has about 1 dB
-of margin there.
+The limit of both HD3 rows is -62 dBc, and the least margin, 1.8 dB, is at
+ff at 85 C. The half-tail sinks are three unit fingers of 40 um each over a
+0.1 V source resistor. In a DC sweep of one unit at ss_cold its output
+resistance falls to half of its value at 1.5 V near 0.7 V of drain, where
+the 2 um unit with 0.2 V on its resistor reached half near 1.0 V. The
+drains fall to 0.665 V at ss_cold at the window's lower edge and at 1.5
+times full scale (design notes, sections 1.11 and 2.7).
 
 7 Budgets as measured
 =====================
@@ -366,38 +394,40 @@ noise bench of the CI run (extracted) are given in the following table.
      - tt, 3.3 V
      - ff, 3.465 V
    * - Track noise at the hold nodes, to 50 GHz
-     - 232.5
-     - 243.4
-     - 256.4
+     - 262.7
+     - 276.9
+     - 293.7
    * - Sampling, 2kT/C_h
      - 86.8
      - 90.5
      - 95.0
    * - Hold-mode output noise, to 5 GHz
-     - 144.6
-     - 142.7
-     - 141.2
+     - 146.9
+     - 144.4
+     - 142.4
    * - Held noise (limit 400)
-     - 287.2
-     - 296.3
-     - 307.8
+     - 313.2
+     - 325.1
+     - 339.9
 
 C_h is the hold node's capacitance in hold at 100 MHz: 1.31 pF at ss,
 1.21 pF at tt and 1.10 pF at ff, including the SEF's and the dummies'
 junctions. The track noise is the largest part, and is largest at ff,
-where C_h is smallest and the track pole highest.
+where C_h is smallest and the track pole highest. The wide sinks' own noise
+raised it by about 30 uV against the 2 um sinks (design notes, section
+1.11).
 
 7.2 Distortion
 --------------
 
 The third harmonic sets the SFDR at every tone of make tones, at tt and
-ss_cold. In the
-transistors at tt it is made as follows, from one-off runs on the extracted
-core with the circuits of commit 8d621c6, which later commits leave
-unchanged (outside CI): in a run in track (TM high) it is
--76.0 dBc at L, -80.5 dBc at the SEF emitter and -80.3 dBc at the output;
-clocked, it is -80.1 dBc at L just before the edge and -81.2 dBc in the
-held output. The model's terms at tt (parameters of the model bench at
+ss_cold. Where the transistors make it was printed stage by stage at ss_cold,
+on the schematic in track (TM high, full-scale 484.375 MHz, design notes,
+section 1.11): with the unit sinks of 0.1 V, L carries -71.1 dBc at the
+centre of the input window and -74.6 dBc at its lower edge, and most of it
+is made by the input cascode stage, whose emitter node follows the
+cascode's Vbe while the bleed current follows that node. These stage
+figures were not rerun at tt on the extracted core. The model's terms at tt (parameters of the model bench at
 commit bccb400) are given in the following table. Each term is the change
 in the third harmonic when it is added to the ones above it, and the terms
 add as vectors. In the first row the SEF charges a tenth of its capacitance,
@@ -433,10 +463,8 @@ which leaves its own term out.
 
 The SEF term nearly opposes the delay term at L and takes 1.1 dB off the
 third harmonic. The model leaves out the acquisition of each track phase: L
-climbing out of its clamp and the SEF re-acquiring a moving input. In the transistors at tt this changes the held
-third harmonic by -75 dBc in a phase that happens to leave its size close
-to the continuous track's, and at ss_cold it costs 5.6 dB that the model
-does not see (design notes, sections 6.1 to 6.5).
+climbing out of its clamp and the SEF re-acquiring a moving input.
+ACQUISITION_SENTENCE
 
 8 Offset and test mode
 ======================
@@ -480,8 +508,12 @@ the testmode_gain row above, so the DC gain stands for the sampled one.
 
 The input buffer and the switch are drawn by ``layout/core.py`` from the
 kit's PCells. The doublet's unit cells are interleaved common-centroid with
-dummies at the row ends, and the two sides of the switch are mirrored. Both
-cells pass DRC and LVS in their own sign-off configurations.
+dummies at the row ends, and its four half-tail sinks stand in one row in
+the order sa2, sb1, sb2, sa1, so that both pairs are centred on the centre
+line. The two sides of the switch are mirrored, and each tail is nine
+40 um fingers with its drains joined under the steering pair. The drawn
+core extracts to 36 hv NMOS devices. Both cells pass DRC and LVS in their
+own sign-off configurations.
 
 .. image:: input_buffer.png
    :alt: Input buffer layout
@@ -497,15 +529,11 @@ is the following.
 
 - The wires between the blocks are estimated loads in the top level,
   because the input buffer and the switch are drawn and extracted apart.
-- The doublet's half-tail sinks fall to 0.72 V at ss_cold, below the 0.8 V
-  that a unit sink needs, which leaves the doublet HD3 rows about 1 dB from
-  their limit.
-- The clock buffer's multi-finger MOS give their junction areas by the
-  single-finger rule, which overstates their drain capacitance.
+- The untrimmed offset row is missed at one of its five mismatch samples
+  (25.4 mV against +-23 mV, section 8).
+- The clock buffer's test-mode steering devices give their junction areas
+  by the single-finger rule, which overstates their drain capacitance.
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.
 - The error model tracks continuously and leaves out the acquisition of
-  each track phase. It is within 1.4 dB of the transistors at tt and 5.6 dB
-  optimistic at ss_cold.
-- The thirty offset samples spread wider than the hand estimate behind the
-  offset row.
+  each track phase (section 5).

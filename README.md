@@ -98,28 +98,22 @@ From the CI run of commit b9c0db7 on 2026-12-20 (.ci/run in a clean clone, 8 cor
 | untrimmed test-mode input offset, five seeded mismatch samples, within the three-sigma hand estimate | at least -23, at most 23 | -13.773 | mV | tt sample 3 | -13.773 | 4.2895 | met on the schematic |
 <!-- end of results -->
 
-One sfdr transient (80 ns of the whole circuit at tt, with the input buffer
-and the switch extracted, and its post-processing) took 250 s of CPU time on
-this machine at commit 051fcbc, measured with `/usr/bin/time` around
-`signoff sim signoff/track_hold.toml sfdr --corner tt --samples 0` on an
-otherwise idle machine, against the 4.5 minutes that the plan allows. The
-same bench took 75 s at commit 020c885, on the schematic and before the switch
-was re-split. The whole CI run of commit 051fcbc took 2046 s of wall time
-on 8 cores, over the plan's aim of 30 minutes: signoff gave 1286 s to the
-specification rows and 715 s to the two planted faults. A second CI run, of
-commit 1be8638 (the same circuits and benches, with the figures of the table
-to the last digit), took 1516 s: 877 s for the rows and 610 s for the
-faults. The wall time therefore moves by a third between runs of the same
-work, and the 30-minute aim is not reliably met. The error model's bench
-and its planted fault each add a model bench run at tt (about 6 minutes of
-wall time, its five simulations side by side). The CI run of commit
-b9c0db7, the first with them, took 3812 s (2270 s for the rows and 1462 s
-for the three faults), but for its first half hour it shared the 8 cores
-with four simulations of the long sweeps. A second CI run, of commit
-7a7e265 (the same circuits, benches and model, with the records and
-documents added), ran alone and took 2934 s: 1548 s for the rows and
-1320 s for the faults, with every figure as in the first. The whole run is
-therefore about 49 minutes on 8 cores, well over the 30-minute aim.
+The CI run of commit CI_COMMIT (`.ci/run` in a clean clone with an empty
+HOME, on this machine of eight cores) took CI_WALL s of wall time and
+CI_CPU CPU minutes, the user and system time of every child, which
+`.ci/run` prints on its last lines. A machine of two cores would need about
+CI_TWO minutes for the same work. Before the sinks were redrawn from the
+wide unit, the CI run of commit a626c61 took 238 CPU minutes (2979 s on
+eight cores), as recorded in the design review, section 7. The CPU of
+each bench at tt, before and after, is given in the design notes, section
+4.8.
+
+The SFDR at tt depends on the netlist, because its third harmonic is a sum
+of terms of opposite sign: 71.0 dB with the input buffer and switch
+extracted (the CI run) and TT_SCHEMATIC dB on the schematic. The least SFDR
+of the five corners is 68.8 dB, at ff_hot, 8.8 dB over the 60 dB that the
+design aims at. Over the input common-mode window at ss_cold it reads
+WINDOW_FIGURES dB at VCC - 1.05, 1.10 and 1.15 V (`make window`).
 
 Open items, including every row that is not met yet and every part of the
 specification not built yet, are listed with their reasons in
