@@ -233,14 +233,16 @@ over the 60 dB that the design aims at and 18.8 dB over the limit.
 
 At tt the figure depends on the netlist, because the third harmonic is the
 sum of terms of opposite sign (design notes, section 1.11): 71.0 dB with the
-core extracted in the CI run, TT_SCHEMATIC dB on the schematic (SCHEMATIC_RUN).
+core extracted in the CI run, 71.5 dB on the schematic (signoff sim with
+--schematic at commit 05982eb, outside CI).
 The input common mode may sit anywhere in its window. At ss_cold the
 recorded sweep of the window (``make window``, doc/sweeps/window.csv) reads
-WINDOW_FIGURES, so the window's edges cost no more than WINDOW_COST dB
-against its centre.
+73.6, 74.8 and 76.1 dB at VCC - 1.05, 1.10 and 1.15 V, so the lower edge
+gains 1.2 dB and the upper edge costs 1.3 dB against the centre.
 
 The model row compares the model's SFDR with the transistors' at typical.
-MODEL_OFF_TYPICAL
+Off typical it stays close as well: at ss_cold it reads 73.68 dB at
+484.375 MHz against the transistors' 74.84 dB (section 5).
 
 5 SNDR and SFDR against frequency
 =================================
@@ -255,8 +257,9 @@ numbers and name their runs.
    :alt: Model SFDR and SNDR against frequency with transistor SFDR points
 
 The model's SFDR and the transistors' at the six tones are compared in the
-following table (model bench runs of commit cb91233, transistor runs of
-commit c2f7028, both with the extracted core).
+following table (model bench runs of ``make model_curves`` and sfdr runs of
+``make tones``, both at commit 05982eb with the extracted core; the runs
+name themselves in doc/sweeps/).
 
 .. list-table::
    :header-rows: 1
@@ -267,42 +270,41 @@ commit c2f7028, both with the extracted core).
      - ss_cold, model (dB)
      - ss_cold, transistors (dB)
    * - 46.875
-     - 83.33
-     - 79.24
-     - 71.99
-     - 74.30
+     - 69.91
+     - 69.48
+     - 71.23
+     - 70.73
    * - 109.375
-     - 82.76
-     - 79.68
-     - 72.17
-     - 73.89
+     - 69.88
+     - 69.68
+     - 71.29
+     - 71.29
    * - 203.125
-     - 81.76
-     - 80.35
-     - 72.63
-     - 72.43
+     - 69.84
+     - 69.82
+     - 71.51
+     - 72.36
    * - 296.875
-     - 81.20
-     - 78.52
-     - 73.14
-     - 73.44
+     - 69.88
+     - 69.18
+     - 71.92
+     - 70.57
    * - 390.625
-     - 81.39
-     - 78.59
-     - 73.37
-     - 75.97
+     - 70.05
+     - 68.60
+     - 72.61
+     - 69.95
    * - 484.375
-     - 82.55
-     - 81.18
-     - 72.98
-     - 67.34
+     - 70.42
+     - 70.99
+     - 73.68
+     - 74.84
 
-At tt the model is 1.4 to 4.1 dB optimistic, most at the lowest tone, where
-the transistors' held samples carry more third harmonic than the static
-curves of the test-mode sweep. At ss_cold it is within 2.6 dB at five tones
-and 5.6 dB optimistic at 484.375 MHz. The model's SNDR is 57.5 to 58.6 dB
-at both corners, set by the held noise (274 uV at tt and 246 uV at
-ss_cold, at the corner's own temperature) rather than by distortion.
+At tt the model is within 1.5 dB of the transistors at every tone, and at
+ss_cold within 2.7 dB, most optimistic at 390.625 MHz. The model's SNDR is
+56.5 to 56.8 dB at tt and 57.4 to 57.8 dB at ss_cold, set by the held noise
+(302 uV at tt and 270 uV at ss_cold, at the corner's own temperature) rather
+than by distortion.
 
 6 Input buffer
 ==============
@@ -464,41 +466,45 @@ which leaves its own term out.
 The SEF term nearly opposes the delay term at L and takes 1.1 dB off the
 third harmonic. The model leaves out the acquisition of each track phase: L
 climbing out of its clamp and the SEF re-acquiring a moving input.
-ACQUISITION_SENTENCE
+On the circuit with 2 um sinks this left the model 5.6 dB optimistic at
+ss_cold (design notes, sections 6.1 to 6.5). On the present circuit it is
+within 2.7 dB of the transistors at both corners and six tones (section 5).
 
 8 Offset and test mode
 ======================
 
 The offset is untrimmed. Thirty seeded mismatch samples at tt (``make
-mismatch30``, extracted, run named in doc/sweeps/README.rst) gave the
-test-mode input offset in the following table, with the hand estimate of
-the design notes (section 4.4) beside it.
+mismatch30`` at commit 05982eb, extracted, run named in
+doc/sweeps/README.rst) gave the test-mode input offset in the following
+table, with the hand estimate of the design notes (section 4.4) beside it.
+One of the thirty (sample 24) found no operating point and gave no figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Thirty samples
+     - 29 samples
      - Hand estimate
    * - Mean
-     - 1.94 mV
+     - 3.93 mV
      - 0
    * - Sigma
-     - 9.09 mV
+     - 10.14 mV
      - 7.6 mV
    * - Least and greatest
-     - -14.07 and 18.52 mV
+     - -12.34 and 25.37 mV
      -
 
 The samples' sigma is above the hand estimate, and the offset row's
-+-23 mV limit is about 2.5 sigma of the samples, so some parts would fall
-outside it. The same samples gave an SFDR of 77.55 to 82.18 dB at 484.375 MHz (mean
-80.49 dB, sigma 1.18 dB).
++-23 mV limit is about 2.3 sigma of the samples. Sample 2 is one of the
+five that the offset row runs, so the row is missed and stands on the
+pending list. The same thirty samples gave an SFDR of 69.85 to 73.14 dB at
+484.375 MHz (mean 71.05 dB, sigma 0.75 dB).
 
 In test mode (TM at or above 2.0 V) the switch stays on and the output
 follows the input at DC. A tester sweeps the input over +-0.5 V
-differential and fits a straight line: its slope is the gain (0.597 to
-0.609 over the corners in the CI run's function bench) and its intercept
+differential and fits a straight line: its slope is the gain (0.589 to
+0.610 over the corners in the CI run's function bench) and its intercept
 over the slope the input offset. The
 test-mode gain agrees with the sampled gain at 1 GS/s within the figure of
 the testmode_gain row above, so the DC gain stands for the sampled one.
@@ -535,5 +541,3 @@ is the following.
   by the single-finger rule, which overstates their drain capacitance.
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.
-- The error model tracks continuously and leaves out the acquisition of
-  each track phase (section 5).

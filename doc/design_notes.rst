@@ -151,8 +151,10 @@ the lower edge improved from -64 to -87 dBc, but the sfdr bench on the
 schematic still lost 4.3 dB there (73.1 dB at the centre, 68.8 dB at the
 edge). Fingers of 20 and 30 um lost 3.5 and 3.7 dB.
 
-A track-mode run (TM high, full-scale 484.375 MHz, ss_cold) printed the
-third harmonic at each stage. With ideal current sources in place of the
+The figures of the following paragraphs are from one-off runs outside CI,
+on copies of the circuit of commit a626c61 with the sinks changed as
+stated, on the schematic. A track-mode run (TM high, full-scale
+484.375 MHz, ss_cold) printed the third harmonic at each stage. With ideal current sources in place of the
 four sinks, L read -67.5 dBc at both common modes: the doublet's collector
 currents carry -76.7 dBc and the input cascode stage adds the rest, of
 which ideal bleeds remove about 4.5 dB (the bleed current follows the
@@ -503,7 +505,7 @@ Three sigma is 22.7 mV, so the row allows +-23 mV. The five samples at tt
 gave 0.85, -6.44, 4.37, 14.16 and 5.13 mV (seeds 1 to 5), an rms of 7.6 mV,
 and the same seeds at ff_hot gave 1.00, -6.61, 4.60, 15.62 and 6.49 mV.
 Since the switch was re-split (1.8), the same seeds give 4.29, 2.27,
--13.77, -2.24 and 1.59 mV at tt (CI runs of commits 051fcbc and later). With
+-13.77, -2.24 and 1.59 mV at tt (CI runs of commits 051fcbc to a626c61; see 4.10 for the wide-unit circuit). With
 the measured bleed mismatch the estimate would be 8.2 mV, so the row has
 little margin for a sample near three sigma.
 
@@ -725,6 +727,21 @@ the clock crossed at 48 mV on the rising ramp (39 mV in the DC sweep) and
 TM at 1.70 V (1.29 V at DC). The hold and track margins that the rows read
 moved by 10 mV or less, and the largest Vce rose by up to 25 mV, to 1.460 V
 at ff_cold.
+
+4.10 Offset of the wide-unit circuit
+-----------------------------------
+
+The CI run of commit a1c6779 read 12.85, 25.37, -4.54, -2.31 and -4.32 mV
+of untrimmed offset at the five seeded samples at tt, so the offset row
+(+-23 mV) is missed at sample 2. Thirty samples (make mismatch30 at commit
+05982eb) gave a sigma of 10.14 mV against 9.09 mV before the sinks were
+widened, and sample 24 found no operating point. At sample 2 the zero-input
+operating point in test mode put -8.3 mV between the two L nodes and
+-14.2 mV between the hold nodes, so the SEF halves alone add 5.8 mV of Vbe
+difference, about three sigma of their four Nx 2 units a side; the doublet's
+sinks of pair A differ by 0.77 % of current. A trim, or more SEF and output
+follower instances a side, would close the row; neither was tried, and the
+row is on the pending list.
 
 5 Layout
 ========

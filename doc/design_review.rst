@@ -376,8 +376,7 @@ The drawn core of commit a626c61 was run whole in a clean clone and timed
 bench by bench, run at the edges of the input common-mode window, at two
 tighter solver settings and three netlist forms, and with five mismatch
 samples at ss_cold. The following table gives its four cases, each with its
-fix and the run that covers it. Figures marked CI are from the CI run named
-in the README's results table.
+fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -399,8 +398,9 @@ in the README's results table.
        gain faults aim at the 10.5 ns hold_gain bench (design notes 4.6).
        The whole-macro transients run at a 10 ps largest step (design notes
        4.7). .ci/run prints its CPU time
-     - .ci/run's CPU line, CI_CPU_LINE; the design notes give the CPU of
-       every bench at tt before and after (4.8)
+     - .ci/run's CPU line: 5555 s (92 minutes) in the CI run of commit
+       a1c6779, 953 s of wall time on eight cores; the design notes give the
+       CPU of every bench at tt before and after (4.8)
    * - 22
      - At ss_cold the SFDR fell 3.5 dB for every 50 mV that the input common
        mode dropped, 63.8 dB at the window's lower edge against 67.3 dB at
@@ -408,8 +408,8 @@ in the README's results table.
      - serious
      - The unit's source drop cut from 0.2 to 0.1 V with 40 um fingers, so
        the doublet's sinks stay clear of their knee (design notes 1.11).
-       make window at ss_cold, extracted core: 74.13, 75.21 and 76.26 dB at
-       VCC - 1.05, 1.10 and 1.15 V, so the lower edge costs nothing
+       make window at ss_cold, extracted core: 73.56, 74.84 and 76.07 dB at
+       VCC - 1.05, 1.10 and 1.15 V, so the lower edge gains 1.2 dB
      - The doublet rows at VCC - 1.05, 1.10 and 1.15 V at every corner;
        doc/sweeps/window.csv
    * - 23
@@ -428,7 +428,8 @@ in the README's results table.
        re-split is not the corner of least SFDR (ss_cold)
      - minor
      - Locked limits copied: the row runs five samples at tt and at ss_cold
-     - Row sfdr_mismatch, CI_MISMATCH_LINE
+     - Row sfdr_mismatch: 70.6 to 72.7 dB at tt and 74.2 to 76.1 dB at
+       ss_cold in the CI run of commit a1c6779
 
 8 Not checked
 =============
