@@ -197,10 +197,8 @@ def test_missing_harmonic_raises(tmp_path):
         sweeps.tones(step)
 
 
-@pytest.mark.parametrize("damage", ["no record", "no log", "no commit", "not signoff", "no seed", "schematic"])
-def test_missing_or_garbled_run_record_raises(tmp_path, damage):
-    step = tone_step(tmp_path)
-    folder = step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0"
+def damage_record(step, damage):
+    """Spoils a run's own record as the damage names; False for a damage of its folder."""
     record = json.loads((step / "run.json").read_text())
     if damage == "no record":
         (step / "run.json").unlink()
@@ -209,7 +207,19 @@ def test_missing_or_garbled_run_record_raises(tmp_path, damage):
     elif damage == "no commit":
         record["commit"] = "HEAD"
         (step / "run.json").write_text(json.dumps(record))
+    else:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("damage", ["no record", "no log", "no commit", "not signoff", "no seed", "schematic"])
+def test_missing_or_garbled_run_record_raises(tmp_path, damage):
+    step = tone_step(tmp_path)
+    folder = step / "out" / "spec" / "sfdr" / "tt_tone_46875000.0"
+    if damage_record(step, damage):
+        pass
     elif damage == "not signoff":
+        record = json.loads((step / "run.json").read_text())
         record["command"] = record["command"].replace("signoff sim", "ngspice")
         (step / "run.json").write_text(json.dumps(record))
     elif damage == "no seed":
@@ -330,15 +340,9 @@ def test_window_refuses_another_command(tmp_path, old, new):
 def test_window_refuses_a_missing_or_garbled_record(tmp_path, damage):
     step = window_step(tmp_path)
     folder = step / "out" / "spec" / "sfdr" / "ss_cold_cm_drop_1.1"
-    record = json.loads((step / "run.json").read_text())
     post = (folder / "post.log").read_text()
-    if damage == "no record":
-        (step / "run.json").unlink()
-    elif damage == "no log":
-        (step / "sim.log").unlink()
-    elif damage == "no commit":
-        record["commit"] = "HEAD"
-        (step / "run.json").write_text(json.dumps(record))
+    if damage_record(step, damage):
+        pass
     elif damage == "no seed":
         (folder / "run.sp").write_text("* run at ss_cold\n.end\n")
     elif damage == "garbled figure":
