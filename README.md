@@ -159,7 +159,7 @@ A single bench runs at one corner with, for example,
 | clock_buffer | clock buffer into its switch load, TM toggled | levels, edges, tm_margin_v, vce_max_v |
 | bias_cell | bias cell with stand-in loads | unit_ua, ptat_ua, level drops, vce_max_v |
 | sample_switch | switch alone with stand-in neighbours (`signoff/sample_switch.toml`) | track gain at 484.375 MHz |
-| clock_dc | clock swept at DC both ways and TM swept up, full-scale input, then TM ramped and the clock pins open | vce_max_v, hold_margin_v, tm_track_margin_v, clk_rise_mv, clk_fall_mv, tm_rise_v |
+| clock_dc | clock ramped both ways and then TM up, 10 ns a segment, full-scale input, then the clock pins open and TM ramped up and down | vce_max_v, hold_margin_v, tm_track_margin_v, clk_rise_mv, clk_fall_mv, tm_rise_v |
 | clock_window | clock buffer at the corners of its input window, AC coupling included | vce_max_v, swing_min_v, delay_min_ps, delay_max_ps |
 | offset | test-mode DC sweep over +-0.5 V with the clock in hold, five mismatch samples at tt | offset_mv, testmode_gain |
 | model | the model's block runs and the sfdr transient side by side, then the error model | sfdr_db and sndr_db of the model at 484.375 MHz, transistor_sfdr_db, sfdr_error_db, switch_fit_pct, noise_uv |
