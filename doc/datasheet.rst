@@ -25,7 +25,7 @@ Every figure below names its run and its kind: transistors with the input
 buffer and switch extracted from their layout (capacitance only) and the
 other blocks as schematic transistors ("extracted"), transistors with every
 block from its schematic ("schematic"), or the error model ("model").
-Where no other run is named, a figure is from the CI run of commit a1c6779
+Where no other run is named, a figure is from the CI run of commit f65dbfd
 on 2026-12-20 (``.ci/run`` in a clean clone), called the CI run below.
 
 2 Pins
