@@ -275,13 +275,19 @@ def tone_row(corner, frequency, run):
     return row
 
 
+def sfdr_sweep(run, parameter, kind):
+    """The command of an sfdr run that sweeps one parameter and runs no mismatch samples."""
+    command = parse_command(run["command"])
+    if command["benches"] != ["sfdr"] or command["parameter"] != parameter or not command["values"]:
+        raise SweepError(f"not a {kind} sweep of the sfdr bench: {run['command']}")
+    if command["samples"] != 0:
+        raise SweepError(f"a {kind} sweep runs no mismatch samples (--samples 0): {run['command']}")
+    return command
+
+
 def tones(step):
     run = read_run(step)
-    command = parse_command(run["command"])
-    if command["benches"] != ["sfdr"] or command["parameter"] != "tone" or not command["values"]:
-        raise SweepError(f"not a tone sweep of the sfdr bench: {run['command']}")
-    if command["samples"] != 0:
-        raise SweepError(f"a tone sweep runs no mismatch samples (--samples 0): {run['command']}")
+    command = sfdr_sweep(run, "tone", "tone")
     rows, folders = [], []
     for corner in command["corners"]:
         for frequency in command["values"]:
@@ -316,11 +322,7 @@ def window_row(corner, drop, run):
 
 def window(step):
     run = read_run(step)
-    command = parse_command(run["command"])
-    if command["benches"] != ["sfdr"] or command["parameter"] != "cm_drop" or not command["values"]:
-        raise SweepError(f"not a common-mode sweep of the sfdr bench: {run['command']}")
-    if command["samples"] != 0:
-        raise SweepError(f"a common-mode sweep runs no mismatch samples (--samples 0): {run['command']}")
+    command = sfdr_sweep(run, "cm_drop", "common-mode")
     if CENTRE_DROP not in command["values"]:
         raise SweepError(f"the sweep leaves out the centre, {CENTRE_DROP} V below VCC: {run['command']}")
     rows, folders = [], []
