@@ -12,7 +12,7 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SWEEPS   := build/sweeps
 JOBS     ?= 4
 
-.PHONY: setup probes layout picture typical corners mismatch test table tones window mismatch30 model_curves $(BENCHES)
+.PHONY: setup probes layout picture typical corners mismatch test table tones window mismatch30 offset_groups model_curves $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -96,6 +96,15 @@ mismatch30: setup layout
 	        --samples 30 -j $(JOBS) --out $(SWEEPS)/mismatch_$$bench/out || exit 1; \
 	done
 	$(PYTHON) scripts/sweeps.py mismatch $(SWEEPS)/mismatch_sfdr $(SWEEPS)/mismatch_offset doc/sweeps/mismatch.csv
+
+# Untrimmed offset from each device group's mismatch alone: the offset
+# bench's deck from the row's first sample, rerun with every other device's
+# mismatch off (100 seeds with all on, 30 for each group)
+OFFSET_RUN := signoff sim $(CONFIG) offset --corner tt --samples 5 -j $(JOBS) --out $(SWEEPS)/offset_groups/out
+offset_groups: setup layout
+	$(OFFSET_RUN)
+	$(PYTHON) scripts/offset_groups.py $(SWEEPS)/offset_groups/out/spec/offset/tt_sample_1 doc/sweeps/offset_groups.csv \
+	    --work $(SWEEPS)/offset_groups/runs --command "$(OFFSET_RUN)" -j $(JOBS)
 
 # Model SFDR and SNDR against frequency at tt and ss_cold, drawn with the
 # transistor points of make tones

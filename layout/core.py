@@ -296,7 +296,9 @@ def input_buffer():
 
     cascode_y = 10.3
     resistor_y = 15.2
-    vcc_y = 21.4
+    vcc_y = 25.6
+    load_w, load_l = 8.0, 8.02        # 270 ohm; 64 um2 for 0.19 % of match
+    bleed_w, bleed_l = 2.0, 9.62      # 1.3 kohm; 19 um2 for 0.35 % of match
     for side, emitter, collector in ((-1, "xn", "outn"), (1, "xp", "outp")):
         cx = 9.0 * side
         hbt(cell, 4, cx, cascode_y, mirror=side > 0)
@@ -308,19 +310,19 @@ def input_buffer():
         tap(emitter, cx, cascode_y, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
 
         # Load, 270 ohm
-        place(cell, "rppd", {"w": "4u", "l": "3.88u"}, cx - 2, resistor_y)
+        place(cell, "rppd", {"w": f"{load_w}u", "l": f"{load_l}u"}, cx - load_w / 2, resistor_y)
         via(cell, cx, cascode_y + COLLECTOR_Y)
         wire(cell, "Metal2", [(cx, cascode_y + COLLECTOR_Y), (cx, resistor_y - BAR)], 0.4)
         via(cell, cx, resistor_y - BAR)
-        box(cell, "Metal1", cx - 1.0, resistor_y + 3.88 + 0.1, cx + 1.0, vcc_y)
+        box(cell, "Metal1", cx - 2.0, resistor_y + load_l + 0.1, cx + 2.0, vcc_y)
         label(cell, "Metal2", collector, cx, cascode_y + 3.0)
 
         # Bleed, 1.3 kohm
-        bleed_x = 14.5 * side
-        place(cell, "rppd", {"w": "1u", "l": "4.7u"}, bleed_x - 0.5, resistor_y)
+        bleed_x = 16.0 * side
+        place(cell, "rppd", {"w": f"{bleed_w}u", "l": f"{bleed_l}u"}, bleed_x - bleed_w / 2, resistor_y)
         via(cell, bleed_x, resistor_y - BAR, "Metal1", "Metal4", 2, 2)
         tap(emitter, bleed_x, resistor_y - BAR, "Metal4", 0.4, "Metal3", "Metal4", 1, 1)
-        box(cell, "Metal1", bleed_x - 0.3, resistor_y + 4.7 + 0.1, bleed_x + 0.3, vcc_y)
+        box(cell, "Metal1", bleed_x - 0.6, resistor_y + bleed_l + 0.1, bleed_x + 0.6, vcc_y)
 
     box(cell, "Metal1", left + 0.5, vcc_y - 0.4, right - 0.5, vcc_y + 0.4)
 

@@ -53,9 +53,9 @@ XRB2S tb2 vss vss rppd w=6u l=1.83u                  ; 3 unit resistors
 * noise of a 1 kohm resistor in the 1.15 V left above the cascode emitter.
 XQCP outn vcasc xn vss npn13G2 Nx=4 le=0.9u we=0.07u ; 1.4 mA, low r_e at X
 XQCN outp vcasc xp vss npn13G2 Nx=4 le=0.9u we=0.07u ; 1.4 mA, low r_e at X
-XRBP vcc xn vss rppd w=1u l=4.7u                     ; bleed 1.3 kohm, 0.88 mA, keeps L near VCC - 0.36 V
-XRBN vcc xp vss rppd w=1u l=4.7u                     ; bleed 1.3 kohm, 0.88 mA at VCC - 1.15 V
-XRLP vcc outn vss rppd w=4u l=3.88u                  ; R_L 270 ohm, L at VCC - 0.38 V
-XRLN vcc outp vss rppd w=4u l=3.88u                  ; R_L 270 ohm, L at VCC - 0.38 V
+XRBP vcc xn vss rppd w=2u l=9.62u                    ; bleed 1.3 kohm, 0.88 mA, keeps L near VCC - 0.36 V; 19 um2 for 0.35 % match
+XRBN vcc xp vss rppd w=2u l=9.62u                    ; bleed 1.3 kohm, 0.88 mA at VCC - 1.15 V
+XRLP vcc outn vss rppd w=8u l=8.02u                  ; R_L 270 ohm, L at VCC - 0.38 V; 64 um2 for 0.19 % match
+XRLN vcc outp vss rppd w=8u l=8.02u                  ; R_L 270 ohm, L at VCC - 0.38 V
 
 .ends input_buffer
