@@ -234,15 +234,16 @@ over the 60 dB that the design aims at and 18.8 dB over the limit.
 At tt the figure depends on the netlist, because the third harmonic is the
 sum of terms of opposite sign (design notes, section 1.11): 71.0 dB with the
 core extracted in the CI run, 71.5 dB on the schematic (signoff sim with
---schematic at commit 05982eb, outside CI).
+--schematic at commit 5b9f02e, outside CI).
 The input common mode may sit anywhere in its window. At ss_cold the
 recorded sweep of the window (``make window``, doc/sweeps/window.csv) reads
-73.6, 74.8 and 76.1 dB at VCC - 1.05, 1.10 and 1.15 V, so the lower edge
-gains 1.2 dB and the upper edge costs 1.3 dB against the centre.
+73.4, 74.6 and 75.8 dB at VCC - 1.05, 1.10 and 1.15 V (commit 5b9f02e), so
+the lower edge gains 1.2 dB and the upper edge costs 1.2 dB against the
+centre.
 
 The model row compares the model's SFDR with the transistors' at typical.
-Off typical it stays close as well: at ss_cold it reads 73.68 dB at
-484.375 MHz against the transistors' 74.84 dB (section 5).
+Off typical it stays close as well: at ss_cold it reads 73.79 dB at
+484.375 MHz against the transistors' 74.65 dB (section 5).
 
 5 SNDR and SFDR against frequency
 =================================
@@ -258,7 +259,7 @@ numbers and name their runs.
 
 The model's SFDR and the transistors' at the six tones are compared in the
 following table (model bench runs of ``make model_curves`` and sfdr runs of
-``make tones``, both at commit 05982eb with the extracted core; the runs
+``make tones``, both at commit 5b9f02e with the extracted core; the runs
 name themselves in doc/sweeps/).
 
 .. list-table::
@@ -270,40 +271,40 @@ name themselves in doc/sweeps/).
      - ss_cold, model (dB)
      - ss_cold, transistors (dB)
    * - 46.875
-     - 69.91
-     - 69.48
-     - 71.23
-     - 70.73
+     - 69.99
+     - 69.51
+     - 71.34
+     - 70.76
    * - 109.375
-     - 69.88
-     - 69.68
-     - 71.29
-     - 71.29
-   * - 203.125
-     - 69.84
-     - 69.82
-     - 71.51
-     - 72.36
-   * - 296.875
-     - 69.88
-     - 69.18
-     - 71.92
-     - 70.57
-   * - 390.625
-     - 70.05
-     - 68.60
-     - 72.61
      - 69.95
+     - 69.61
+     - 71.40
+     - 71.28
+   * - 203.125
+     - 69.91
+     - 69.87
+     - 71.61
+     - 72.37
+   * - 296.875
+     - 69.94
+     - 69.17
+     - 72.02
+     - 70.52
+   * - 390.625
+     - 70.10
+     - 68.63
+     - 72.71
+     - 69.62
    * - 484.375
-     - 70.42
-     - 70.99
-     - 73.68
-     - 74.84
+     - 70.47
+     - 70.80
+     - 73.79
+     - 74.65
 
 At tt the model is within 1.5 dB of the transistors at every tone, and at
-ss_cold within 2.7 dB, most optimistic at 390.625 MHz. The model's SNDR is
+ss_cold within 3.1 dB, most optimistic at 390.625 MHz. The model's SNDR is
 56.5 to 56.8 dB at tt and 57.4 to 57.8 dB at ss_cold, set by the held noise
-(302 uV at tt and 270 uV at ss_cold, at the corner's own temperature) rather
+(301 uV at tt and 269 uV at ss_cold, at the corner's own temperature) rather
 than by distortion.
 
 6 Input buffer
@@ -468,38 +469,44 @@ third harmonic. The model leaves out the acquisition of each track phase: L
 climbing out of its clamp and the SEF re-acquiring a moving input.
 On the circuit with 2 um sinks this left the model 5.6 dB optimistic at
 ss_cold (design notes, sections 6.1 to 6.5). On the present circuit it is
-within 2.7 dB of the transistors at both corners and six tones (section 5).
+within 3.1 dB of the transistors at both corners and six tones (section 5).
 
 8 Offset and test mode
 ======================
 
 The offset is untrimmed. Thirty seeded mismatch samples at tt (``make
-mismatch30`` at commit 05982eb, extracted, run named in
-doc/sweeps/README.rst) gave the test-mode input offset in the following
-table, with the hand estimate of the design notes (section 4.4) beside it.
-One of the thirty (sample 24) found no operating point and gave no figure.
+mismatch30`` at commit 5b9f02e, extracted, run named in
+doc/sweeps/README.rst) and the 100 seeds of ``make offset_groups`` (same
+circuit, doc/sweeps/offset_groups.csv) gave the test-mode input offset in
+the following table, with the hand estimate of the design notes (section
+4.4) beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 29 samples
+     - 30 samples
+     - 100 seeds
      - Hand estimate
    * - Mean
-     - 3.93 mV
+     - 2.95 mV
+     - 0.46 mV
      - 0
-   * - Sigma
-     - 10.14 mV
+   * - Sigma (rms for the 100 seeds)
+     - 9.91 mV
+     - 7.87 mV
      - 7.6 mV
-   * - Least and greatest
-     - -12.34 and 25.37 mV
+   * - Largest magnitude
+     - 20.59 mV
+     - 20.59 mV
      -
 
-The samples' sigma is above the hand estimate, and the offset row's
-+-23 mV limit is about 2.3 sigma of the samples. Sample 2 is one of the
-five that the offset row runs, so the row is missed and stands on the
-pending list. The same thirty samples gave an SFDR of 69.85 to 73.14 dB at
-484.375 MHz (mean 71.05 dB, sigma 0.75 dB).
+The offset row's +-23 mV limit is 2.9 times the rms of the 100 seeds, and
+every sample of both runs lies within it; the row's five samples read -5.5
+to 17.4 mV. The loads, the bleeds and the output followers were enlarged
+for this (design notes, section 4.11); the SEF halves are now the largest
+part, 4.2 mV rms. The same thirty samples gave an SFDR of 69.85 to 73.00 dB
+at 484.375 MHz (mean 70.98 dB, sigma 0.65 dB).
 
 In test mode (TM at or above 2.0 V) the switch stays on and the output
 follows the input at DC. A tester sweeps the input over +-0.5 V
@@ -535,8 +542,6 @@ is the following.
 
 - The wires between the blocks are estimated loads in the top level,
   because the input buffer and the switch are drawn and extracted apart.
-- The untrimmed offset row is missed at one of its five mismatch samples
-  (25.4 mV against +-23 mV, section 8).
 - The clock buffer's test-mode steering devices give their junction areas
   by the single-finger rule, which overstates their drain capacitance.
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock

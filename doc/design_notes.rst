@@ -740,8 +740,102 @@ operating point in test mode put -8.3 mV between the two L nodes and
 -14.2 mV between the hold nodes, so the SEF halves alone add 5.8 mV of Vbe
 difference, about three sigma of their four Nx 2 units a side; the doublet's
 sinks of pair A differ by 0.77 % of current. A trim, or more SEF and output
-follower instances a side, would close the row; neither was tried, and the
-row is on the pending list.
+follower instances a side, would close the row; neither was tried then.
+Section 4.11 finds the terms and closes the row.
+
+4.11 Offset by device group
+---------------------------
+
+``make offset_groups`` (scripts/offset_groups.py) reruns the offset bench's
+DC sweep with the mismatch of one group of devices on and that of every
+other device off (the kit's instance parameter mm_ok), for 30 seeds a group,
+and with every device's mismatch on for 100 seeds. A device whose mismatch is
+off draws no random number, so a group's runs are samples of their own, and
+the groups' spreads add as squares, not their values seed by seed. Each run
+is read as the offset bench reads it. The following table gives the rms of
+the input offset, extracted core, at tt: before the change below (the
+script of commit dd2cbbd run on the offset deck of make mismatch30 at commit
+05982eb) and after it (doc/sweeps/offset_groups.csv, the circuit of commit
+dd2cbbd), with the hand estimate of 4.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before (mV)
+     - After (mV)
+     - Hand estimate (mV)
+   * - Every device, 100 seeds
+     - 8.71
+     - 7.87
+     - 7.6
+   * - Root sum of the groups
+     - 9.45
+     - 7.57
+     -
+   * - Bleeds
+     - 4.77
+     - 2.29
+     - 3.9
+   * - Loads
+     - 4.22
+     - 2.07
+     - 3.4
+   * - SEF halves
+     - 4.22
+     - 4.22
+     - 3.0
+   * - Output followers
+     - 3.54
+     - 3.39
+     - 3.0
+   * - Doublet units
+     - 2.92
+     - 2.92
+     - 2.2
+   * - Sink resistors and half-tail sinks
+     - 1.87 and 1.73
+     - 1.87 and 1.75
+     - 2.6
+   * - Input cascodes
+     - 1.67
+     - 1.67
+     - not in the estimate
+   * - Unit ballasts
+     - 0.66
+     - 0.66
+     - 0.6
+   * - Each other group
+     - 0.31 or less
+     - 0.31 or less
+     -
+
+Before the change the loads and bleeds, each one pair of small resistors,
+were the largest terms, above their hand estimate, and the input cascodes,
+which the estimate left out, added 1.7 mV. The change, which keeps every
+resistance and current:
+
+- loads rppd w=8u l=8.02u in place of w=4u l=3.88u (64 against 15.5 um2),
+  so their match is twice as good;
+- bleeds rppd w=2u l=9.62u in place of w=1u l=4.7u (19 against 4.7 um2);
+- output followers as eight Nx 1 instances a side in place of four Nx 2,
+  because the kit spreads each instance's area by 10 % whatever its Nx.
+  Thirty seeds do not resolve the expected fall of this term by a factor of
+  1.4 (3.54 to 3.39 mV; the rms of 30 samples has a sampling error of about
+  13 %).
+
+The SEF halves are now the largest term. Eight Nx 1 instances a side, with
+matching C_ff dummies, would take it to about 3.0 mV, but change the drawn
+switch; it was not done. The largest of the 100 seeds with every device's
+mismatch on is 20.59 mV, within the +-23 mV of the offset row, and the
+row's five samples read -5.53 to 17.40 mV. The larger loads add
+capacitance at L: the track bandwidth at ss_hot went from 1.575 to 1.562 GHz
+and the SFDR at tt from 70.99 to 70.80 dB (extracted core; the CI run of
+commit f65dbfd before, signoff sim runs of commit dd2cbbd after). Runs with only the clock buffer's mismatch on found
+no operating point at 3 (before) and 9 (after) of their 30 seeds; the ones
+that solved read 0.000 mV, since the clock buffer does not reach the signal
+path in test mode. One seed with every device's mismatch on (before) and
+one with only the half-tail sinks' (before) also failed.
 
 5 Layout
 ========

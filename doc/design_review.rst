@@ -408,8 +408,9 @@ fix and the run that covers it.
      - serious
      - The unit's source drop cut from 0.2 to 0.1 V with 40 um fingers, so
        the doublet's sinks stay clear of their knee (design notes 1.11).
-       make window at ss_cold, extracted core: 73.56, 74.84 and 76.07 dB at
-       VCC - 1.05, 1.10 and 1.15 V, so the lower edge gains 1.2 dB
+       make window at ss_cold, extracted core (commit 5b9f02e): 73.44, 74.65
+       and 75.81 dB at VCC - 1.05, 1.10 and 1.15 V, so the lower edge gains
+       1.2 dB
      - The doublet rows at VCC - 1.05, 1.10 and 1.15 V at every corner;
        doc/sweeps/window.csv
    * - 23
