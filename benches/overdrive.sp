@@ -31,8 +31,9 @@ Vtm   tm  0 0
 
 * The run starts from the operating point with the clock resting in hold,
 * the state after a long hold, whose first track edge stresses the SEF most.
-* That point is found at ff_hot only with a larger gmin, 10 fA per volt.
-.option gmin=1e-14
+* That point is found at ff_hot only with a larger gmin, 100 fA per volt
+* (10 fA per volt lost it once the loads and output followers were enlarged).
+.option gmin=1e-13
 
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f

@@ -837,6 +837,14 @@ that solved read 0.000 mV, since the clock buffer does not reach the signal
 path in test mode. One seed with every device's mismatch on (before) and
 one with only the half-tail sinks' (before) also failed.
 
+The first CI run of the change (commit 6b54f95) lost the overdrive bench's
+operating point at ff_hot, which starts with the clock resting in hold and
+its own gmin of 1e-14 (4.9). Its deck at the five corners solved with a gmin
+of 1e-15, 1e-13 and 1e-12, and with 1e-14 everywhere but ff_hot, so the bench
+now takes 1e-13. Its largest Vce reads 1.360 to 1.422 V over the corners
+(signoff sim at commit 6b54f95 with the new gmin), against 1.4185 V at most
+before.
+
 5 Layout
 ========
 
