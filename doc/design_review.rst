@@ -398,8 +398,8 @@ fix and the run that covers it.
        gain faults aim at the 10.5 ns hold_gain bench (design notes 4.6).
        The whole-macro transients run at a 10 ps largest step (design notes
        4.7). .ci/run prints its CPU time
-     - .ci/run's CPU line: 5589 s (93 minutes) in the CI run of commit
-       f65dbfd, 886 s of wall time on eight cores; the design notes give the
+     - .ci/run's CPU line: 4772 s (79 minutes) in the CI run of commit
+       8f76b1c, 698 s of wall time on eight cores; the design notes give the
        CPU of every bench at tt before and after (4.8)
    * - 22
      - At ss_cold the SFDR fell 3.5 dB for every 50 mV that the input common
@@ -429,8 +429,8 @@ fix and the run that covers it.
        re-split is not the corner of least SFDR (ss_cold)
      - minor
      - Locked limits copied: the row runs five samples at tt and at ss_cold
-     - Row sfdr_mismatch: 70.6 to 72.7 dB at tt and 74.2 to 76.1 dB at
-       ss_cold in the CI run of commit f65dbfd
+     - Row sfdr_mismatch: 70.6 to 72.0 dB at tt and 74.2 to 75.9 dB at
+       ss_cold in the CI run of commit 8f76b1c
 
 8 Not checked
 =============
