@@ -201,11 +201,16 @@ def hold_gain(folder):
     }
 
 
-def offset(folder):
+def offset_sweep(folder):
+    """Offset and gain of the offset bench's test-mode DC sweep."""
     names, table = read_table(folder / "offset_dc.dat")
     vin = differential(names, table, "inp", "inn")
     vout = differential(names, table, "outp", "outn")
-    figures = {"offset_mv": input_offset_mv(vin, vout), "testmode_gain": testmode_gain(vin, vout)}
+    return {"offset_mv": input_offset_mv(vin, vout), "testmode_gain": testmode_gain(vin, vout)}
+
+
+def offset(folder):
+    figures = offset_sweep(folder)
 
     names, table = read_table(folder / "offset_tran.dat")
     figures["bias_ua"] = bias_ua(names, table)

@@ -31,9 +31,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from measure import MeasureError  # noqa: E402
-from measure.benches import differential  # noqa: E402
-from measure.transfer import input_offset_mv  # noqa: E402
-from measure.spicedata import read_table  # noqa: E402
+from measure.benches import offset_sweep  # noqa: E402
 from sweeps import SweepError, git, now  # noqa: E402
 
 SCRIPT  = "scripts/offset_groups.py"
@@ -150,11 +148,6 @@ def with_mismatch(lines, devices, on):
     return "\n".join(lines) + "\n"
 
 
-def offset_of(folder):
-    names, table = read_table(folder / "offset_dc.dat")
-    return input_offset_mv(differential(names, table, "inp", "inn"), differential(names, table, "outp", "outn"))
-
-
 def run(folder, deck, netlist, seed, spiceinit):
     """Offset of one run in mV, or None when ngspice or the reading failed."""
     if folder.exists():
@@ -169,7 +162,7 @@ def run(folder, deck, netlist, seed, spiceinit):
     if status != 0:
         return None
     try:
-        return offset_of(folder)
+        return offset_sweep(folder)["offset_mv"]
     except (MeasureError, OSError, ValueError):
         return None
 
