@@ -11,6 +11,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SWEEPS   := build/sweeps
 JOBS     ?= 4
+DRAWN_BLOCKS := input_buffer sample_switch
 
 .PHONY: setup probes layout picture typical corners mismatch test table tones window mismatch30 offset_groups model_curves $(BENCHES)
 
@@ -32,7 +33,7 @@ probes:
 # ------------------------------------------------------------------------------
 
 layout:
-	$(KLAYOUT) -r layout/core.py
+	for block in $(DRAWN_BLOCKS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
 picture: layout
 	$(KLAYOUT) -r layout/picture.py

@@ -39,6 +39,7 @@ VTM   tm    0 PWL(0 0 8n 0 8.2n {vdd} 16n {vdd} 16.2n 0)
 * ------------------------------------------------------------------------------
 
 XDUT vccb 0 clkp clkn tm ck_track ck_hold vbn clock_buffer
+XCKI vccb 0 clkp clkn vbn clock_input
 
 * ------------------------------------------------------------------------------
 * Load of two steering pairs and line wiring

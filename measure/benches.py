@@ -261,8 +261,8 @@ def sampled_density(folder):
     # An extracted switch renumbers them, so they are found by their nets.
     sefs, dampers = sampling_devices(folder / "cells.spice")
     names, table = read_raw(folder / "noise_parts.raw")
-    parts = [f"onoise_q.xdut.xsw.{name}.qnpn13g2" for name in sefs]
-    parts += [f"onoise_n.xdut.xsw.{name}.nr1" for name in dampers]
+    parts = [f"onoise_q.xdut.xch.xsw.{name}.qnpn13g2" for name in sefs]
+    parts += [f"onoise_n.xdut.xch.xsw.{name}.nr1" for name in dampers]
     removed = sum(column(names, table, part) ** 2 for part in parts)
     remainder = column(names, table, "onoise_spectrum") ** 2 - removed
     if np.any(remainder < 0) or not np.all(np.isfinite(remainder)):
@@ -290,7 +290,7 @@ def load_noise_nv(folder):
     at = int(np.argmin(np.abs(frequency - LOAD_FREQUENCY)))
     if abs(frequency[at] / LOAD_FREQUENCY - 1) > 1e-3:
         raise MeasureError(f"noise record has no point at {LOAD_FREQUENCY:.4g} Hz")
-    density = column(names, table, f"onoise_n.xdut.xin.{name}.nr1")[at]
+    density = column(names, table, f"onoise_n.xdut.xch.xin.{name}.nr1")[at]
     if not np.isfinite(density) or density < 0:
         raise MeasureError(f"load noise density is {density}")
     return float(density) * 1e9
@@ -334,7 +334,7 @@ def clock_dc(folder):
     devices = macro_hbts(folder)
 
     def lines(names, table):
-        return differential(names, table, "xdut.ck_track", "xdut.ck_hold")
+        return differential(names, table, "xdut.xch.ck_track", "xdut.xch.ck_hold")
 
     # clock both ways, then TM up with the clock balanced, in one slow ramp
     names, table = read_table(folder / "clock_dc_sweep.dat")

@@ -52,7 +52,7 @@ def sef_deck(netlist):
     text = deck(RUNS["track"], "cells.spice")
     lines = [text[:text.index(".control")] + ".control", "op"]
     for name in sampling_devices(netlist)[0]:
-        lines += [f"let current = @q.xdut.xsw.{name}.qnpn13g2[ie]", 'echo "sef $&current"']
+        lines += [f"let current = @q.xdut.xch.xsw.{name}.qnpn13g2[ie]", 'echo "sef $&current"']
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 

@@ -11,8 +11,8 @@ from model.terms import fit_polynomial, phase_delay
 from model.track_hold import Half, Parameters, thermal_voltage
 
 # Nodes of the half circuit that the model keeps
-LEVEL  = "xdut.lp"
-HOLD   = "xdut.hp"
+LEVEL  = "xdut.xch.lp"
+HOLD   = "xdut.xch.hp"
 OUTPUT = "outp"
 
 BUFFER_DEGREE   = 7

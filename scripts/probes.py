@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.netlist import hbts  # noqa: E402
 
-BLOCKS   = ["track_hold", "bias_cell", "clock_buffer", "input_buffer", "sample_switch", "output_buffer"]
+BLOCKS   = ["track_hold", "channel", "bias_cell", "clock_input", "clock_buffer", "input_buffer", "sample_switch",
+            "output_buffer"]
 SOURCES  = [ROOT / "spice" / f"{block}.spice" for block in BLOCKS]
 OUTPUT   = ROOT / "benches" / "hbt_probes.inc"
 TOP      = "track_hold"
