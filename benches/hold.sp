@@ -3,7 +3,6 @@ Hold feedthrough testbench
 * hold.sp    Hold-mode feedthrough at 484.375 MHz
 * ==============================================================================
 
-.include $ROOT/spice/track_hold.spice
 .include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,6 @@ Model track-mode testbench
 * model_track.sp    Static transfer, track pole and feedthrough for the model
 * ==============================================================================
 
-.include $ROOT/spice/track_hold.spice
 .include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------

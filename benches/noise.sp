@@ -3,7 +3,6 @@ Hold noise testbench
 * noise.sp    Hold-mode output noise estimate from .noise
 * ==============================================================================
 
-.include $ROOT/spice/track_hold.spice
 .include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------

@@ -19,8 +19,13 @@ LAYERS = {
     "Metal3":      (30, 0),
     "Metal3.text": (30, 25),
     "Metal4":      (50, 0),
+    "Metal4.text": (50, 25),
     "Metal5":      (67, 0),
+    "Metal5.text": (67, 25),
     "TopMetal1":   (126, 0),
+    "TopMetal1.text": (126, 25),
+    "TopMetal2":   (134, 0),
+    "TopMetal2.text": (134, 25),
 }
 
 layout = pya.Layout()

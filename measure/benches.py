@@ -11,7 +11,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.clock import crossing, falling, rising, smallest_where, value_at
-from measure.netlist import hbts, read_library
+from measure.netlist import block_view, hbts, read_library
 from measure.noise import hold_noise_uv, integrate_density
 from measure.report import main
 from measure.sampling import (coherent_bin, fit_sine, harmonic_fold, held_harmonic_dbc, held_samples, hold_change_pct,
@@ -55,8 +55,7 @@ TM_HIGH = 2.0
 
 
 def macro_hbts(folder):
-    root = Path(__file__).resolve().parent.parent
-    return hbts([folder / "cells.spice", root / "spice" / "track_hold.spice"], TOP, "xdut", TOP_NETS)
+    return hbts([folder / "cells.spice"], TOP, "xdut", TOP_NETS)
 
 
 def differential(names, table, positive, negative):
@@ -258,11 +257,11 @@ def noise(folder):
 
 def sampled_density(folder):
     # The SEF and R_d are left out because the sampling is counted as 2kT/C_h.
-    # An extracted switch renumbers them, so they are found by their nets.
-    sefs, dampers = sampling_devices(folder / "cells.spice")
+    # An extraction renumbers them, so they are found by their nets.
+    sefs, dampers, path = sampling_devices(folder / "cells.spice")
     names, table = read_raw(folder / "noise_parts.raw")
-    parts = [f"onoise_q.xdut.xch.xsw.{name}.qnpn13g2" for name in sefs]
-    parts += [f"onoise_n.xdut.xch.xsw.{name}.nr1" for name in dampers]
+    parts = [f"onoise_q.{path}.{name}.qnpn13g2" for name in sefs]
+    parts += [f"onoise_n.{path}.{name}.nr1" for name in dampers]
     removed = sum(column(names, table, part) ** 2 for part in parts)
     remainder = column(names, table, "onoise_spectrum") ** 2 - removed
     if np.any(remainder < 0) or not np.all(np.isfinite(remainder)):
@@ -271,7 +270,8 @@ def sampled_density(folder):
 
 
 def sampling_devices(cells):
-    instances = block_instances(cells, "sample_switch")
+    """SEF units and R_d of the switch, and the path that ngspice names them under."""
+    instances, path = block_view(cells, "sample_switch")
     sefs = [instance.name.lower() for instance in instances
             if instance.subckt == "npn13g2" and tuple(instance.nodes[:3]) in (("c", "inp", "ep"), ("c", "inn", "en"))]
     dampers = [instance.name.lower() for instance in instances
@@ -279,36 +279,31 @@ def sampling_devices(cells):
     if len(sefs) != 8 or len(dampers) != 2:
         raise MeasureError(f"{cells}: sample_switch has {len(sefs)} SEF units and {len(dampers)} R_d, "
                            "expected 8 and 2")
-    return sefs, dampers
+    return sefs, dampers, path
 
 
 def load_noise_nv(folder):
     # An extracted block renumbers its resistors, so the load is found by its nets
-    name = load_resistor(folder / "cells.spice")
+    name, path = load_resistor(folder / "cells.spice")
     names, table = read_raw(folder / "noise_parts.raw")
     frequency = column(names, table, "frequency")
     at = int(np.argmin(np.abs(frequency - LOAD_FREQUENCY)))
     if abs(frequency[at] / LOAD_FREQUENCY - 1) > 1e-3:
         raise MeasureError(f"noise record has no point at {LOAD_FREQUENCY:.4g} Hz")
-    density = column(names, table, f"onoise_n.xdut.xch.xin.{name}.nr1")[at]
+    density = column(names, table, f"onoise_n.{path}.{name}.nr1")[at]
     if not np.isfinite(density) or density < 0:
         raise MeasureError(f"load noise density is {density}")
     return float(density) * 1e9
 
 
-def block_instances(cells, block):
-    library, _ = read_library([cells])
-    if block not in library:
-        raise MeasureError(f"{cells}: no {block}")
-    return library[block].instances
-
-
 def load_resistor(cells):
-    loads = [instance.name for instance in block_instances(cells, "input_buffer")
+    """The input buffer's outn load, and the path that ngspice names it under."""
+    instances, path = block_view(cells, "input_buffer")
+    loads = [instance.name for instance in instances
              if instance.subckt == "rppd" and sorted(instance.nodes[:2]) == ["outn", "vcc"]]
     if len(loads) != 1:
         raise MeasureError(f"{cells}: input_buffer has {len(loads)} rppd from vcc to outn")
-    return loads[0]
+    return loads[0], path
 
 
 def analysis_temperature(log):

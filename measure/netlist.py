@@ -228,3 +228,70 @@ def _walk(library, global_nodes, subckt, path, connections, stack, devices):
                 devices.append(Device(inner, nodes[0], nodes[2]))
         else:
             raise MeasureError(f"{instance.where}: {instance.name} uses undefined subcircuit {instance.subckt}")
+
+
+# ------------------------------------------------------------------------------
+# Blocks as the whole-macro benches see them
+# ------------------------------------------------------------------------------
+
+# Instance path of each block under track_hold
+BLOCK_PATHS = {
+    "bias_cell":     ("xbias",),
+    "clock_input":   ("xcki",),
+    "clock_buffer":  ("xch", "xclk"),
+    "input_buffer":  ("xch", "xin"),
+    "sample_switch": ("xch", "xsw"),
+    "output_buffer": ("xch", "xout"),
+}
+SCHEMATICS = Path(__file__).resolve().parent.parent / "spice"
+
+
+def flat_names(block, top="track_hold", schematics=SCHEMATICS):
+    """Net names of a block in the flat extraction of the top cell, where an
+    inner net x1/n is named x1_n: a dict from the flat name to the block's own."""
+    library, _ = read_library(sorted(Path(schematics).glob("*.spice")))
+    subckt = library[top]
+    names = {port: port for port in subckt.ports}
+    prefix = []
+    for name in BLOCK_PATHS[block]:
+        matches = [instance for instance in subckt.instances if instance.name == name]
+        if len(matches) != 1 or matches[0].subckt not in library:
+            raise MeasureError(f"{subckt.name} has no block instance {name}")
+        child = library[matches[0].subckt]
+
+        def flat(node):
+            if node in ("0", "gnd"):
+                return "0"
+            return names.get(node, "_".join(prefix + [node]))
+
+        names = {port: flat(node) for port, node in zip(child.ports, matches[0].nodes)}
+        prefix = prefix + [name]
+        subckt = child
+
+    result = {}
+    for instance in subckt.instances:
+        for node in instance.nodes:
+            if node not in ("0", "gnd"):
+                result[names.get(node, "_".join(prefix + [node]))] = node
+    return result
+
+
+def block_view(cells, block, top="track_hold", schematics=SCHEMATICS):
+    """A block's instances as the whole-macro benches simulate them, with the
+    block's own net names, and the path under which ngspice names them.
+
+    cells.spice holds the top cell either as a schematic, whose blocks are
+    subcircuits of their own, or as the flat extraction of the drawn macro,
+    in which every block's devices sit in the top cell itself."""
+    library, _ = read_library([cells])
+    if top not in library:
+        raise MeasureError(f"{cells}: no {top}")
+    instances = library[top].instances
+    if any(instance.subckt in library for instance in instances):
+        if block not in library:
+            raise MeasureError(f"{cells}: no {block}")
+        return library[block].instances, ".".join(("xdut",) + BLOCK_PATHS[block])
+    names = flat_names(block, top, schematics)
+    local = [Instance(instance.name, [names.get(node, "") for node in instance.nodes], instance.subckt,
+                      instance.params, instance.where) for instance in instances]
+    return local, "xdut"

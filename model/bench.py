@@ -51,8 +51,9 @@ def sef_deck(netlist):
     """Operating point of the track bench's circuit, echoing each SEF unit's emitter current."""
     text = deck(RUNS["track"], "cells.spice")
     lines = [text[:text.index(".control")] + ".control", "op"]
-    for name in sampling_devices(netlist)[0]:
-        lines += [f"let current = @q.xdut.xch.xsw.{name}.qnpn13g2[ie]", 'echo "sef $&current"']
+    sefs, _, path = sampling_devices(netlist)
+    for name in sefs:
+        lines += [f"let current = @q.{path}.{name}.qnpn13g2[ie]", 'echo "sef $&current"']
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from measure import MeasureError
 from measure.benches import (BIAS_PROBE, analysis_temperature, figure_from_log, hold_gain, load_noise_nv, load_resistor,
-                             offset, sampled_density)
+                             offset, sampled_density, sampling_devices)
 from test_spicedata import write_raw
 
 LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
@@ -49,7 +49,15 @@ def test_figure_missing_or_garbled_fails():
 # Load resistor of the noise bench
 # ------------------------------------------------------------------------------
 
-CELLS = """* input_buffer, extracted
+# The top cell as a schematic, whose blocks are subcircuits of their own
+HIERARCHY = """.subckt channel vcc vss inp inn clkp clkn tm outp outn vbn vbn_ptat vcasc vcasc_hold
+.ends channel
+.subckt track_hold vcc vss inp inn clkp clkn tm outp outn
+Xch vcc vss inp inn clkp clkn tm outp outn vbn vbn_ptat vcasc vcasc_hold channel
+.ends track_hold
+"""
+
+CELLS = HIERARCHY + """* input_buffer, extracted
 .subckt input_buffer vcc vss inp inn outp outn vbn vbn_ptat vcasc
 X8 ea1 sa1 vss rppd l=1.27u w=4u b=0
 X23 vcc outn vss rppd l=3.88u w=4u b=0
@@ -61,7 +69,7 @@ Cw0 outn vss 1.2e-15
 
 def noise_folder(tmp_path, cells=CELLS, frequencies=(1e6, 1e8, 1e9)):
     (tmp_path / "cells.spice").write_text(cells)
-    names = ["frequency", "onoise_n.xdut.xin.x64.nr1", "onoise_n.xdut.xin.x23.nr1"]
+    names = ["frequency", "onoise_n.xdut.xch.xin.x64.nr1", "onoise_n.xdut.xch.xin.x23.nr1"]
     rows = [[f, 9e-9, 2.5e-9 if f == 1e8 else 7e-9] for f in frequencies]
     write_raw(tmp_path / "noise_parts.raw", names, rows)
     return tmp_path
@@ -75,7 +83,18 @@ def test_load_found_by_its_nets_in_either_order(tmp_path):
 
 def test_schematic_load_name_kept(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS.replace("X23 ", "XRLP "))
-    assert load_resistor(tmp_path / "cells.spice") == "xrlp"
+    assert load_resistor(tmp_path / "cells.spice") == ("xrlp", "xdut.xch.xin")
+
+
+def test_load_found_in_flat_extraction(tmp_path):
+    flat = """.subckt track_hold vcc vss inp inn clkp clkn tm outp outn
+X3 xch_xin_ea1 xch_xin_sa1 vss rppd l=1.27u w=4u b=0
+X9 vcc xch_ln vss rppd l=8.02u w=8u b=0
+X12 xch_lp vcc vss rppd l=8.02u w=8u b=0
+.ends track_hold
+"""
+    (tmp_path / "cells.spice").write_text(flat)
+    assert load_resistor(tmp_path / "cells.spice") == ("x9", "xdut")
 
 
 @pytest.mark.parametrize("cells", [
@@ -100,7 +119,7 @@ def test_record_without_100_mhz_or_raw_raises(tmp_path):
 # Sampled part of the track noise
 # ------------------------------------------------------------------------------
 
-SWITCH = """* sample_switch, extracted
+SWITCH = HIERARCHY + """* sample_switch, extracted
 .subckt sample_switch vcc vss inp inn holdp holdn ck_track ck_hold vbn vbn_ptat vcasc_hold
 X65 holdn en vss rppd l=0.88u w=2u b=0
 X125 ep holdp vss rppd l=0.88u w=2u b=0
@@ -115,9 +134,9 @@ SEFS = [f"x{170 + k}" for k in range(4)] + [f"x{180 + k}" for k in range(4)]
 
 def track_noise_folder(tmp_path, cells=SWITCH, sef=1e-9, damper=2e-9, total=5e-9):
     (tmp_path / "cells.spice").write_text(cells)
-    names = ["frequency", "onoise_spectrum", "onoise_q.xdut.xsw.x161.qnpn13g2", "onoise_n.xdut.xsw.x7.nr1"]
-    names += [f"onoise_q.xdut.xsw.{name}.qnpn13g2" for name in SEFS]
-    names += ["onoise_n.xdut.xsw.x65.nr1", "onoise_n.xdut.xsw.x125.nr1"]
+    names = ["frequency", "onoise_spectrum", "onoise_q.xdut.xch.xsw.x161.qnpn13g2", "onoise_n.xdut.xch.xsw.x7.nr1"]
+    names += [f"onoise_q.xdut.xch.xsw.{name}.qnpn13g2" for name in SEFS]
+    names += ["onoise_n.xdut.xch.xsw.x65.nr1", "onoise_n.xdut.xch.xsw.x125.nr1"]
     rows = [[f, total, 3e-9, 3e-9] + [sef] * 8 + [damper] * 2 for f in (1e6, 1e9)]
     write_raw(tmp_path / "noise_parts.raw", names, rows)
     return tmp_path
@@ -134,6 +153,19 @@ def test_sampling_devices_found_by_nets_either_order(tmp_path):
     swapped = SWITCH.replace("X65 holdn en", "X65 en holdn")
     frequency, sampled = sampled_density(track_noise_folder(tmp_path, swapped))
     assert sampled == pytest.approx([3e-9, 3e-9], rel=1e-9)
+
+
+def test_sampling_devices_found_in_flat_extraction(tmp_path):
+    flat = """.subckt track_hold vcc vss inp inn clkp clkn tm outp outn
+X65 xch_hn xch_xsw_en vss rppd l=0.88u w=2u b=0
+X125 xch_xsw_ep xch_hp vss rppd l=0.88u w=2u b=0
+X7 xch_xsw_skp vss vss rppd l=15.3u w=1u b=0
+X161 xch_hp xch_hp xch_ln vss npn13g2 nx=2
+""" + "".join(f"X{170 + k} xch_xsw_c xch_lp xch_xsw_ep vss npn13g2 nx=2\n" for k in range(4)) + \
+        "".join(f"X{180 + k} xch_xsw_c xch_ln xch_xsw_en vss npn13g2 nx=2\n" for k in range(4)) + """.ends track_hold
+"""
+    (tmp_path / "cells.spice").write_text(flat)
+    assert sampling_devices(tmp_path / "cells.spice") == (SEFS, ["x65", "x125"], "xdut")
 
 
 @pytest.mark.parametrize("cells", [
