@@ -44,7 +44,7 @@ Cop   outp 0 150f
 Con   outn 0 150f
 
 .save v(inp) v(inn) v(outp) v(outn) v(clkp) v(clkn) v(ckd) v(tm) v(xdut.xch.ck_track) v(xdut.xch.ck_hold)
-.save @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+.save v(xdut.xbias_sref)
 
 * ------------------------------------------------------------------------------
 * Clock and TM ramps, clock pins open, then the TM ramp

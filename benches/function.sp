@@ -43,7 +43,7 @@ Con   outn 0 150f
 * Test-mode sweep, then the clocked run
 * ------------------------------------------------------------------------------
 
-.save v(inp) v(inn) v(outp) v(outn) i(vcc) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+.save v(inp) v(inn) v(outp) v(outn) i(vcc) v(xdut.xbias_sref)
 
 .control
 set wr_singlescale

@@ -36,7 +36,7 @@ Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
 Con   outn 0 150f
 
-.save v(inp) v(inn) v(outp) v(outn) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.xbias_sref)
 
 * ------------------------------------------------------------------------------
 * Track gain at the tone, then the held run

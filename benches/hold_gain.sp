@@ -40,7 +40,7 @@ Con   outn 0 150f
 * Test mode at the two levels, then the clocked holds
 * ------------------------------------------------------------------------------
 
-.save v(inp) v(inn) v(outp) v(outn) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.xbias_sref)
 
 .control
 set wr_singlescale

@@ -43,9 +43,11 @@ Iprobe 0 xdut.xch.hp dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+save v(xdut.xbias_sref)
 tran 1n 2u
-let bias = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+* reference sink current, from the drop on its unit source resistor
+* at the resistor's typical 272 ohm
+let bias = v(xdut.xbias_sref) / 272
 let bias_ua = bias[length(bias)-1]*1e6
 echo "bias_ua = $&bias_ua"
 

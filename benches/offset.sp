@@ -35,7 +35,7 @@ Con   outn 0 150f
 * Sweep, then a short transient for the bias current
 * ------------------------------------------------------------------------------
 
-.save v(inp) v(inn) v(outp) v(outn) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.xbias_sref)
 
 .control
 set wr_singlescale

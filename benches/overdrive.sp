@@ -42,7 +42,7 @@ Con   outn 0 150f
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(inp) v(inn) v(outp) v(outn) i(vcc) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+.save v(inp) v(inn) v(outp) v(outn) i(vcc) v(xdut.xbias_sref)
 
 .control
 set wr_singlescale

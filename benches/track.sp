@@ -26,11 +26,13 @@ Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
 Con   outn 0 150f
 
-.save v(outp) v(outn) @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+.save v(outp) v(outn) v(xdut.xbias_sref)
 
 .control
 tran 1n 2u
-let bias = @n.xdut.xbias.xmref.nsg13_hv_nmos[ids]
+* reference sink current, from the drop on its unit source resistor
+* at the resistor's typical 272 ohm
+let bias = v(xdut.xbias_sref) / 272
 let bias_ua = bias[length(bias)-1]*1e6
 echo "bias_ua = $&bias_ua"
 

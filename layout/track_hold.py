@@ -373,7 +373,7 @@ def lef(cell, outline, pins):
         for _, pin_layer, b in pins:
             if pin_layer == layer:
                 pin_area.insert(b.to_itype(dbu))
-        blocked = pya.Region(metal.bbox()) - pin_area.sized(int(0.5 / dbu))
+        blocked = pya.Region(metal.bbox()) - pin_area
         lines.append(f"    LAYER {layer} ;")
         for piece in blocked.decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
             lines.append(f"      {rect(piece.bbox().to_dtype(dbu))}")

@@ -42,7 +42,10 @@ LOAD_FREQUENCY = 100e6
 
 TOP       = "track_hold"
 TOP_NETS  = ["vcc", "0", "inp", "inn", "clkp", "clkn", "tm", "outp", "outn"]
-BIAS_PROBE = "@n.xdut.xbias.xmref.nsg13_hv_nmos[ids]"
+# The reference sink's current, from the drop on its unit source resistor at
+# the resistor's typical value: an extraction renumbers the sink itself
+BIAS_NODE  = "xdut.xbias_sref"
+UNIT_OHM   = 272.0
 
 # Held reads of the hold_gain bench, three at each DC level: edges 3 to 5 ns
 # before the input steps, 8 to 10 ns after it
@@ -63,7 +66,7 @@ def differential(names, table, positive, negative):
 
 
 def bias_ua(names, table):
-    return float(column(names, table, BIAS_PROBE)[-1]) * 1e6
+    return float(voltage(names, table, BIAS_NODE)[-1]) / UNIT_OHM * 1e6
 
 
 def supply_power_mw(names, table, vdd, start):

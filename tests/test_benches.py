@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.benches import (BIAS_PROBE, analysis_temperature, figure_from_log, hold_gain, load_noise_nv, load_resistor,
+from measure.benches import (BIAS_NODE, UNIT_OHM, analysis_temperature, figure_from_log, hold_gain, load_noise_nv, load_resistor,
                              offset, sampled_density, sampling_devices)
 from test_spicedata import write_raw
 
@@ -194,8 +194,8 @@ def write_offset_run(folder, offset_v, bias_a=50e-6):
     header = "v-sweep v(inp) v(inn) v(outp) v(outn)"
     np.savetxt(folder / "offset_dc.dat", rows, header=header, comments="")
     time = np.linspace(0, 20e-9, 5)
-    np.savetxt(folder / "offset_tran.dat", np.column_stack([time, np.full(5, bias_a)]),
-               header=f"time {BIAS_PROBE}", comments="")
+    np.savetxt(folder / "offset_tran.dat", np.column_stack([time, np.full(5, bias_a * UNIT_OHM)]),
+               header=f"time v({BIAS_NODE})", comments="")
 
 
 def test_offset_read_with_its_sign(tmp_path):
@@ -244,8 +244,8 @@ def write_hold_gain_run(folder, testmode=0.6, sampled=0.603, levels=(0.4, -0.4),
     phase = (time % 1e-9) / 1e-9
     output = np.where((phase > 0.1) & (phase < 0.45), sampled * applied, 5.0)
     rows = np.column_stack([time, 2.2 + applied / 2, 2.2 - applied / 2, 1.3 + output / 2, 1.3 - output / 2,
-                            np.full(len(time), 367e-6)])
-    header = f"time v(inp) v(inn) v(outp) v(outn) {BIAS_PROBE}"
+                            np.full(len(time), 367e-6 * UNIT_OHM)])
+    header = f"time v(inp) v(inn) v(outp) v(outn) v({BIAS_NODE})"
     np.savetxt(folder / "hold_gain_tran.dat", rows, header=header, comments="")
 
 
