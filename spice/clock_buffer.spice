@@ -42,12 +42,13 @@ XRFN  n2t      n1n      vss rppd w=1u l=2.8u       ; as XRFP
 * Test mode steers the tail from the pair into the n1p load. XMS1 takes its
 * gate from a fixed reference, not from an inverted TM, to keep the sink drain
 * from collapsing while TM changes, which would kick the pair on release.
-XMS1  e1       vsteer   t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; t1 above 0.5 V at ss_cold
-XMTM  n1p      tmi      t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; low Vgs keeps XMS1 off in test mode
-XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=6 as=12p ad=12p ps=49u pd=49u  ; dummy, matches XMTM drain on n1p
+* Junctions are the drawn totals of the six fingers, sources on the outer strips.
+XMS1  e1       vsteer   t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; t1 above 0.5 V at ss_cold
+XMTM  n1p      tmi      t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; low Vgs keeps XMS1 off in test mode
+XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; dummy, matches XMTM drain on n1p
 
 * tail, 2 units
-XM1   t1       vbf      s1  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u   ; 0.73 mA
+XM1   t1       vbf      s1  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u   ; 0.73 mA
 XRS1  s1       vss      vss rppd w=4u l=1.83u      ; 2 unit resistors
 
 * ------------------------------------------------------------------------------
@@ -63,7 +64,7 @@ XQ2T  n2t      n1p      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; 0.73 mA, near p
 XQ2H  n2h      n1n      e2  vss npn13G2 Nx=1 le=0.9u we=0.07u  ; as XQ2T
 
 * tail, 2 units
-XM2   e2       vbf      s2  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u   ; 0.73 mA
+XM2   e2       vbf      s2  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u   ; 0.73 mA
 XRS2  s2       vss      vss rppd w=4u l=1.83u      ; 2 unit resistors
 
 * ------------------------------------------------------------------------------
@@ -85,9 +86,9 @@ XC3T  e3t      ck_track cap_cmim w=26u l=26u       ; 1 pF, keeps most of the edg
 XC3H  e3h      ck_hold  cap_cmim w=26u l=26u       ; as XC3T
 
 * tails, 4 units each
-XM3T  ck_track vbf      s3t vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u  ; 1.47 mA, sets the fall edge
+XM3T  ck_track vbf      s3t vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.12u pd=161.52u  ; 1.47 mA, sets the fall edge
 XRS3T s3t      vss      vss rppd w=8u l=1.83u      ; 4 unit resistors
-XM3H  ck_hold  vbf      s3h vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u  ; as XM3T
+XM3H  ck_hold  vbf      s3h vss sg13_hv_nmos w=160u l=1u ng=4 as=42.4p ad=30.4p ps=242.12u pd=161.52u  ; as XM3T
 XRS3H s3h      vss      vss rppd w=8u l=1.83u      ; as XRS3T
 
 * ------------------------------------------------------------------------------
@@ -98,10 +99,10 @@ XRS3H s3h      vss      vss rppd w=8u l=1.83u      ; as XRS3T
 XRTM  tm       vss      vss rhigh w=0.5u l=31u     ; 100 kohm, 33 uA with TM high
 
 * CMOS input, threshold near 1.3 V
-XMTP1 tmb      tm       vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMTN1 tmb      tm       vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XMTP2 tmi      tmb      vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
-XMTN2 tmi      tmb      vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XMTP1 tmb      tm       vcc vcc sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTN1 tmb      tm       vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP2 tmi      tmb      vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTN2 tmi      tmb      vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * steering reference, VCC - 0.8 V
 XRST  vcc      vsteer   vss rppd w=1u l=67.6u      ; 17.5 kohm at an eighth of a unit
