@@ -3,7 +3,9 @@
 # ==============================================================================
 
 CONFIG   := signoff/track_hold.toml
-DRAWN    := signoff/input_buffer.toml signoff/sample_switch.toml
+DRAWN    := signoff/input_buffer.toml signoff/sample_switch.toml signoff/output_buffer.toml \
+            signoff/clock_buffer.toml signoff/clock_input.toml signoff/bias_cell.toml \
+            signoff/track_hold_layout.toml
 CORNER   ?= tt
 BENCHES  := sfdr overdrive track hold noise function startup input_buffer clock_buffer bias_cell clock_dc clock_window model
 PYTHON   ?= python3
@@ -11,9 +13,8 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SWEEPS   := build/sweeps
 JOBS     ?= 4
-DRAWN_BLOCKS := input_buffer sample_switch
 
-.PHONY: setup probes layout picture typical corners mismatch test table tones window mismatch30 offset_groups model_curves $(BENCHES)
+.PHONY: setup extract probes layout picture typical corners mismatch test table tones window mismatch30 offset_groups model_curves $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -25,15 +26,21 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
 
-probes:
+# Probes and nodesets follow the flat extraction of the drawn macro
+extract: layout
+	signoff extract $(CONFIG) track_hold
+
+probes: extract
 	$(PYTHON) scripts/probes.py
+	$(PYTHON) scripts/nodesets.py
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 
+# Every block, the channel, the top cell and its LEF
 layout:
-	for block in $(DRAWN_BLOCKS); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
+	$(KLAYOUT) -r layout/track_hold.py
 
 picture: layout
 	$(KLAYOUT) -r layout/picture.py
@@ -62,7 +69,7 @@ mismatch: setup layout
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup layout
+test: setup layout extract
 	$(PYTHON) -m pytest -q tests
 	for config in $(DRAWN); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)

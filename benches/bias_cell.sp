@@ -32,7 +32,7 @@ IHOLD   vcasc_hold 0 10u
 
 .control
 set num_threads=1
-save all @n.xdut.xmref.nsg13_hv_nmos[ids]
+save all
 run
 
 * final values
@@ -42,8 +42,6 @@ let ptat_ua = -1e6 * i(vdptat)[last]
 let vcasc_drop_v = v(vdd)[last] - v(vcasc)[last]
 let vcasc_hold_drop_v = v(vdd)[last] - v(vcasc_hold)[last]
 let supply_ma = -1e3 * i(vdd)[last]
-let bias = @n.xdut.xmref.nsg13_hv_nmos[ids]
-let bias_ua = 1e6 * bias[last]
 let vbn_v = v(vbn)[last]
 let vbn_ptat_v = v(vbn_ptat)[last]
 
@@ -57,7 +55,6 @@ let vce_max_v = max(vce_max_v, vecmax(vce_vbe * ramped))
 
 echo "unit_ua = $&unit_ua"
 echo "ptat_ua = $&ptat_ua"
-echo "bias_ua = $&bias_ua"
 echo "vbn_v = $&vbn_v"
 echo "vbn_ptat_v = $&vbn_ptat_v"
 echo "vcasc_drop_v = $&vcasc_drop_v"

@@ -43,7 +43,7 @@ Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
 Con   outn 0 150f
 
-.save v(inp) v(inn) v(outp) v(outn) v(clkp) v(clkn) v(ckd) v(tm) v(xdut.xch.ck_track) v(xdut.xch.ck_hold)
+.save v(inp) v(inn) v(outp) v(outn) v(clkp) v(clkn) v(ckd) v(tm) v(xdut.xch_ck_track) v(xdut.xch_ck_hold)
 .save v(xdut.xbias_sref)
 
 * ------------------------------------------------------------------------------

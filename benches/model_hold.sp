@@ -38,14 +38,14 @@ Con   outn 0 150f
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(inp) v(inn) v(xdut.xch.lp) v(xdut.xch.ln) v(xdut.xch.hp) v(xdut.xch.hn) v(outp) v(outn)
+.save v(inp) v(inn) v(xdut.xch_lp) v(xdut.xch_ln) v(xdut.xch_hp) v(xdut.xch_hn) v(outp) v(outn)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p 36.5n 0 5p
-wrdata model_hold.dat v(inp) v(inn) v(xdut.xch.lp) v(xdut.xch.ln) v(xdut.xch.hp) v(xdut.xch.hn) v(outp) v(outn)
+wrdata model_hold.dat v(inp) v(inn) v(xdut.xch_lp) v(xdut.xch_ln) v(xdut.xch_hp) v(xdut.xch_hn) v(outp) v(outn)
 .endc
 
 .end

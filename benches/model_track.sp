@@ -30,7 +30,7 @@ Cop   outp 0 150f
 Con   outn 0 150f
 
 * Test current into the hold node, with no AC drive until its own run
-Ihp   0 xdut.xch.hp dc 0 ac 0
+Ihp   0 xdut.xch_hp dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -42,19 +42,19 @@ Ihp   0 xdut.xch.hp dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(xdut.xch.lp) v(xdut.xch.ln) v(xdut.xch.hp) v(xdut.xch.hn) v(outp) v(outn)
+save v(inp) v(inn) v(xdut.xch_lp) v(xdut.xch_ln) v(xdut.xch_hp) v(xdut.xch_hn) v(outp) v(outn)
 
 dc vsp -0.3 0.3 0.01
-wrdata model_dc.dat v(inp) v(inn) v(xdut.xch.lp) v(xdut.xch.ln) v(xdut.xch.hp) v(xdut.xch.hn) v(outp) v(outn)
+wrdata model_dc.dat v(inp) v(inn) v(xdut.xch_lp) v(xdut.xch_ln) v(xdut.xch_hp) v(xdut.xch_hn) v(outp) v(outn)
 
 foreach half -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25
   alter vsp dc=$half
   ac lin 3 484.375e6 1.453125e9
   let ip = v(inp) - v(inn)
-  let lp = v(xdut.xch.lp)
-  let ln = v(xdut.xch.ln)
-  let hp = v(xdut.xch.hp)
-  let hn = v(xdut.xch.hn)
+  let lp = v(xdut.xch_lp)
+  let ln = v(xdut.xch_ln)
+  let hp = v(xdut.xch_hp)
+  let hn = v(xdut.xch_hn)
   let index = 0
   while index < length(frequency)
     let f = real(frequency[index])
@@ -81,7 +81,7 @@ alter vsp acmag=0
 alter vtm dc=0
 alter ihp acmag=1
 ac lin 3 100e6 300e6
-let z = v(xdut.xch.hp)
+let z = v(xdut.xch_hp)
 let f = real(frequency[0])
 let re = real(z[0])
 let im = imag(z[0])

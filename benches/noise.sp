@@ -30,7 +30,7 @@ Cop   outp 0 150f
 Con   outn 0 150f
 
 * Probe of the sampling capacitance, with no AC drive of its own in noise
-Iprobe 0 xdut.xch.hp dc 0 ac 0
+Iprobe 0 xdut.xch_hp dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Track noise at the hold capacitors, hold noise at the outputs
@@ -52,7 +52,7 @@ let bias_ua = bias[length(bias)-1]*1e6
 echo "bias_ua = $&bias_ua"
 
 save all
-noise v(xdut.xch.hp, xdut.xch.hn) vsp dec 20 1e6 60e9 1
+noise v(xdut.xch_hp, xdut.xch_hn) vsp dec 20 1e6 60e9 1
 setplot noise1
 
 * Every part is written, because an extracted block renumbers its devices.
@@ -63,7 +63,7 @@ write noise_parts.raw
 alter vtm dc=0
 alter iprobe acmag=1
 ac dec 5 1e8 1e9
-let c_hold = mag(1/(2*pi*frequency*v(xdut.xch.hp)))
+let c_hold = mag(1/(2*pi*frequency*v(xdut.xch_hp)))
 let c_hold_ff = c_hold[2]*1e15
 echo "c_hold_ff = $&c_hold_ff"
 alter iprobe acmag=0

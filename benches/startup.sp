@@ -38,15 +38,30 @@ CFVPTAT fvbn_ptat   0 2p
 IFCASC  fvcasc      0 30u
 IFHOLD  fvcasc_hold 0 10u
 
+* Each output drives one unit sink of its own, whose current is read: an
+* extracted cell renumbers its internal sinks
+VDREF   dref   0 1.0
+XMREF   dref   vbn       sref   0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRREF   sref   0         0         rppd w=2u l=1.83u
+VDPTAT  dptat  0 1.0
+XMPTAT  dptat  vbn_ptat  sptat  0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRPTAT  sptat  0         0         rppd w=2u l=1.83u
+VFREF   fref   0 1.0
+XMFREF  fref   fvbn      sfref  0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRFREF  sfref  0         0         rppd w=2u l=1.83u
+VFPTAT  fptat  0 1.0
+XMFPTAT fptat  fvbn_ptat sfptat 0 sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XRFPTAT sfptat 0         0         rppd w=2u l=1.83u
+
 .tran 5n 40u 0 20n
 
 .control
 set num_threads=1
-save all @n.xdut.xmref.nsg13_hv_nmos[ids] @n.xdut.xmptat.nsg13_hv_nmos[ids] @n.xfast.xmref.nsg13_hv_nmos[ids] @n.xfast.xmptat.nsg13_hv_nmos[ids]
+save all
 run
 
-let iref = @n.xdut.xmref.nsg13_hv_nmos[ids]
-let iptat = @n.xdut.xmptat.nsg13_hv_nmos[ids]
+let iref = -i(vdref)
+let iptat = -i(vdptat)
 
 * samples just before each event
 let before_up = floor(mean(time le 20u) * length(time) - 0.5)
@@ -81,8 +96,8 @@ let over_ptat_down = vecmax(abs(iptat - ptat_down) * down) / ptat_down
 let overshoot_pct = 100 * max(max(over_ref_up, over_ref_down), max(over_ptat_up, over_ptat_down))
 
 * fast ramp, settling from the end of the ramp and final current
-let fref = @n.xfast.xmref.nsg13_hv_nmos[ids]
-let fptat = @n.xfast.xmptat.nsg13_hv_nmos[ids]
+let fref = -i(vfref)
+let fptat = -i(vfptat)
 let fref_final = fref[before_up]
 let fptat_final = fptat[before_up]
 let framped = (time ge 100n) * (time le 20u)

@@ -66,6 +66,23 @@ def shape_at(cell, layer, x, y):
     return hits[0].bbox().to_dtype(layout.dbu)
 
 
+def rail_of(cell, net):
+    """A supply rail under its label: layer, label point, width and the x of
+    both ends, in the cell's own coordinates. The rail is the run of metal
+    along the label's height, so shapes that touch it do not count."""
+    layer, x, y = port(cell, net)
+    region = pya.Region(cell.begin_shapes_rec(index[layer])).merged()
+    dbu = layout.dbu
+    edge = cell.dbbox()
+    line = region & pya.Region(pya.DBox(edge.left, y - 0.005, edge.right, y + 0.005).to_itype(dbu))
+    spans = [piece.bbox().to_dtype(dbu) for piece in line.merged().each()]
+    span = [b for b in spans if b.left <= x <= b.right][0]
+    column = region & pya.Region(pya.DBox(x - 0.005, y - 10, x + 0.005, y + 10).to_itype(dbu))
+    heights = [piece.bbox().to_dtype(dbu) for piece in column.merged().each()]
+    height = [b for b in heights if b.bottom <= y <= b.top][0]
+    return layer, x, y, height.height(), (span.left, span.right)
+
+
 class Placed:
     """A cell placed in a parent, read in the parent's coordinates."""
 
@@ -294,12 +311,11 @@ def track_hold(blocks):
         box(cell, layer, xs[-1] - STRAP_W / 2, south, xs[1] + STRAP_W / 2, south + STRAP_W)
 
     def rail(placed, net, side):
-        layer = port(placed.child, net)[0]
-        rail_box = placed.box(net)
-        y = rail_box.center().y
-        width = min(rail_box.height(), 3.0)
-        x0 = rail_box.left if side < 0 else rail_box.right
+        layer, x, y, width, ends = rail_of(placed.child, net)
+        x0 = (placed.trans * pya.DPoint(ends[0 if side < 0 else 1], y)).x
+        y = (placed.trans * pya.DPoint(x, y)).y
         target = (vss_x if net == "vss" else vcc_x)[side]
+        width = min(width, 3.0)
         run(cell, layer, [(x0, y), (target, y)], width)
         top = "TopMetal1" if net == "vss" else "TopMetal2"
         stack(cell, target, y, layer, top, STACK if width >= 2.5 else (5, 2))

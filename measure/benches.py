@@ -332,7 +332,7 @@ def clock_dc(folder):
     devices = macro_hbts(folder)
 
     def lines(names, table):
-        return differential(names, table, "xdut.xch.ck_track", "xdut.xch.ck_hold")
+        return differential(names, table, "xdut.xch_ck_track", "xdut.xch_ck_hold")
 
     # clock both ways, then TM up with the clock balanced, in one slow ramp
     names, table = read_table(folder / "clock_dc_sweep.dat")

@@ -11,8 +11,8 @@ from model.terms import fit_polynomial, phase_delay
 from model.track_hold import Half, Parameters, thermal_voltage
 
 # Nodes of the half circuit that the model keeps
-LEVEL  = "xdut.xch.lp"
-HOLD   = "xdut.xch.hp"
+LEVEL  = "xdut.xch_lp"
+HOLD   = "xdut.xch_hp"
 OUTPUT = "outp"
 
 BUFFER_DEGREE   = 7
