@@ -7,7 +7,8 @@ import os
 import pya
 
 PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-CELLS      = ["input_buffer", "sample_switch"]
+CELLS      = ["input_buffer", "sample_switch", "output_buffer", "clock_buffer", "clock_input", "bias_cell",
+              "track_hold"]
 WIDTH      = 1000
 HEIGHT     = 700
 

@@ -158,9 +158,10 @@ def read_library(paths):
             elif keyword == ".ends":
                 if current is None:
                     raise MeasureError(f"{where}: .ends without .subckt")
-                if current.name in library:
-                    raise MeasureError(f"{where}: {current.name} defined twice")
-                library[current.name] = current
+                # ngspice keeps the first definition of a subcircuit and
+                # ignores the others, as the sign-off's netlists rely on: a
+                # block's extraction comes before any schematic of it
+                library.setdefault(current.name, current)
                 current = None
             elif keyword == ".global":
                 global_nodes.update(tokens[1:])

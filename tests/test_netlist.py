@@ -74,3 +74,11 @@ def test_bad_netlist_raises(tmp_path, text, message):
 def test_undefined_top_raises(cases):
     with pytest.raises(MeasureError, match="not defined"):
         hbts([cases / "tiny_top.spice"], "track_hold")
+
+
+def test_first_definition_kept_as_ngspice_does(tmp_path):
+    deck = tmp_path / "cells.spice"
+    deck.write_text(".subckt cell a b\nX1 a b 0 npn13G2\n.ends cell\n"
+                    ".subckt cell a b\nX2 b a 0 npn13G2\n.ends cell\n")
+    library, _ = read_library([deck])
+    assert [instance.name for instance in library["cell"].instances] == ["x1"]
