@@ -518,14 +518,101 @@ the testmode_gain row above, so the DC gain stands for the sampled one.
 9 Layout
 ========
 
-The input buffer and the switch are drawn by ``layout/core.py`` from the
-kit's PCells. The doublet's unit cells are interleaved common-centroid with
-dummies at the row ends, and its four half-tail sinks stand in one row in
-the order sa2, sb1, sb2, sa1, so that both pairs are centred on the centre
-line. The two sides of the switch are mirrored, and each tail is nine
-40 um fingers with its drains joined under the steering pair. The drawn
-core extracts to 36 hv NMOS devices. Both cells pass DRC and LVS in their
-own sign-off configurations.
+The whole macro is drawn by ``layout/track_hold.py`` from the kit's PCells,
+one short file a block (``layout/input_buffer.py`` and its siblings) over a
+shared module of drawing helpers, ``layout/draw.py``. The same script
+writes the macro's LEF abstract, ``lef/track_hold.lef``. The macro is
+572.0 by 296.3 um. The top cell track_hold holds the bias cell, the clock
+input cell and one channel, and the channel holds the input buffer, the
+switch, the output buffer and the clock buffer.
+
+The signal runs from the south edge to the north edge. The input buffer sits
+above the input pins, drawn mirrored so that each L wire leaves on the side
+of its own half of the switch, and both L wires rise on Metal5 outside the
+switch into the outer ends of its L buses. The output buffer sits directly
+above the switch, and each hold capacitor's top plate rises about 20 um on
+TopMetal1 to its follower bases. The two halves of the input buffer, the
+switch and the output buffer are mirror images about the centre line, and
+every wire between them has a twin of the same length and layer. The clock
+enters on the east edge into the clock input cell and runs to the clock
+buffer, which sits east of the switch at the height of its steering pairs.
+The clock lines cross the N side's L wire once, at right angles, over a
+grounded Metal4 plate, and the P side's L wire has the same plate. The bias
+cell sits on the west side, away from the clock, and its four lines run on
+a Metal4 spine to the blocks that use them.
+
+VSS runs on TopMetal1 and VCC on TopMetal2, each as a 4 um strap down both
+sides joined along the south edge. The kit's technology LEF allows 15 mA per
+um of TopMetal1 and 16 mA per um of TopMetal2, so each strap carries the
+24 mA that the macro draws at ff_cold many times over. Every block's supply
+rail reaches the strap of its side through a via stack of 20 cuts a level
+or more where the rail is 3 um wide.
+
+The pins are given in the following table, in um from the macro's lower
+left corner (the LEF's origin). Every pin is a label on metal at its edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 10
+
+   * - Pin
+     - Layer
+     - x
+     - y
+     - Edge
+   * - INP
+     - Metal4
+     - 354.0
+     - 0.5
+     - south
+   * - INN
+     - Metal4
+     - 312.0
+     - 0.5
+     - south
+   * - OUTP
+     - Metal3
+     - 303.8
+     - 295.8
+     - north
+   * - OUTN
+     - Metal3
+     - 362.2
+     - 295.8
+     - north
+   * - CLKP
+     - Metal3
+     - 571.5
+     - 120.5
+     - east
+   * - CLKN
+     - Metal3
+     - 571.5
+     - 119.0
+     - east
+   * - TM
+     - Metal3
+     - 571.5
+     - 189.8
+     - east
+   * - VCC
+     - TopMetal2
+     - 0 to 4 and 568 to 572
+     - 0 to 296.3
+     - west, east
+   * - VSS
+     - TopMetal1
+     - 7 to 11 and 561 to 565
+     - 0 to 296.3
+     - west, east
+
+Every block passes DRC, LVS and extraction in its own sign-off
+configuration, and the top cell passes DRC, LVS, extraction and the LEF
+check in its own (``signoff/track_hold_layout.toml``). The whole-macro
+benches simulate the flat extraction of the top cell.
+
+.. image:: track_hold.png
+   :alt: Macro layout
 
 .. image:: input_buffer.png
    :alt: Input buffer layout
@@ -533,15 +620,23 @@ own sign-off configurations.
 .. image:: sample_switch.png
    :alt: Sample switch layout
 
+.. image:: output_buffer.png
+   :alt: Output buffer layout
+
+.. image:: clock_buffer.png
+   :alt: Clock buffer layout
+
+.. image:: clock_input.png
+   :alt: Clock input layout
+
+.. image:: bias_cell.png
+   :alt: Bias cell layout
+
 10 Not met or not built
 =======================
 
 Every binding row of the specification is met in the CI run. What is still open
 is the following.
 
-- The wires between the blocks are estimated loads in the top level,
-  because the input buffer and the switch are drawn and extracted apart.
-- The clock buffer's test-mode steering devices give their junction areas
-  by the single-finger rule, which overstates their drain capacitance.
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.

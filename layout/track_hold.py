@@ -301,10 +301,10 @@ def track_hold(blocks):
 
     # VSS on TopMetal1 and VCC on TopMetal2, each a strap down both sides
     # joined by a band along the south edge. Each block's rails meet the
-    # straps of the nearer side, with the inner strap's net stacked up first.
+    # straps of the side that they can reach without crossing another block,
+    # and the output buffer's both.
     vss_x = {-1: drawn.left - STRAP_GAP - STRAP_W / 2, 1: drawn.right + STRAP_GAP + STRAP_W / 2}
     vcc_x = {side: x + side * (STRAP_W + STRAP_GAP) for side, x in vss_x.items()}
-    band_y = south + STRAP_W / 2
     for net, layer, xs in (("vss", "TopMetal1", vss_x), ("vcc", "TopMetal2", vcc_x)):
         for side, x in xs.items():
             pin(layer, net, x - STRAP_W / 2, south, x + STRAP_W / 2, north)
@@ -312,7 +312,8 @@ def track_hold(blocks):
 
     def rail(placed, net, side):
         layer, x, y, width, ends = rail_of(placed.child, net)
-        x0 = (placed.trans * pya.DPoint(ends[0 if side < 0 else 1], y)).x
+        xs = sorted((placed.trans * pya.DPoint(end, y)).x for end in ends)
+        x0 = xs[0] if side < 0 else xs[1]
         y = (placed.trans * pya.DPoint(x, y)).y
         target = (vss_x if net == "vss" else vcc_x)[side]
         width = min(width, 3.0)
@@ -320,7 +321,7 @@ def track_hold(blocks):
         top = "TopMetal1" if net == "vss" else "TopMetal2"
         stack(cell, target, y, layer, top, STACK if width >= 2.5 else (5, 2))
 
-    for placed, side in ((bias, -1), (ib, -1), (inner["switch"], -1), (ob, 1), (cb, 1), (ci, 1)):
+    for placed, side in ((bias, -1), (ib, -1), (inner["switch"], -1), (ob, -1), (ob, 1), (cb, 1), (ci, 1)):
         for net in ("vcc", "vss"):
             rail(placed, net, side)
 
