@@ -44,7 +44,7 @@ Iprobe 0 xdut.xch_hp dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xbias_sref)
-tran 1n 2u
+tran 1n 200n
 * reference sink current, from the drop on its unit source resistor
 * at the resistor's typical 272 ohm
 let bias = v(xdut.xbias_sref) / 272

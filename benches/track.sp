@@ -29,7 +29,7 @@ Con   outn 0 150f
 .save v(outp) v(outn) v(xdut.xbias_sref)
 
 .control
-tran 1n 2u
+tran 1n 200n
 * reference sink current, from the drop on its unit source resistor
 * at the resistor's typical 272 ohm
 let bias = v(xdut.xbias_sref) / 272

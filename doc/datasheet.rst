@@ -640,3 +640,6 @@ is the following.
 
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.
+- The supply rails inside the input buffer, the switch and the clock buffer
+  carry more than the kit's 1 mA per um of Metal1 (design notes, section
+  5.16). The top cell's straps are sized for the macro's current.

@@ -992,6 +992,61 @@ dummies' emitters to their own side's L in the schematic and in the layout
 alike. It passes DRC and LVS on a copy, and the function bench at tt then
 reads a gain error of 2.92 %.
 
+5.12 Supply rails read at the wrong height
+-----------------------------------------
+
+The first LVS of the whole macro shorted the bias cell's three unit source
+resistors to vss and left its PMOS well off vcc. The top-level script took
+each supply rail's height from the bounding box of the merged metal under
+the rail's label, which also held every shape that touches the rail, so the
+extensions to the straps ran through the cell at other heights. A rail is
+now read as the run of metal along its label's own height, with its width
+taken in a narrow column at the label, and the macro passes LVS.
+
+5.13 Reference sink renumbered in the flat extraction
+-----------------------------------------------------
+
+Every whole-macro bench printed the bias current from the reference sink's
+drain current by device name, and the bias cell's own benches did the same.
+Magic numbers every MOS of an extraction afresh, so the probe failed once the
+bias cell was drawn. The whole-macro benches now read the drop across the
+reference sink's unit source resistor, a net that the extraction keeps by
+name, over the resistor's typical 272 ohm (so the figure carries the
+resistor's corner spread). The bias cell's start-up and block benches read
+stand-in unit sinks of their own on vbn and vbn_ptat, as the block bench
+already did for its current rows.
+
+5.14 Blocks defined twice in the bench netlist
+----------------------------------------------
+
+The channel cell is listed by its schematic, so the sign-off's netlist
+holds each block's schematic after its extraction. ngspice keeps the first
+definition and ignores the others, but the project's netlist reader stopped
+on the second one, and every post that lists the HBTs failed. The reader
+now keeps the first definition, as ngspice does.
+
+5.15 Reference-resistor fault drawn
+-----------------------------------
+
+The planted fault that gives the bias reference a four-unit resistor changed
+the schematic alone. Once the bias cell was drawn, that copy would fail LVS
+instead of reaching the model. The fault now draws the reference sink's
+resistor 3 um wide and 0.55 um long (about 71 ohm against 272 ohm) in the
+schematic and in the layout alike, so the resistor fits beside its
+neighbours. It passes DRC and LVS on a copy, and the model bench at tt then
+gives 57.50 dB against the 60 dB row.
+
+5.16 Current density inside the blocks
+--------------------------------------
+
+The supply straps of the top cell carry the macro's 24 mA many times over,
+but the first-cut blocks' own rails do not meet the kit's 1 mA per um of
+Metal1. The input buffer's 0.8 um Metal1 rails carry its 4.4 mA to the west
+strap, the switch's 0.8 um Metal1 vss rail and 0.5 um Metal3 vcc bus carry
+its 6.5 mA, and the clock buffer's 3 um rails its 5 mA, each from one end,
+because the clock input cell blocks the east side and the switch the west.
+Widening those rails changes the drawn blocks and is not done yet.
+
 6 Error model
 =============
 
