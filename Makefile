@@ -26,12 +26,13 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
 
-# The HBT probes follow the flat extraction of the drawn macro
+# Probes and nodesets follow the flat extraction of the drawn macro
 extract: layout
 	signoff extract $(CONFIG) track_hold
 
 probes: extract
 	$(PYTHON) scripts/probes.py
+	$(PYTHON) scripts/nodesets.py
 
 # ------------------------------------------------------------------------------
 # Layout

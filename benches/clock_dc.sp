@@ -3,7 +3,6 @@ Clock DC testbench
 * clock_dc.sp    Clock and TM swept slowly, full-scale input
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 .include $ROOT/benches/hbt_probes.inc
 
 * ------------------------------------------------------------------------------

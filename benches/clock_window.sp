@@ -77,11 +77,17 @@ Ccn6  cnc6  clkn6 10n
 * ------------------------------------------------------------------------------
 
 XCASE1 vccb 0 clkp1 clkn1 0 ckt1 ckh1 vbn clock_buffer
+XTERM1 vccb 0 clkp1 clkn1 vbn clock_input
 XCASE2 vccb 0 clkp2 clkn2 0 ckt2 ckh2 vbn clock_buffer
+XTERM2 vccb 0 clkp2 clkn2 vbn clock_input
 XCASE3 vccb 0 clkp3 clkn3 0 ckt3 ckh3 vbn clock_buffer
+XTERM3 vccb 0 clkp3 clkn3 vbn clock_input
 XCASE4 vccb 0 clkp4 clkn4 0 ckt4 ckh4 vbn clock_buffer
+XTERM4 vccb 0 clkp4 clkn4 vbn clock_input
 XCASE5 vccb 0 clkp5 clkn5 0 ckt5 ckh5 vbn clock_buffer
+XTERM5 vccb 0 clkp5 clkn5 vbn clock_input
 XCASE6 vccb 0 clkp6 clkn6 0 ckt6 ckh6 vbn clock_buffer
+XTERM6 vccb 0 clkp6 clkn6 vbn clock_input
 
 XQTP1 vccl ckt1 elp1 0 npn13G2 Nx=4 le=0.9u we=0.07u
 XQHP1 vccl ckh1 elp1 0 npn13G2 Nx=4 le=0.9u we=0.07u
@@ -157,27 +163,27 @@ CWH6  ckh6 0 30f
 * Without these guesses the operating point of the self-heating HBTs fails to
 * converge at some corners.
 .nodeset v(vbn)=1.5
-.nodeset v(xcase1.vbf)=1.5 v(xcase1.vsteer)={vdd-0.8} v(xcase1.t1)={cm_low-1.5} v(xcase1.ckcm)={cm_low}
+.nodeset v(xcase1.vbf)=1.5 v(xcase1.vsteer)={vdd-0.8} v(xcase1.t1)={cm_low-1.5} v(xterm1.ckcm)={cm_low}
 .nodeset v(xcase1.n1c)={vdd-0.1} v(xcase1.n1p)={vdd-0.1} v(xcase1.n1n)={vdd-0.43} v(xcase1.e1)={cm_low-0.8}
 .nodeset v(xcase1.n2t)={vdd-0.4} v(xcase1.n2h)={vdd} v(xcase1.e2)={vdd-0.95} v(xcase1.c3t)={vdd-0.15} v(xcase1.c3h)={vdd-0.15}
 .nodeset v(xcase1.e3t)={vdd-1.25} v(xcase1.e3h)={vdd-0.85} v(ckt1)={vdd-1.75} v(ckh1)={vdd-1.35}
-.nodeset v(xcase2.vbf)=1.5 v(xcase2.vsteer)={vdd-0.8} v(xcase2.t1)={cm_low-1.5} v(xcase2.ckcm)={cm_low}
+.nodeset v(xcase2.vbf)=1.5 v(xcase2.vsteer)={vdd-0.8} v(xcase2.t1)={cm_low-1.5} v(xterm2.ckcm)={cm_low}
 .nodeset v(xcase2.n1c)={vdd-0.1} v(xcase2.n1p)={vdd-0.1} v(xcase2.n1n)={vdd-0.43} v(xcase2.e1)={cm_low-0.8}
 .nodeset v(xcase2.n2t)={vdd-0.4} v(xcase2.n2h)={vdd} v(xcase2.e2)={vdd-0.95} v(xcase2.c3t)={vdd-0.15} v(xcase2.c3h)={vdd-0.15}
 .nodeset v(xcase2.e3t)={vdd-1.25} v(xcase2.e3h)={vdd-0.85} v(ckt2)={vdd-1.75} v(ckh2)={vdd-1.35}
-.nodeset v(xcase3.vbf)=1.5 v(xcase3.vsteer)={vdd-0.8} v(xcase3.t1)={cm_high-1.5} v(xcase3.ckcm)={cm_high}
+.nodeset v(xcase3.vbf)=1.5 v(xcase3.vsteer)={vdd-0.8} v(xcase3.t1)={cm_high-1.5} v(xterm3.ckcm)={cm_high}
 .nodeset v(xcase3.n1c)={vdd-0.1} v(xcase3.n1p)={vdd-0.1} v(xcase3.n1n)={vdd-0.43} v(xcase3.e1)={cm_high-0.8}
 .nodeset v(xcase3.n2t)={vdd-0.4} v(xcase3.n2h)={vdd} v(xcase3.e2)={vdd-0.95} v(xcase3.c3t)={vdd-0.15} v(xcase3.c3h)={vdd-0.15}
 .nodeset v(xcase3.e3t)={vdd-1.25} v(xcase3.e3h)={vdd-0.85} v(ckt3)={vdd-1.75} v(ckh3)={vdd-1.35}
-.nodeset v(xcase4.vbf)=1.5 v(xcase4.vsteer)={vdd-0.8} v(xcase4.t1)={cm_high-1.5} v(xcase4.ckcm)={cm_high}
+.nodeset v(xcase4.vbf)=1.5 v(xcase4.vsteer)={vdd-0.8} v(xcase4.t1)={cm_high-1.5} v(xterm4.ckcm)={cm_high}
 .nodeset v(xcase4.n1c)={vdd-0.1} v(xcase4.n1p)={vdd-0.1} v(xcase4.n1n)={vdd-0.43} v(xcase4.e1)={cm_high-0.8}
 .nodeset v(xcase4.n2t)={vdd-0.4} v(xcase4.n2h)={vdd} v(xcase4.e2)={vdd-0.95} v(xcase4.c3t)={vdd-0.15} v(xcase4.c3h)={vdd-0.15}
 .nodeset v(xcase4.e3t)={vdd-1.25} v(xcase4.e3h)={vdd-0.85} v(ckt4)={vdd-1.75} v(ckh4)={vdd-1.35}
-.nodeset v(xcase5.vbf)=1.5 v(xcase5.vsteer)={vdd-0.8} v(xcase5.t1)={vdd-0.3-1.5} v(xcase5.ckcm)={vdd-0.3}
+.nodeset v(xcase5.vbf)=1.5 v(xcase5.vsteer)={vdd-0.8} v(xcase5.t1)={vdd-0.3-1.5} v(xterm5.ckcm)={vdd-0.3}
 .nodeset v(xcase5.n1c)={vdd-0.1} v(xcase5.n1p)={vdd-0.1} v(xcase5.n1n)={vdd-0.43} v(xcase5.e1)={vdd-0.3-0.8}
 .nodeset v(xcase5.n2t)={vdd-0.4} v(xcase5.n2h)={vdd} v(xcase5.e2)={vdd-0.95} v(xcase5.c3t)={vdd-0.15} v(xcase5.c3h)={vdd-0.15}
 .nodeset v(xcase5.e3t)={vdd-1.25} v(xcase5.e3h)={vdd-0.85} v(ckt5)={vdd-1.75} v(ckh5)={vdd-1.35}
-.nodeset v(xcase6.vbf)=1.5 v(xcase6.vsteer)={vdd-0.8} v(xcase6.t1)={vdd-0.3-1.5} v(xcase6.ckcm)={vdd-0.3}
+.nodeset v(xcase6.vbf)=1.5 v(xcase6.vsteer)={vdd-0.8} v(xcase6.t1)={vdd-0.3-1.5} v(xterm6.ckcm)={vdd-0.3}
 .nodeset v(xcase6.n1c)={vdd-0.1} v(xcase6.n1p)={vdd-0.1} v(xcase6.n1n)={vdd-0.43} v(xcase6.e1)={vdd-0.3-0.8}
 .nodeset v(xcase6.n2t)={vdd-0.4} v(xcase6.n2h)={vdd} v(xcase6.e2)={vdd-0.95} v(xcase6.c3t)={vdd-0.15} v(xcase6.c3h)={vdd-0.15}
 .nodeset v(xcase6.e3t)={vdd-1.25} v(xcase6.e3h)={vdd-0.85} v(ckt6)={vdd-1.75} v(ckh6)={vdd-1.35}

@@ -3,7 +3,6 @@ Function and test-mode testbench
 * function.sp    Test-mode transfer and clocked sampling at 15.625 MHz
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 .include $ROOT/benches/hbt_probes.inc
 
 * ------------------------------------------------------------------------------

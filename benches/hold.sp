@@ -3,7 +3,6 @@ Hold feedthrough testbench
 * hold.sp    Hold-mode feedthrough at 484.375 MHz
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------
 * Supply, input and clock

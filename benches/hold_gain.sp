@@ -3,7 +3,6 @@ Hold gain testbench
 * hold_gain.sp    Clocked holds and test mode at two DC levels
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 .include $ROOT/benches/hbt_probes.inc
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,6 @@ Model hold testbench
 * model_hold.sp    Pedestal and drift against the held value
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------
 * Supply, input and clock

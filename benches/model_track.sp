@@ -3,7 +3,6 @@ Model track-mode testbench
 * model_track.sp    Static transfer, track pole and feedthrough for the model
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------
 * Supply, input and clock

@@ -3,7 +3,6 @@ Hold noise testbench
 * noise.sp    Hold-mode output noise estimate from .noise
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------
 * Supply, input and clock

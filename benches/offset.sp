@@ -3,7 +3,6 @@ Untrimmed offset testbench
 * offset.sp    Test-mode input offset with the clock resting in hold
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 
 * ------------------------------------------------------------------------------
 * Supply, input and clock

@@ -3,7 +3,6 @@ Overdrive testbench
 * overdrive.sp    Clocked run at 1.5 times full scale, 484.375 MHz
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 .include $ROOT/benches/hbt_probes.inc
 
 * ------------------------------------------------------------------------------

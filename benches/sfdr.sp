@@ -3,7 +3,6 @@ SFDR testbench
 * sfdr.sp    Clocked full-scale run at 484.375 MHz, or at a swept tone
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 .include $ROOT/benches/hbt_probes.inc
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,6 @@ Track bandwidth testbench
 * track.sp    Track-mode bandwidth with TM high
 * ==============================================================================
 
-.include $ROOT/benches/nodesets.inc
 
 Vcc   vcc 0 {vdd}
 

@@ -642,4 +642,4 @@ is the following.
   input pair. The pin table forbids it.
 - The supply rails inside the input buffer, the switch and the clock buffer
   carry more than the kit's 1 mA per um of Metal1 (design notes, section
-  5.16). The top cell's straps are sized for the macro's current.
+  5.17). The top cell's straps are sized for the macro's current.

@@ -1036,7 +1036,25 @@ schematic and in the layout alike, so the resistor fits beside its
 neighbours. It passes DRC and LVS on a copy, and the model bench at tt then
 gives 57.50 dB against the 60 dB row.
 
-5.16 Current density inside the blocks
+5.16 Operating point of the flat macro
+--------------------------------------
+
+The first sign-off runs of the whole drawn macro lost the operating point in
+clock_dc at every corner and in some runs of function, hold_gain, noise and
+offset, with every node NaN. The benches held each HBT's thermal node at no
+rise for the first solution, but the sign-off reads a dotted path in a deck
+as a schematic net and names it after the flat extraction (v(xdut.x201.t)
+became v(xdut.x201_t)), so none of the 76 nodesets reached a node. A copy of
+the clock_dc deck at tt with the thermal nodes named as ngspice names them
+solved all three of its analyses. Without them, noopiter alone solved the
+first and lost the one with the clock pins open, ngspice's transient
+operating point (optran, with and without a supply ramp) failed at once,
+and a guess of the clock buffer's hold state on its nets solved clock_dc at
+tt but not hold_gain at ss_hot. The thermal nodesets, generated from the
+extraction, are now given through the configuration's spice include, which
+ngspice reads as written, and hold_gain at ss_hot solves in 47 s of CPU.
+
+5.17 Current density inside the blocks
 --------------------------------------
 
 The supply straps of the top cell carry the macro's 24 mA many times over,

@@ -432,7 +432,55 @@ fix and the run that covers it.
      - Row sfdr_mismatch: 70.6 to 72.0 dB at tt and 74.2 to 75.9 dB at
        ss_cold in the CI run of commit 8f76b1c
 
-8 Not checked
+8 Review of the plan for the whole macro
+========================================
+
+The plan for the whole drawn macro and the interleaved pair was worked by
+hand from the kit's cards by one more reviewer. The following table gives
+the three of its cases that bear on the single macro, each with its fix and
+the run that covers it. The other cases concern the pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - Two clock buffers on one pair of clock pins, each with its own 50 ohm
+       terminations, would load each pin with 25 ohm and reflect a third of
+       the edge
+     - serious
+     - The terminations, the centre tap with its 6.5 kohm bias and its
+       decoupling moved into a cell of their own, clock_input, which the
+       top cell places once, beside the channel that holds the clock buffer
+     - LVS of the drawn top cell against its schematic, which places
+       clock_input once (signoff/track_hold_layout.toml, RUN_CI); the
+       clock_input_termination row, 91.5 to 108.5 ohm over the corners
+   * - 30
+     - With 2 um sink fingers the drawn macro could not fit the CPU that a
+       landing allows, about 85 fingers in the whole macro
+     - serious
+     - Every block drawn from the 40 um unit finger; the bias cell's output
+       mirrors cut from eight fingers to three (less than 1 % of current);
+       the two pedestal faults rerun their short bench at tt alone
+     - The flat extraction holds 87 hv NMOS and 26 hv PMOS devices
+       (signoff extract); CPU_CI
+   * - 31
+     - The supply straps were sized for 21 mA, while the macro draws 24 mA at
+       ff_cold
+     - minor
+     - VSS on TopMetal1 and VCC on TopMetal2, 4 um straps down both sides,
+       sized by the kit's technology LEF (15 and 16 mA per um) for 24 mA
+       with the rule in a comment of the layout script. The pair's single
+       TM input cell and its power belong to the pair, which is not built
+     - Datasheet section 9; the sfdr bench reads 84.5 mW at ff_hot and
+       83.7 mW at ff_cold (24.4 mA at 3.465 V) in RUN_CI
+
+9 Not checked
 =============
 
 Neither review checked the test-mode pin toggled while the clock runs beyond

@@ -1,5 +1,6 @@
 # ==============================================================================
-# test_generators.py    Tests of the generated bench include of HBT probes
+# test_generators.py    Tests of the generated bench includes: the HBT probes
+#                       and the nodesets, which share one command line
 # ==============================================================================
 
 import subprocess
@@ -20,9 +21,19 @@ TINY_SAVES = [
     ".save v(xdut.tail)",
 ]
 
+TINY_NODESETS = [
+    ".nodeset v(xdut.xfn.xqf.t)=0",
+    ".nodeset v(xdut.xfp.xqf.t)=0",
+    ".nodeset v(xdut.xpair.xq1.t)=0",
+    ".nodeset v(xdut.xpair.xq2.t)=0",
+    ".nodeset v(xdut.xqb.t)=0",
+    ".nodeset v(xdut.xqt.t)=0",
+]
+
 # script, file name, the lines that it writes for tiny_top, and their keyword
 GENERATORS = [
     pytest.param("probes.py", "hbt_probes.inc", TINY_SAVES, ".save", id="probes"),
+    pytest.param("nodesets.py", "nodesets.inc", TINY_NODESETS, ".nodeset", id="nodesets"),
 ]
 
 
@@ -68,7 +79,7 @@ def test_missing_source_fails_clearly(tmp_path, script, name, expected, keyword)
     assert not output.exists()
 
 
-@pytest.mark.parametrize("script", ["probes.py"])
+@pytest.mark.parametrize("script", ["probes.py", "nodesets.py"])
 def test_committed_file_matches_the_blocks(script):
     check = subprocess.run([sys.executable, SCRIPTS / script, "--check"], capture_output=True, text=True)
     assert check.returncode == 0, check.stderr
