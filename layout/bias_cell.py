@@ -12,20 +12,23 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import *  # noqa: E402,F401,F403
 
 # Heights. The PMOS row hangs from the vcc rail at the top, the sinks and
-# resistors stand on the vss rail at the bottom.
+# resistors stand on the vss rail at the bottom. The output PMOS reach down
+# through the bus band, which crosses them on Metal3.
 RAIL        = 3.0
 PMOS_TOP    = 81.2      # upper edge of every PMOS diffusion
 CASCODE_TOP = 48.0      # upper edge of the cascode diffusions
 SINK_TOP    = 48.5      # upper edge of the reference sink diffusions
 HBT_Y       = 34.0
 TOP         = PMOS_TOP + 1.0 + RAIL
-EAST        = 99.0
+EAST        = 89.1
 
 # pmosHV at l = 2 um, relative to the lower left of its diffusion
 PMOS_PITCH  = 2.38
 PMOS_GATE_X = 1.34
 UNIT_W      = 8.0
-OUTPUT_W    = 19.555    # 58.67 um in three fingers, on the kit's 5 nm grid
+OUTPUT_W    = 29.335    # 58.67 um in two fingers
+OUTPUT_X    = 39.0      # west end of the output row
+OUTPUT_STEP = 7.2       # thick oxide of neighbours 0.9 um apart (TGO.e)
 
 HBT_PITCH   = 6.7       # npn13G2 ring width at Nx 1, so rings abut at this pitch
 
@@ -96,8 +99,9 @@ def hanging(x, top):
 def draw():
     cell = layout.create_cell("bias_cell")
 
-    # Bus heights (Metal3, horizontal): under the PMOS row, above the HBT row
-    # and under it. The four ports run out to the east edge 1.6 um apart.
+    # Bus heights (Metal3, horizontal): under the unit PMOS and across the
+    # lower ends of the outputs, above the HBT row and under it. The four
+    # ports run out to the east edge 1.6 um apart.
     bus = {
         "pgate": 59.6, "ncas": 58.7, "pctat": 57.8, "nvbe": 56.9, "pptat": 56.0,
         "vbn": 55.1, "vbn_ptat": 53.5, "vcasc": 51.9, "vcasc_hold": 50.3,
@@ -139,7 +143,7 @@ def draw():
     outputs = [("vbn", "pptat"), ("vbn", "pctat"), ("vbn", "pctat"),
                ("vbn_ptat", "pptat"), ("vbn_ptat", "pptat"), ("vbn_ptat", "pptat")]
     devices = [(9.0 + 5.0 * k, UNIT_W, "8u", 1, nets) for k, nets in enumerate(units)]
-    devices += [(39.0 + 10.0 * k, OUTPUT_W, "58.67u", 3, nets) for k, nets in enumerate(outputs)]
+    devices += [(OUTPUT_X + OUTPUT_STEP * k, OUTPUT_W, "58.67u", 2, nets) for k, nets in enumerate(outputs)]
     for x, width, total, fingers, (drain, gate_net) in devices:
         frame = pya.DCplxTrans(1, 0, False, x, PMOS_TOP - width)
         gate, sources, drains = strapped_pmos(cell, frame, total, fingers, width, -1,
@@ -147,19 +151,29 @@ def draw():
         for source_x, source_y in sources:
             via(cell, source_x, source_y, columns=1, rows=2)
         tap(gate_net, *gate)
-        tap(drain, *drains[-1])
+
+        # An output's drain strap runs under its own bus, so it takes the
+        # via there in place of a tap from its comb.
+        drain_x, drain_y = drains[-1]
+        if width == OUTPUT_W:
+            via(cell, drain_x, bus[drain], "Metal2", "Metal3", 2, 2)
+            taps[drain].append(drain_x)
+        else:
+            tap(drain, drain_x, drain_y)
 
     # One well for the row, tied under the rail and, because the outputs
     # are longer than the latch-up distance, along their lower ends too.
     # That row of ties reaches the rail past the east end of the row.
     tie_y = PMOS_TOP - OUTPUT_W - 1.45
-    cell.shapes(NWELL).insert(pya.DBox(6.9, tie_y - 0.75, 97.3, PMOS_TOP + 3.3))
-    for x in (17.0, 27.0, 37.0, 47.0, 57.0, 67.0, 77.0, 87.0, 95.8):
+    well_east = OUTPUT_X + OUTPUT_STEP * (len(outputs) - 1) + 6.0
+    cell.shapes(NWELL).insert(pya.DBox(6.9, tie_y - 0.75, well_east, PMOS_TOP + 3.3))
+    for x in (17.0, 27.0, 37.0, 47.0, 57.0, 67.0, 77.0):
         place(cell, "ntap1", {"w": "1u", "l": "1u"}, x - 0.5, rail_y - 0.5)
-    for x in (40.5, 50.5, 60.5, 70.5, 80.5, 90.5):
+    for k in range(len(outputs)):
+        x = OUTPUT_X + OUTPUT_STEP * k + 1.5
         place(cell, "ntap1", {"w": "1u", "l": "1u"}, x - 0.5, tie_y - 0.5)
-    box(cell, "Metal1", 39.9, tie_y - 0.3, 97.9, tie_y + 0.3)
-    box(cell, "Metal1", 97.3, tie_y - 0.3, 97.9, PMOS_TOP + 1.2)
+    box(cell, "Metal1", OUTPUT_X + 0.9, tie_y - 0.3, well_east + 0.6, tie_y + 0.3)
+    box(cell, "Metal1", well_east, tie_y - 0.3, well_east + 0.6, PMOS_TOP + 1.2)
 
     # --------------------------------------------------------------------------
     # Level string
@@ -266,7 +280,7 @@ def draw():
 
     # Three alike unit sinks east of the core, each over its own unit
     # resistor on the vss rail
-    sinks = [(80.5, "vbn", "vbn"), (85.0, "vbn_ptat", "vbn_ptat"), (89.5, "vcasc_hold", "vbn")]
+    sinks = [(77.5, "vbn", "vbn"), (81.5, "vbn_ptat", "vbn_ptat"), (85.5, "vcasc_hold", "vbn")]
     for x, drain, gate_net in sinks:
         gate, sources, drains = strapped_sink(cell, hanging(x, SINK_TOP), 1, 40, 1)
         lift(drain, *drains[0])
@@ -353,7 +367,7 @@ def draw():
     west = column_a - 0.6
     box(cell, "Metal1", west, 0, EAST, RAIL)
     box(cell, "Metal1", west, TOP - RAIL, EAST, TOP)
-    for x in range(5, 96, 10):
+    for x in range(5, 86, 10):
         place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, RAIL / 2 - 0.39)
 
     # vss bus under the HBT row down to the rail

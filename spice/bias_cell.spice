@@ -67,18 +67,19 @@ XCVBE   nvbe       vss                  cap_cmim w=18u l=18u                    
 * ------------------------------------------------------------------------------
 
 * constant current, one PTAT and two Vbe/R units, each 22/3 of the core's own
-* Three fingers a device, not eight, keep the extracted netlist at 18
-* devices in place of 48. The output currents moved by 0.93 % at most.
-XMP5    vbn        pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=3 as=14.08p ad=14.08p ps=79.66u pd=79.66u  $ 22/3 units
-XMP6A   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=3 as=14.08p ad=14.08p ps=79.66u pd=79.66u  $ 22/3 units
-XMP6B   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=3 as=14.08p ad=14.08p ps=79.66u pd=79.66u  $ 22/3 units
+* Two fingers a device, not eight, keep the extracted netlist at 12
+* devices in place of 48. The output currents are 0.16 to 0.18 % below
+* those of three fingers.
+XMP5    vbn        pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=2 as=19.95p ad=11.15p ps=118.7u pd=59.43u  $ 22/3 units
+XMP6A   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=2 as=19.95p ad=11.15p ps=118.7u pd=59.43u  $ 22/3 units
+XMP6B   vbn        pctat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=2 as=19.95p ad=11.15p ps=118.7u pd=59.43u  $ 22/3 units
 XMREF   vbn        vbn      sref   vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
 XRREF   sref       vss      vss         rppd w=2u l=1.83u                                        $ unit resistor, 272 ohm
 
 * PTAT, three PTAT units, each 22/3 of the core's own
-XMP7A   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=3 as=14.08p ad=14.08p ps=79.66u pd=79.66u  $ 22/3 units
-XMP7B   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=3 as=14.08p ad=14.08p ps=79.66u pd=79.66u  $ 22/3 units
-XMP7C   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=3 as=14.08p ad=14.08p ps=79.66u pd=79.66u  $ 22/3 units
+XMP7A   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=2 as=19.95p ad=11.15p ps=118.7u pd=59.43u  $ 22/3 units
+XMP7B   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=2 as=19.95p ad=11.15p ps=118.7u pd=59.43u  $ 22/3 units
+XMP7C   vbn_ptat   pptat    vcc    vcc  sg13_hv_pmos w=58.67u l=2u ng=2 as=19.95p ad=11.15p ps=118.7u pd=59.43u  $ 22/3 units
 XMPTAT  vbn_ptat   vbn_ptat sptat  vss  sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ unit sink, 367 uA
 XRPTATS sptat      vss      vss         rppd w=2u l=1.83u                                        $ unit resistor, 272 ohm
 
