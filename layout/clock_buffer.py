@@ -29,35 +29,38 @@ RAIL       = 3.0
 LEVEL_TOP  = -12.8      # top bars of the level shift resistors
 FEEDBACK_Y = 4.4        # lower edge of the feedback resistors
 CROSS_Y    = 3.4        # n1p on Metal4 over stage 1 to its feedback resistor
-TRIO_TOP   = -13.0      # upper edge of the steering devices
-TRIO_X     = 8.4
+STEER_Y    = -14.56     # lower edge of the steering diffusions
+STEER_IN   = 8.0        # inner end of the XMTM and XMD fingers
 CAP_TOP    = -22.0      # upper edge of the level shift and bias capacitors
 CAP_IN     = 12.2       # inner edge of the level shift capacitors
 SINK_TOP   = -23.5      # upper edge of the 40 um tail diffusions
 TAIL_X     = 25.2
 REF_TOP    = -24.0      # upper edge of the steering reference sink
+REF_X      = 7.0        # east edge of the steering reference sink
 VSS_TRUNK  = 9.0
 TM_Y       = -15.8
 
-# Steering devices, l = 0.5 um
-SHORT_PITCH = 0.88
-SHORT_GATE  = 0.59
+# Steering devices, l = 0.5 um, two 12 um fingers
+STEER_FINGER = 12.0
+STEER_GATES  = (0.59, 1.47)
+STEER_STRIPS = (0.15, 1.03, 1.91)
+STEER_EXIT   = 3.11     # gate via, 1.2 um above the upper strip
+STEER_LINK   = -0.6     # t1 and vss links under the diffusion
 
 
-def steering_sink(cell, frame, fingers, width, gate_side):
-    """nmosHV of l = 0.5 um and short fingers, drawn upright in the frame:
-    gate bar above the diffusion, sources joined on Metal2 across its upper
-    part and drains across its lower part, each strip on a two-cut via.
+def steering_device(cell, frame, source_x, drain_x):
+    """nmosHV of l = 0.5 um and two 12 um fingers, lying along x in the frame
+    from 0 to 12 with the gate bar at the x = 0 end and its via above the
+    diffusion. The outer strips are the sources, each on a two-cut via at
+    source_x and joined by a Metal2 bar that runs on down to the link
+    height. The middle strip is the drain, on a two-cut via at drain_x.
 
-    Straps along the strips, as strapped_sink draws them, would add a
-    femtofarad or two from drain to source on nodes that set the clock
-    edges. Gives the gate via and the strip ends of the source and drain
-    lines, in the cell.
+    No straps along the strips, which would add a femtofarad or two from
+    drain to source on nodes that set the clock edges. Gives the gate via,
+    the lower end of the source bar and the drain via, in the cell.
     """
-    params = {"w": f"{fingers * width}u", "l": "0.5u", "ng": str(fingers)}
-    place_framed(cell, "nmosHV", params, frame)
-    gates = [SHORT_GATE + SHORT_PITCH * k for k in range(fingers)]
-    strips = [STRIP_X + SHORT_PITCH * k for k in range(fingers + 1)]
+    params = {"w": f"{2 * STEER_FINGER:g}u", "l": "0.5u", "ng": "2"}
+    place_framed(cell, "nmosHV", params, frame * pya.DCplxTrans(1, 90, False, STEER_FINGER, 0))
 
     def local_box(layer, x1, y1, x2, y2):
         shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -71,25 +74,20 @@ def steering_sink(cell, frame, fingers, width, gate_side):
         p = frame * pya.DPoint(x, y)
         return p.x, p.y
 
-    # Gate bar
-    exit_x = strips[0] - GATE_EXIT if gate_side < 0 else strips[-1] + GATE_EXIT
-    local_box("GatPoly", gates[0] - 0.25, width + 0.18, gates[-1] + 0.25, width + 0.50)
-    for gx in gates:
-        local_box("Cont", gx - 0.08, width + 0.26, gx + 0.08, width + 0.42)
-    local_box("Metal1", min(gates[0] - 0.13, exit_x), width + 0.21,
-              max(gates[-1] + 0.13, exit_x), width + 0.47)
-    local_via(exit_x, width + 0.34, 2, 1)
+    # Gate bar across the finger ends
+    local_box("GatPoly", -0.50, STEER_GATES[0] - 0.25, -0.18, STEER_GATES[-1] + 0.25)
+    for gy in STEER_GATES:
+        local_box("Cont", -0.42, gy - 0.08, -0.26, gy + 0.08)
+    local_box("Metal1", -0.47, STEER_GATES[0] - 0.13, -0.21, STEER_EXIT)
+    local_via(-0.34, STEER_EXIT, 1, 2)
 
-    # Source and drain lines
-    source_y, drain_y = width - 0.5, 0.5
-    sources, drains = strips[0::2], strips[1::2]
-    for xs, y in ((sources, source_y), (drains, drain_y)):
-        for x in xs:
-            local_via(x, y, 1, 2)
-        local_box("Metal2", xs[0] - 0.1, y - 0.15, xs[-1] + 0.1, y + 0.15)
-    return (point(exit_x, width + 0.34),
-            [point(x, source_y) for x in sources],
-            [point(x, drain_y) for x in drains])
+    # Sources and drain
+    source_low, drain, source_high = STEER_STRIPS
+    for y in (source_low, source_high):
+        local_via(source_x, y, 2, 1)
+    local_box("Metal2", source_x - 0.15, STEER_LINK - 0.15, source_x + 0.15, source_high + 0.1)
+    local_via(drain_x, drain, 2, 1)
+    return point(-0.34, STEER_EXIT), point(source_x, STEER_LINK), point(drain_x, drain)
 
 
 def small_mos(cell, pcell, width, length, x, y, flipped=False):
@@ -273,27 +271,42 @@ def draw():
     # Steering devices
     # --------------------------------------------------------------------------
 
-    # XMTM on n1p and its dummy XMD on n1n are mirror images, XMS1 between
-    # them. All three have their drains at the top.
-    frame = pya.DCplxTrans(1, 180, False, TRIO_X + 2.79, TRIO_TOP)
-    gate_d, sources_d, drains_d = steering_sink(cell, frame, 6, 4, -1)
-    gate_tm, sources_tm, drains_tm = steering_sink(cell, MIRROR * frame, 6, 4, -1)
-    frame = pya.DCplxTrans(1, 180, False, 2.79, TRIO_TOP)
-    gate_s, sources_s, drains_s = steering_sink(cell, frame, 6, 4, -1)
+    # One row under the buses: XMTM on n1p at the west, its dummy XMD on n1n
+    # as its mirror image at the east, gates and sources at their inner ends,
+    # and XMS1 between them with its gate at the east end. The XMTM and XMD
+    # drains rise on Metal2 into the stage 2 base vias, so the n1p and n1n
+    # lines grow no longer, and XMS1's drain continues a stage 1 emitter
+    # wire straight down.
+    base_x = STAGE_2 + 0.55
+    frame = pya.DCplxTrans(1, 0, False, STEER_IN, STEER_Y)
+    gate_d, source_d, drain_d = steering_device(cell, frame, 0.5, base_x - STEER_IN)
+    gate_tm, source_tm, drain_tm = steering_device(cell, MIRROR * frame, 0.5, base_x - STEER_IN)
+    half = STEER_FINGER / 2
+    e1_x = STAGE_1["n2"] + 0.45
+    frame = pya.DCplxTrans(1, 180, True, half, STEER_Y)
+    gate_s, source_s, drain_s = steering_device(cell, frame, STEER_FINGER - 0.5, half - e1_x)
 
-    tap("n1p", drains_tm[-1][0], drains_tm[-1][1], "Metal2")
-    tap("n1n_low", drains_d[-1][0], drains_d[-1][1], "Metal2")
-    tap("e1", drains_s[0][0], drains_s[0][1], "Metal2")
+    wire(cell, "Metal2", [drain_tm, (drain_tm[0], bus["n1p"])], 0.4)
+    wire(cell, "Metal2", [drain_d, (drain_d[0], bus["n1n_low"])], 0.4)
+    wire(cell, "Metal2", [drain_s, (drain_s[0], bus["e1"])], 0.4)
     tap("tmi", *gate_tm, "Metal2")
-    tap("vsteer", *gate_s, "Metal2")
+
+    # XMS1's gate joins vsteer at the reference sink's riser, because a via
+    # of its own would leave a Metal3 notch beside the riser's pad
+    riser_x = REF_X - STRIP_X - STRIP_PITCH
+    gx, gy = gate_s
+    wire(cell, "Metal2", [(gx, gy), (gx, bus["vsteer"]), (riser_x, bus["vsteer"])], 0.4)
+    via(cell, riser_x, bus["vsteer"], "Metal2", "Metal3", 2, 2)
 
     # t1, the sources of XMTM and XMS1, down to the stage 1 tail
-    t1_y = sources_s[0][1]
-    wire(cell, "Metal2", [(sources_tm[0][0], t1_y), (sources_s[0][0], t1_y)], 0.3)
+    t1_y = source_s[1]
+    wire(cell, "Metal2", [source_tm, source_s], 0.3)
 
     # XMD's gate and sources to vss
     gx, gy = gate_d
-    box(cell, "Metal2", sources_d[0][0] - 0.1, t1_y + 0.15, gx + 0.35, gy - 0.1)
+    sx = source_d[0]
+    box(cell, "Metal2", gx - 0.1, STEER_Y + STEER_STRIPS[-1], sx + 0.15, gy)
+    wire(cell, "Metal2", [source_d, (VSS_TRUNK, t1_y)], 0.3)
 
     # --------------------------------------------------------------------------
     # Stage 1 and stage 2 tails, steering reference
@@ -319,7 +332,7 @@ def draw():
 
     # Steering reference sink, an eighth of a unit, its resistor beside it
     # down to the vss trunk
-    frame = pya.DCplxTrans(1, 180, False, 7.0, REF_TOP)
+    frame = pya.DCplxTrans(1, 180, False, REF_X, REF_TOP)
     gate, sources, drains = strapped_sink(cell, frame, 1, 5, 1)
     riser("vsteer", *drains[0])
     source_x, source_y = sources[0]

@@ -42,10 +42,10 @@ XRFN  n2t      n1n      vss rppd w=1u l=2.8u       ; as XRFP
 * Test mode steers the tail from the pair into the n1p load. XMS1 takes its
 * gate from a fixed reference, not from an inverted TM, to keep the sink drain
 * from collapsing while TM changes, which would kick the pair on release.
-* Junctions are the drawn totals of the six fingers, sources on the outer strips.
-XMS1  e1       vsteer   t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; t1 above 0.5 V at ss_cold
-XMTM  n1p      tmi      t1  vss sg13_hv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; low Vgs keeps XMS1 off in test mode
-XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; dummy, matches XMTM drain on n1p
+* Junctions are the drawn totals of the two fingers, sources on the outer strips.
+XMS1  e1       vsteer   t1  vss sg13_hv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; t1 above 0.5 V at ss_cold
+XMTM  n1p      tmi      t1  vss sg13_hv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; low Vgs keeps XMS1 off in test mode
+XMD   n1n      vss      vss vss sg13_hv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; dummy, matches XMTM drain on n1p
 
 * tail, 2 units
 XM1   t1       vbf      s1  vss sg13_hv_nmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u   ; 0.73 mA
