@@ -522,7 +522,7 @@ The whole macro is drawn by ``layout/track_hold.py`` from the kit's PCells,
 one short file a block (``layout/input_buffer.py`` and its siblings) over a
 shared module of drawing helpers, ``layout/draw.py``. The same script
 writes the macro's LEF abstract, ``lef/track_hold.lef``. The macro is
-572.0 by 296.3 um. The top cell track_hold holds the bias cell, the clock
+562.1 by 296.3 um. The top cell track_hold holds the bias cell, the clock
 input cell and one channel, and the channel holds the input buffer, the
 switch, the output buffer and the clock buffer.
 
@@ -562,47 +562,47 @@ left corner (the LEF's origin). Every pin is a label on metal at its edge.
      - Edge
    * - INP
      - Metal4
-     - 354.0
+     - 344.1
      - 0.5
      - south
    * - INN
      - Metal4
-     - 312.0
+     - 302.1
      - 0.5
      - south
    * - OUTP
      - Metal3
-     - 303.8
+     - 293.9
      - 295.8
      - north
    * - OUTN
      - Metal3
-     - 362.2
+     - 352.3
      - 295.8
      - north
    * - CLKP
      - Metal3
-     - 571.5
+     - 561.6
      - 120.5
      - east
    * - CLKN
      - Metal3
-     - 571.5
+     - 561.6
      - 119.0
      - east
    * - TM
      - Metal3
-     - 571.5
+     - 561.6
      - 189.8
      - east
    * - VCC
      - TopMetal2
-     - 0 to 4 and 568 to 572
+     - 0 to 4 and 558.1 to 562.1
      - 0 to 296.3
      - west, east
    * - VSS
      - TopMetal1
-     - 7 to 11 and 561 to 565
+     - 7 to 11 and 551.1 to 555.1
      - 0 to 296.3
      - west, east
 

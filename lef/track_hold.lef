@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO track_hold
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 572.000 BY 296.330 ;
+  SIZE 562.100 BY 296.330 ;
   SYMMETRY X Y ;
   PIN clkn
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 571.000 118.480 572.000 119.480 ;
+        RECT 561.100 118.480 562.100 119.480 ;
     END
   END clkn
   PIN clkp
@@ -20,7 +20,7 @@ MACRO track_hold
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 571.000 119.980 572.000 120.980 ;
+        RECT 561.100 119.980 562.100 120.980 ;
     END
   END clkp
   PIN inn
@@ -28,7 +28,7 @@ MACRO track_hold
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 311.500 0.000 312.500 1.000 ;
+        RECT 301.600 0.000 302.600 1.000 ;
     END
   END inn
   PIN inp
@@ -36,7 +36,7 @@ MACRO track_hold
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 353.500 0.000 354.500 1.000 ;
+        RECT 343.600 0.000 344.600 1.000 ;
     END
   END inp
   PIN outn
@@ -44,7 +44,7 @@ MACRO track_hold
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 361.700 295.330 362.700 296.330 ;
+        RECT 351.800 295.330 352.800 296.330 ;
     END
   END outn
   PIN outp
@@ -52,7 +52,7 @@ MACRO track_hold
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 303.300 295.330 304.300 296.330 ;
+        RECT 293.400 295.330 294.400 296.330 ;
     END
   END outp
   PIN tm
@@ -60,7 +60,7 @@ MACRO track_hold
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 571.000 189.280 572.000 190.280 ;
+        RECT 561.100 189.280 562.100 190.280 ;
     END
   END tm
   PIN vcc
@@ -70,7 +70,7 @@ MACRO track_hold
       LAYER TopMetal2 ;
         RECT 0.000 0.000 4.000 296.330 ;
       LAYER TopMetal2 ;
-        RECT 568.000 0.000 572.000 296.330 ;
+        RECT 558.100 0.000 562.100 296.330 ;
     END
   END vcc
   PIN vss
@@ -80,36 +80,36 @@ MACRO track_hold
       LAYER TopMetal1 ;
         RECT 7.000 0.000 11.000 296.330 ;
       LAYER TopMetal1 ;
-        RECT 561.000 0.000 565.000 296.330 ;
+        RECT 551.100 0.000 555.100 296.330 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.500 10.170 571.500 290.080 ;
+      RECT 0.500 10.170 561.600 290.080 ;
     LAYER Metal2 ;
-      RECT 0.895 10.955 571.105 289.295 ;
+      RECT 0.895 10.955 561.205 289.295 ;
     LAYER Metal3 ;
-      RECT 0.895 295.330 303.300 296.330 ;
-      RECT 304.300 295.330 361.700 296.330 ;
-      RECT 571.000 119.480 572.000 119.980 ;
-      RECT 0.895 10.955 572.000 118.480 ;
-      RECT 0.895 118.480 571.000 190.280 ;
-      RECT 362.700 190.280 572.000 296.330 ;
-      RECT 0.895 190.280 362.700 295.330 ;
-      RECT 571.000 120.980 572.000 189.280 ;
+      RECT 0.895 295.330 293.400 296.330 ;
+      RECT 294.400 295.330 351.800 296.330 ;
+      RECT 561.100 119.480 562.100 119.980 ;
+      RECT 0.895 10.955 562.100 118.480 ;
+      RECT 0.895 118.480 561.100 190.280 ;
+      RECT 352.800 190.280 562.100 296.330 ;
+      RECT 0.895 190.280 352.800 295.330 ;
+      RECT 561.100 120.980 562.100 189.280 ;
     LAYER Metal4 ;
-      RECT 0.895 0.000 311.500 1.000 ;
-      RECT 312.500 0.000 353.500 1.000 ;
-      RECT 0.895 1.000 354.500 292.330 ;
-      RECT 354.500 0.000 571.105 292.330 ;
+      RECT 0.895 0.000 301.600 1.000 ;
+      RECT 302.600 0.000 343.600 1.000 ;
+      RECT 0.895 1.000 344.600 292.330 ;
+      RECT 344.600 0.000 561.205 292.330 ;
     LAYER Metal5 ;
-      RECT 0.895 10.955 571.105 289.295 ;
+      RECT 0.895 10.955 561.205 289.295 ;
     LAYER TopMetal1 ;
       RECT 1.050 0.000 7.000 296.330 ;
-      RECT 11.000 0.000 561.000 296.330 ;
-      RECT 565.000 0.000 570.950 296.330 ;
+      RECT 11.000 0.000 551.100 296.330 ;
+      RECT 555.100 0.000 561.050 296.330 ;
     LAYER TopMetal2 ;
-      RECT 4.000 0.000 568.000 296.330 ;
+      RECT 4.000 0.000 558.100 296.330 ;
   END
 END track_hold
 
