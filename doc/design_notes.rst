@@ -1065,6 +1065,25 @@ its 6.5 mA, and the clock buffer's 3 um rails its 5 mA, each from one end,
 because the clock input cell blocks the east side and the switch the west.
 Widening those rails changes the drawn blocks and is not done yet.
 
+5.18 CPU of the whole drawn macro
+---------------------------------
+
+With every block drawn, the flat extraction first held 87 hv NMOS and 26 hv
+PMOS devices, where the schematic blocks and the drawn core had held about
+half as many, and an sfdr run at tt took 171 s of CPU against about 120 s.
+The clock window bench, which holds six clock buffers, took 228 s at tt; a
+5 ps step in place of 2 ps saved only 9 % of it and was not kept. The whole
+CI run of commit 22884b9 passed every configuration in 123 CPU minutes. Two
+devices were then cut to fewer fingers of the same total width: the bias
+cell's six output mirrors from three fingers to two (the output currents
+fell 0.16 to 0.18 % on the schematic at tt, ss_cold and ff_hot), and the
+clock buffer's three steering devices from six fingers to two (every figure
+of its bench within 0.1 ps and 0.5 mV). The macro now extracts to 75 hv NMOS
+and 20 hv PMOS devices. The pedestal faults rerun the hold_gain bench at tt
+alone, and the noise and track benches print the bias after 200 ns of
+transient instead of 2 us, because that transient starts from the
+operating point and is there only to read the bias current in a transient.
+
 6 Error model
 =============
 

@@ -35,59 +35,10 @@ HBT_PITCH   = 6.7       # npn13G2 ring width at Nx 1, so rings abut at this pitc
 NWELL       = layout.layer(31, 0)
 
 
-def snap(value):
-    """Nearest point of the kit's 5 nm drawing grid."""
-    return round(value / 0.005) * 0.005
-
-
 def strapped_pmos(cell, frame, total, fingers, width, gate_side, source_comb):
-    """pmosHV at l = 2 um, every strip strapped on Metal2, drawn as
-    strapped_sink draws an nmosHV: gate bar and source comb above the
-    diffusion, drain comb below it. Gives the gate via and the comb ends."""
-    place_framed(cell, "pmosHV", {"w": total, "l": "2u", "ng": str(fingers)}, frame)
-    gates = [PMOS_GATE_X + PMOS_PITCH * k for k in range(fingers)]
-    strips = [STRIP_X + PMOS_PITCH * k for k in range(fingers + 1)]
-
-    def local_box(layer, x1, y1, x2, y2):
-        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        cell.shapes(index[layer]).insert(shape.transformed(frame))
-
-    def local_via(x, y, columns, rows):
-        params = {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": columns, "vn_rows": rows}
-        place_framed(cell, "via_stack", params, frame * pya.DCplxTrans(1, 0, False, x, y))
-
-    def point(x, y):
-        p = frame * pya.DPoint(x, y)
-        return p.x, p.y
-
-    # Gate bar
-    exit_x = strips[0] - GATE_EXIT if gate_side < 0 else strips[-1] + GATE_EXIT
-    local_box("GatPoly", gates[0] - 1.0, width + 0.18, gates[-1] + 1.0, width + 0.50)
-    for gx in gates:
-        local_box("Cont", gx - 0.08, width + 0.26, gx + 0.08, width + 0.42)
-    local_box("Metal1", min(gates[0] - 0.13, exit_x), width + 0.21,
-              max(gates[-1] + 0.13, exit_x), width + 0.47)
-    local_via(exit_x, width + 0.34, 2, 1)
-
-    # Straps
-    cuts = int((width - 0.08) / CUT_PITCH + 1e-6)
-    pad = CUT_PITCH * cuts - 0.12
-    middle = snap(width / 2)
-    low, high = middle - pad / 2, middle + pad / 2
-    for k, x in enumerate(strips):
-        local_via(x, middle, 1, cuts)
-        if k % 2 == 0:
-            local_box("Metal2", x - 0.25, low - 0.25, x + 0.25, source_comb + 0.2)
-        else:
-            local_box("Metal2", x - 0.25, DRAIN_COMB - 0.2, x + 0.25, high + 0.25)
-
-    # Combs
-    sources, drains = strips[0::2], strips[1::2]
-    local_box("Metal2", sources[0] - 0.25, source_comb - 0.2, sources[-1] + 0.25, source_comb + 0.2)
-    local_box("Metal2", drains[0] - 0.25, DRAIN_COMB - 0.2, drains[-1] + 0.25, DRAIN_COMB + 0.2)
-    return (point(exit_x, width + 0.34),
-            [point(x, source_comb) for x in sources],
-            [point(x, DRAIN_COMB) for x in drains])
+    """pmosHV at l = 2 um, drawn as strapped_sink draws an nmosHV."""
+    return strapped_sink(cell, frame, fingers, width, gate_side, source_comb, pcell="pmosHV", length="2u",
+                         total=total, gate_x=PMOS_GATE_X, pitch=PMOS_PITCH, overhang=1.0)
 
 
 def hanging(x, top):
@@ -109,15 +60,11 @@ def draw():
         "ncore1": 30.0, "bvbe": 29.1, "eptat": 28.2, "vss": 27.3,
         "ncore2_lower": 26.4, "nctat_lower": 25.5, "pgate_lower": 24.6,
     }
-    taps = {net: [] for net in bus}
-    via_for = {"Metal1": ("Metal1", "Metal3", 0.3), "Metal2": ("Metal2", "Metal3", 0.4),
-               "Metal4": ("Metal3", "Metal4", 0.4)}
+    buses = Buses(cell, bus)
+    taps = buses.taps
 
     def tap(net, x, y, layer="Metal2"):
-        bottom, top, width = via_for[layer]
-        wire(cell, layer, [(x, y), (x, bus[net])], width)
-        via(cell, x, bus[net], bottom, top, 2, 2)
-        taps[net].append(x)
+        buses.tap(net, x, y, layer)
 
     def lift(net, x, y):
         """Metal4 tap from a Metal2 point, clear of the Metal2 taps."""
@@ -378,9 +325,7 @@ def draw():
 
     for net in ("vbn", "vbn_ptat", "vcasc", "vcasc_hold"):
         taps[net].append(EAST - 0.65)
-    for net, y in bus.items():
-        if taps[net]:
-            wire(cell, "Metal3", [(min(taps[net]) - 0.4, y), (max(taps[net]) + 0.4, y)], 0.5)
+    buses.draw()
     for net in ("vbn", "vbn_ptat", "vcasc", "vcasc_hold"):
         label(cell, "Metal3", net, EAST - 0.5, bus[net])
     label(cell, "Metal1", "vcc", EAST / 2, TOP - RAIL / 2)

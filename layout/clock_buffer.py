@@ -62,17 +62,8 @@ def steering_device(cell, frame, source_x, drain_x):
     params = {"w": f"{2 * STEER_FINGER:g}u", "l": "0.5u", "ng": "2"}
     place_framed(cell, "nmosHV", params, frame * pya.DCplxTrans(1, 90, False, STEER_FINGER, 0))
 
-    def local_box(layer, x1, y1, x2, y2):
-        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        cell.shapes(index[layer]).insert(shape.transformed(frame))
-
-    def local_via(x, y, columns, rows):
-        params = {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": columns, "vn_rows": rows}
-        place_framed(cell, "via_stack", params, frame * pya.DCplxTrans(1, 0, False, x, y))
-
-    def point(x, y):
-        p = frame * pya.DPoint(x, y)
-        return p.x, p.y
+    local = Framed(cell, frame)
+    local_box, local_via, point = local.box, local.via, local.point
 
     # Gate bar across the finger ends
     local_box("GatPoly", -0.50, STEER_GATES[0] - 0.25, -0.18, STEER_GATES[-1] + 0.25)
@@ -121,15 +112,8 @@ def draw():
         "ck_hold": -19.6, "ck_track": -20.5,
         "vbf": SINK_TOP - 40.34,
     }
-    taps = {net: [] for net in bus}
-    via_for = {"Metal1": ("Metal1", "Metal3", 0.3), "Metal2": ("Metal2", "Metal3", 0.4),
-               "Metal4": ("Metal3", "Metal4", 0.4)}
-
-    def tap(net, x, y, layer):
-        bottom, top, width = via_for[layer]
-        wire(cell, layer, [(x, y), (x, bus[net])], width)
-        via(cell, x, bus[net], bottom, top, 2, 2)
-        taps[net].append(x)
+    buses = Buses(cell, bus)
+    taps, tap = buses.taps, buses.tap
 
     def riser(net, x, y):
         via(cell, x, y, "Metal2", "Metal4", 2, 2)
@@ -478,9 +462,7 @@ def draw():
         taps[net].append(WEST + 0.65)
     for net in ("clkp", "clkn"):
         taps[net].append(EAST - 0.65)
-    for net, y in bus.items():
-        if taps[net]:
-            wire(cell, "Metal3", [(min(taps[net]) - 0.4, y), (max(taps[net]) + 0.4, y)], 0.5)
+    buses.draw()
     for net in ("ck_track", "ck_hold"):
         label(cell, "Metal3", net, WEST + 0.5, bus[net])
     for net in ("clkp", "clkn"):

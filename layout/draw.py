@@ -190,35 +190,33 @@ def place_framed(cell, pcell, params, frame):
     cell.insert(pya.DCellInstArray(device.cell_index(), frame))
 
 
-def strapped_sink(cell, frame, fingers, width, gate_side, source_comb=None):
+def snap(value):
+    """Nearest point of the kit's 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
+
+
+def strapped_sink(cell, frame, fingers, width, gate_side, source_comb=None, pcell="nmosHV", length="1u",
+                  total=None, gate_x=GATE_X, pitch=STRIP_PITCH, overhang=0.5):
     """nmosHV of wide fingers, every strip strapped on Metal2 along its length.
 
     Drawn upright in the frame: gate bar and source comb above the diffusion,
     drain comb below it. The gate bar runs out past the first strip
     (gate_side -1) or the last (gate_side 1) to a Metal1-Metal2 via. Gives
     the gate via and the comb ends of the sources and drains, in the cell.
+    A pmosHV takes its own PCell, length, gate pitch and poly overhang.
     """
-    params = {"w": f"{fingers * width}u", "l": "1u", "ng": str(fingers)}
-    place_framed(cell, "nmosHV", params, frame)
-    gates = [GATE_X + STRIP_PITCH * k for k in range(fingers)]
-    strips = [STRIP_X + STRIP_PITCH * k for k in range(fingers + 1)]
+    params = {"w": total or f"{fingers * width}u", "l": length, "ng": str(fingers)}
+    place_framed(cell, pcell, params, frame)
+    gates = [gate_x + pitch * k for k in range(fingers)]
+    strips = [STRIP_X + pitch * k for k in range(fingers + 1)]
     source_comb = width + SOURCE_GAP if source_comb is None else source_comb
 
-    def local_box(layer, x1, y1, x2, y2):
-        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        cell.shapes(index[layer]).insert(shape.transformed(frame))
-
-    def local_via(x, y, columns, rows):
-        params = {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": columns, "vn_rows": rows}
-        place_framed(cell, "via_stack", params, frame * pya.DCplxTrans(1, 0, False, x, y))
-
-    def point(x, y):
-        p = frame * pya.DPoint(x, y)
-        return p.x, p.y
+    local = Framed(cell, frame)
+    local_box, local_via, point = local.box, local.via, local.point
 
     # Gate bar
     exit_x = strips[0] - GATE_EXIT if gate_side < 0 else strips[-1] + GATE_EXIT
-    local_box("GatPoly", gates[0] - 0.5, width + 0.18, gates[-1] + 0.5, width + 0.50)
+    local_box("GatPoly", gates[0] - overhang, width + 0.18, gates[-1] + overhang, width + 0.50)
     for gx in gates:
         local_box("Cont", gx - 0.08, width + 0.26, gx + 0.08, width + 0.42)
     local_box("Metal1", min(gates[0] - 0.13, exit_x), width + 0.21,
@@ -228,9 +226,10 @@ def strapped_sink(cell, frame, fingers, width, gate_side, source_comb=None):
     # Straps, each on a column of cuts that stops short of the strip's ends
     cuts = int((width - 0.08) / CUT_PITCH + 1e-6)
     pad = CUT_PITCH * cuts - 0.12
-    low, high = (width - pad) / 2, (width + pad) / 2
+    middle = snap(width / 2)
+    low, high = middle - pad / 2, middle + pad / 2
     for k, x in enumerate(strips):
-        local_via(x, width / 2, 1, cuts)
+        local_via(x, middle, 1, cuts)
         if k % 2 == 0:
             local_box("Metal2", x - 0.25, low - 0.25, x + 0.25, source_comb + 0.2)
         else:
@@ -243,6 +242,66 @@ def strapped_sink(cell, frame, fingers, width, gate_side, source_comb=None):
     return (point(exit_x, width + 0.34),
             [point(x, source_comb) for x in sources],
             [point(x, DRAIN_COMB) for x in drains])
+
+
+def turned_resistor(cell, at, s, near, width, bottom, sources):
+    """A sink's source resistor turned along the row at the sink's outer end,
+    its near bar on the source comb's cuts. at() mirrors a distance from the
+    centre line onto side s. Gives the distance of its far (vss) bar."""
+    far = near + UNIT_L + 2 * BAR
+    origin = at(far if s > 0 else near) - BAR
+    place(cell, "rppd", {"w": f"{width}u", "l": f"{UNIT_L}u"}, origin, bottom, 90)
+    comb_top, comb_bottom = sources[0][1], sources[-1][1]
+    rows = int((comb_top - comb_bottom) / CUT_PITCH)
+    via(cell, at(near), (comb_top + comb_bottom) / 2, columns=1, rows=rows)
+    return far
+
+# ==============================================================================
+# Buses and framed devices
+# ==============================================================================
+
+TAP_VIAS = {"Metal1": ("Metal1", "Metal3", 0.3), "Metal2": ("Metal2", "Metal3", 0.4),
+            "Metal4": ("Metal3", "Metal4", 0.4)}
+
+
+class Buses:
+    """Horizontal Metal3 buses at fixed heights, each drawn between its taps."""
+
+    def __init__(self, cell, heights):
+        self.cell, self.y = cell, heights
+        self.taps = {net: [] for net in heights}
+
+    def tap(self, net, x, y, layer):
+        """A riser on the layer from (x, y) to the net's bus, with its via."""
+        bottom, top, width = TAP_VIAS[layer]
+        wire(self.cell, layer, [(x, y), (x, self.y[net])], width)
+        via(self.cell, x, self.y[net], bottom, top, 2, 2)
+        self.taps[net].append(x)
+
+    def draw(self):
+        """Each bus from its first tap to its last."""
+        for net, y in self.y.items():
+            if self.taps[net]:
+                wire(self.cell, "Metal3", [(min(self.taps[net]) - 0.4, y), (max(self.taps[net]) + 0.4, y)], 0.5)
+
+
+class Framed:
+    """Shapes of a device drawn in its own frame, placed in the cell."""
+
+    def __init__(self, cell, frame):
+        self.cell, self.frame = cell, frame
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(index[layer]).insert(shape.transformed(self.frame))
+
+    def via(self, x, y, columns, rows):
+        params = {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": columns, "vn_rows": rows}
+        place_framed(self.cell, "via_stack", params, self.frame * pya.DCplxTrans(1, 0, False, x, y))
+
+    def point(self, x, y):
+        p = self.frame * pya.DPoint(x, y)
+        return p.x, p.y
 
 
 # ==============================================================================

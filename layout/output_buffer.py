@@ -117,12 +117,7 @@ def draw():
 
         # Source resistor, five units side by side, 54 ohm
         resistor_y = SINK_TOP - 8.6
-        vss_bar = sink_out + UNIT_L + 2 * BAR
-        origin = at(vss_bar if s > 0 else sink_out) - BAR
-        place(cell, "rppd", {"w": "10u", "l": f"{UNIT_L}u"}, origin, resistor_y, 90)
-        comb_top, comb_bottom = sources[0][1], sources[-1][1]
-        rows = int((comb_top - comb_bottom) / CUT_PITCH)
-        via(cell, at(sink_out), (comb_top + comb_bottom) / 2, columns=1, rows=rows)
+        vss_bar = turned_resistor(cell, at, s, sink_out, 10, resistor_y, sources)
         box(cell, "Metal1", at(vss_bar - 0.15), resistor_y + 0.02, at(vss_bar + 1.2), VSS_Y)
 
     side(-1)

@@ -40,15 +40,8 @@ def draw():
         "bcl": -92.5, "vclamp_low": -93.4, "zcl": -94.3, "vstop_low": -95.2, "ycl": -96.1,
         "scz": -97.0, "sst1": -97.9, "sst2": -98.8, "sst3": -99.7,
     }
-    taps = {net: [] for net in bus}
-    via_for = {"Metal1": ("Metal1", "Metal3", 0.3), "Metal2": ("Metal2", "Metal3", 0.4),
-               "Metal4": ("Metal3", "Metal4", 0.4)}
-
-    def tap(net, x, y, layer):
-        bottom, top, width = via_for[layer]
-        wire(cell, layer, [(x, y), (x, bus[net])], width)
-        via(cell, x, bus[net], bottom, top, 2, 2)
-        taps[net].append(x)
+    buses = Buses(cell, bus)
+    taps, tap = buses.taps, buses.tap
 
     def emitter(net, x, y, layer="Metal4"):
         if layer == "Metal4":
@@ -140,12 +133,7 @@ def draw():
         tap(t, *drains[0], "Metal4")
 
         resistor_bottom = SINK_TOP - 17.5
-        vss_bar = tail_out + UNIT_L + 2 * BAR
-        origin = at(vss_bar if s > 0 else tail_out) - BAR
-        place(cell, "rppd", {"w": "18u", "l": f"{UNIT_L}u"}, origin, resistor_bottom, 90)
-        comb_top, comb_bottom = sources[0][1], sources[-1][1]
-        rows = int((comb_top - comb_bottom) / CUT_PITCH)
-        via(cell, at(tail_out), (comb_top + comb_bottom) / 2, columns=1, rows=rows)
+        vss_bar = turned_resistor(cell, at, s, tail_out, 18, resistor_bottom, sources)
         wire(cell, "Metal1", [(at(vss_bar), resistor_bottom + 0.5), (at(vss_bar), VSS_Y)], 0.3)
         label(cell, "Metal2", st, *sources[0])
 
@@ -300,8 +288,7 @@ def draw():
     for x in (-72.0, -40.0, -25.0, 25.0, 40.0, 72.0):
         place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, VSS_Y - 0.39)
 
-    for net, y in bus.items():
-        wire(cell, "Metal3", [(min(taps[net]) - 0.4, y), (max(taps[net]) + 0.4, y)], 0.5)
+    buses.draw()
     for net in ("c", "inp", "inn", "vclamp", "vcasc_hold", "vstop", "ck_hold", "ck_track", "vbn", "vcc"):
         label(cell, "Metal3", net, 0, bus[net])
     for net in ("vbn_ptat", "bcl", "zcl", "ycl", "scz", "sst1", "sst2", "sst3"):
