@@ -28,6 +28,7 @@ L_X         = 88.0       # L wires rise at -L_X and +L_X on Metal5
 IN_X        = 21.0       # input pin wires at -IN_X (inn) and +IN_X (inp)
 STUB_X      = 91.0       # east ends of the bias stubs that twin the west lines
 VBN_EAST_X  = 93.0       # vbn riser to the clock buffer
+HOLD_PLATE  = 30.0       # inside the switch's C_h top plates, 14 to 32.3 um
 SPINE_X     = {"vbn": -100.0, "vbn_ptat": -98.5, "vcasc": -97.0, "vcasc_hold": -95.5}
 
 # Supply straps. The kit's technology LEF allows 15 mA per um of TopMetal1,
@@ -178,10 +179,10 @@ def channel(blocks):
     # Hold nodes, C_h top plates straight up to the output buffer
     # --------------------------------------------------------------------------
 
-    for net, hold in (("inp", "holdp"), ("inn", "holdn")):
+    for net in ("inp", "inn"):
         x, y = ob.port(net)
         stack(cell, x, y, "Metal3", "TopMetal1")
-        run(cell, "TopMetal1", [(x, 30.0), (x, y)], 2.0)
+        run(cell, "TopMetal1", [(x, HOLD_PLATE), (x, y)], 2.0)
 
     # --------------------------------------------------------------------------
     # Bias spine on the west side, with twin stubs on the east
@@ -192,7 +193,7 @@ def channel(blocks):
     for net, x in SPINE_X.items():
         run(cell, "Metal4", [(x, low), (x, high)])
 
-    # The input buffer is mirrored, so its buses' west ends are their right ends
+    # Each block's bias buses run west to their spine lines
     for net in ("vbn", "vbn_ptat", "vcasc"):
         bus_box = ib.box(net)
         y = bus_box.center().y
