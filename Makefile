@@ -28,7 +28,7 @@ setup:
 
 # Probes and nodesets follow the flat extraction of the drawn macro
 extract: layout
-	signoff extract $(CONFIG) track_hold
+	signoff extract $(CONFIG) track_hold clock_buffer
 
 probes: extract
 	$(PYTHON) scripts/probes.py

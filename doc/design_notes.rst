@@ -1054,6 +1054,18 @@ tt but not hold_gain at ss_hot. The thermal nodesets, generated from the
 extraction, are now given through the configuration's spice include, which
 ngspice reads as written, and hold_gain at ss_hot solves in 47 s of CPU.
 
+Once the clock buffer's steering devices were redrawn in two fingers, the
+next CI run lost the operating point of overdrive and of clock_window at
+ss_cold, with noopiter in the options. Without noopiter the overdrive bench
+solved at all five corners. The clock window bench, which holds six clock
+buffers on their own extraction, now gets the zero-rise nodesets of its
+buffers' HBTs from the same include, and still failed at ss_cold in the
+sign-off's own ngspice set-up (its start-up file and source path; the same
+deck solved with a start-up file of the project's own). In that set-up it
+solved with a 1 Tohm shunt on every node (rshunt), and with noopiter and a
+gmin of 1e-13, and failed with more gmin steps and iterations. The bench
+now sets rshunt, and the macro's options are back without noopiter.
+
 5.17 Current density inside the blocks
 --------------------------------------
 
