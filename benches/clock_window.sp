@@ -188,9 +188,9 @@ CWH6  ckh6 0 30f
 .nodeset v(xcase6.n2t)={vdd-0.4} v(xcase6.n2h)={vdd} v(xcase6.e2)={vdd-0.95} v(xcase6.c3t)={vdd-0.15} v(xcase6.c3h)={vdd-0.15}
 .nodeset v(xcase6.e3t)={vdd-1.25} v(xcase6.e3h)={vdd-0.85} v(ckt6)={vdd-1.75} v(ckh6)={vdd-1.35}
 
-* Every node gets 1 Tohm to ground, which lets the operating point of the
-* six buffers solve at ss_cold in the sign-off's set-up. It draws picoamperes.
-.option rshunt=1e12
+* A gmin of 1e-13 lets the operating point of the six buffers solve at
+* ss_cold in the sign-off's set-up.
+.option gmin=1e-13
 
 .tran 2p 8n
 

@@ -1063,8 +1063,12 @@ buffers' HBTs from the same include, and still failed at ss_cold in the
 sign-off's own ngspice set-up (its start-up file and source path; the same
 deck solved with a start-up file of the project's own). In that set-up it
 solved with a 1 Tohm shunt on every node (rshunt), and with noopiter and a
-gmin of 1e-13, and failed with more gmin steps and iterations. The bench
-now sets rshunt, and the macro's options are back without noopiter.
+gmin of 1e-13, and failed with more gmin steps and iterations. A CI run
+without noopiter (commit 18c4f4c) lost the model bench's track deck at tt
+and took 180 CPU minutes, because many operating points then took the slow
+true-gmin path. noopiter stays; the clock window bench sets a gmin of 1e-13
+and the overdrive bench adds rshunt to its gmin of 1e-13, each tried at
+ss_cold in the sign-off's set-up, and overdrive at all five corners.
 
 5.17 Current density inside the blocks
 --------------------------------------
