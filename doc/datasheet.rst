@@ -22,7 +22,7 @@ track mode whatever the clock does, so that a tester at DC can measure gain
 and offset through the whole path.
 
 Every figure below names its run and its kind. Sections 4 and 9 give the CI
-run of commit CICOMMIT on 2026-12-21 (``.ci/run`` in a clean clone), whose
+run of commit 72fc8db on 2026-12-21 (``.ci/run`` in a clean clone), whose
 whole-macro benches simulate the flat extraction of the whole drawn macro
 (capacitance only); there, "extracted" means that extraction. Elsewhere,
 where no other run is named, a figure is from the CI run of commit 8f76b1c
@@ -144,7 +144,7 @@ resistor, capacitor and HBT, 3.135 V, -20 and 85 C) and ff_cold and ff_hot
 ===============
 
 The rows of the specification are given in the following table, with the
-worst value over the corners of the CI run. The whole-macro rows simulate the
+worst value over the corners of the CI run of commit 72fc8db. The whole-macro rows simulate the
 flat extraction of the whole drawn macro (capacitance only).
 
 .. list-table::
@@ -158,52 +158,52 @@ flat extraction of the whole drawn macro (capacitance only).
      - Kind
    * - SFDR, 484.375 MHz, full scale, 64 held samples
      - >= 50 dB
-     - 68.9 dB
+     - 68.7 dB
      - ff_hot
      - extracted
    * - SFDR with five mismatch samples
      - >= 50 dB
-     - 70.6 dB
+     - 70.3 dB
      - tt
      - extracted
    * - Track-mode -3 dB bandwidth
      - >= 1.2 GHz
-     - 1.562 GHz
+     - 1.567 GHz
      - ss_hot
      - extracted
    * - Hold-mode feedthrough, 484.375 MHz
      - <= -50 dB
-     - -60.6 dB
+     - -60.5 dB
      - ss_hot
      - extracted
    * - Output noise in hold at 85 C
      - <= 400 uV
-     - 338.5 uV
+     - 336.4 uV
      - ff
      - extracted, estimate from .noise plus kT/C
    * - Test-mode DC gain against sampled gain
      - <= 1 %
-     - 0.49 %
+     - 0.48 %
      - ff_hot
      - extracted
    * - Power at typical
      - <= 80 mW
-     - 70.5 mW
+     - 69.8 mW
      - tt
      - extracted
    * - Model SFDR against transistor SFDR, 484.375 MHz
      - <= 3 dB
-     - 0.33 dB
+     - 0.11 dB
      - tt
      - model against extracted
    * - Stretch: SFDR at typical
      - >= 60 dB
-     - 70.8 dB
+     - 70.2 dB
      - tt
      - extracted
    * - Largest HBT Vce, every bench that checks it
      - <= 1.5 V
-     - 1.463 V
+     - 1.462 V
      - ff_cold
      - extracted
 
@@ -212,8 +212,8 @@ Every binding row is met, and so is every one of the project's own rows
 the README's results table of the same run).
 
 The SFDR of the CI run at each corner is given in the following table, on
-the extracted macro. The least is at ff_hot, 8.9 dB
-over the 60 dB that the design aims at and 18.9 dB over the limit.
+the extracted macro. The least is at ff_hot, 8.7 dB
+over the 60 dB that the design aims at and 18.7 dB over the limit.
 
 .. list-table::
    :header-rows: 1
@@ -225,15 +225,16 @@ over the 60 dB that the design aims at and 18.9 dB over the limit.
      - ff_cold
      - ff_hot
    * - SFDR (dB)
-     - 70.8
-     - 74.6
-     - 72.0
-     - 71.4
-     - 68.9
+     - 70.2
+     - 74.5
+     - 70.2
+     - 71.5
+     - 68.7
 
 At tt the figure depends on the netlist, because the third harmonic is the
-sum of terms of opposite sign (design notes, section 1.11): 70.8 dB with the
-core extracted in the CI run, 71.5 dB on the schematic (signoff sim with
+sum of terms of opposite sign (design notes, section 1.11): 70.2 dB on the
+extracted macro in the CI run of commit 72fc8db, 70.8 dB with the core alone
+extracted in the CI run, 71.5 dB on the schematic (signoff sim with
 --schematic at commit 5b9f02e, outside CI).
 The input common mode may sit anywhere in its window. At ss_cold the
 recorded sweep of the window (``make window``, doc/sweeps/window.csv) reads
@@ -636,11 +637,14 @@ benches simulate the flat extraction of the top cell.
 10 Not met or not built
 =======================
 
-Every binding row of the specification is met in the CI run. What is still open
+Every binding row of the specification is met in the CI run of commit
+72fc8db. What is still open
 is the following.
 
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.
+- The whole CI run of the drawn macro takes 130 CPU minutes, over the 120
+  that a landing allows (design notes, section 5.18).
 - The supply rails inside the input buffer, the switch and the clock buffer
   carry more than the kit's 1 mA per um of Metal1 (design notes, section
   5.17). The top cell's straps are sized for the macro's current.

@@ -1064,7 +1064,7 @@ sign-off's own ngspice set-up (its start-up file and source path; the same
 deck solved with a start-up file of the project's own). In that set-up it
 solved with a 1 Tohm shunt on every node (rshunt), and with noopiter and a
 gmin of 1e-13, and failed with more gmin steps and iterations. A CI run
-without noopiter (commit 18c4f4c) lost the model bench's track deck at tt
+without noopiter (commit 7111517) lost the model bench's track deck at tt
 and took 180 CPU minutes, because many operating points then took the slow
 true-gmin path. noopiter stays; the clock window bench sets a gmin of 1e-13
 and the overdrive bench adds rshunt to its gmin of 1e-13, each tried at
@@ -1099,6 +1099,15 @@ and 20 hv PMOS devices. The pedestal faults rerun the hold_gain bench at tt
 alone, and the noise and track benches print the bias after 200 ns of
 transient instead of 2 us, because that transient starts from the
 operating point and is there only to read the bias current in a transient.
+
+The CI runs of the drawn macro took 123 CPU minutes (commit 22884b9, every
+configuration passed), 116 (commit 539b913, after the two finger cuts, with
+the operating points of overdrive and clock_window lost at ss_cold), 180
+(commit 7111517, without noopiter) and 130 (commit 72fc8db, every
+configuration passed), against the 120 that a landing allows. The last run
+spent about 10 CPU minutes on the operating point of clock_window at
+ff_cold alone, which takes the slow true-gmin path. The CPU row stays on the
+pending list with 130 minutes.
 
 6 Error model
 =============

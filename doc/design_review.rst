@@ -458,17 +458,18 @@ the run that covers it. The other cases concern the pair.
        decoupling moved into a cell of their own, clock_input, which the
        top cell places once, beside the channel that holds the clock buffer
      - LVS of the drawn top cell against its schematic, which places
-       clock_input once (signoff/track_hold_layout.toml, RUN_CI); the
+       clock_input once (signoff/track_hold_layout.toml, SIGNOFF PASS in the CI run of commit 72fc8db); the
        clock_input_termination row, 91.5 to 108.5 ohm over the corners
    * - 30
      - With 2 um sink fingers the drawn macro could not fit the CPU that a
        landing allows, about 85 fingers in the whole macro
      - serious
-     - Every block drawn from the 40 um unit finger; the bias cell's output
-       mirrors cut from eight fingers to three (less than 1 % of current);
-       the two pedestal faults rerun their short bench at tt alone
-     - The flat extraction holds 87 hv NMOS and 26 hv PMOS devices
-       (signoff extract); CPU_CI
+     - The new blocks' sinks drawn from the 40 um unit finger; the bias
+       cell's output mirrors cut from eight fingers to two (about 1 % of current)
+       and the clock buffer's steering devices from six to two; the two
+       pedestal faults rerun their short bench at tt alone
+     - The flat extraction holds 75 hv NMOS and 20 hv PMOS devices
+       (signoff extract); the CI run of commit 72fc8db took 130 CPU minutes (7808 s, 1605 s on eight cores)
    * - 31
      - The supply straps were sized for 21 mA, while the macro draws 24 mA at
        ff_cold
@@ -477,8 +478,8 @@ the run that covers it. The other cases concern the pair.
        sized by the kit's technology LEF (15 and 16 mA per um) for 24 mA
        with the rule in a comment of the layout script. The pair's single
        TM input cell and its power belong to the pair, which is not built
-     - Datasheet section 9; the sfdr bench reads 84.5 mW at ff_hot and
-       83.7 mW at ff_cold (24.4 mA at 3.465 V) in RUN_CI
+     - Datasheet section 9; the top cell's LVS and drc in the CI run of
+       commit 72fc8db
 
 9 Not checked
 =============
