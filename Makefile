@@ -10,7 +10,12 @@ CORNER   ?= tt
 BENCHES  := sfdr overdrive track hold noise function startup input_buffer clock_buffer bias_cell clock_dc clock_window model
 PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them after loading, so two layout runs
+# at once (the planted faults build side by side) would take each other's
+# files. Each run gets a temporary folder of its own.
+KLAYOUT  = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT_END = ; status=$$?; rm -rf $$tmp; exit $$status
 SWEEPS   := build/sweeps
 JOBS     ?= 4
 
@@ -40,10 +45,10 @@ probes: extract
 
 # Every block, the channel, the top cell and its LEF
 layout:
-	$(KLAYOUT) -r layout/track_hold.py
+	$(KLAYOUT) -r layout/track_hold.py $(KLAYOUT_END)
 
 picture: layout
-	$(KLAYOUT) -r layout/picture.py
+	$(KLAYOUT) -r layout/picture.py $(KLAYOUT_END)
 
 # ------------------------------------------------------------------------------
 # Benches, one corner at a time

@@ -188,9 +188,11 @@ CWH6  ckh6 0 30f
 .nodeset v(xcase6.n2t)={vdd-0.4} v(xcase6.n2h)={vdd} v(xcase6.e2)={vdd-0.95} v(xcase6.c3t)={vdd-0.15} v(xcase6.c3h)={vdd-0.15}
 .nodeset v(xcase6.e3t)={vdd-1.25} v(xcase6.e3h)={vdd-0.85} v(ckt6)={vdd-1.75} v(ckh6)={vdd-1.35}
 
-* A gmin of 1e-13 lets the operating point of the six buffers solve at
-* ss_cold in the sign-off's set-up.
-.option gmin=1e-13
+* The sparse solver that the other benches use spent most of this run
+* factoring the matrix of the six buffers (415 of 512 s at ff_cold); KLU
+* factors it in 6 s. A gmin of 1e-13, with the 1 Tohm shunt that every bench
+* has, lets its operating point solve at ss_cold in the sign-off's set-up.
+.option klu gmin=1e-13
 
 .tran 2p 8n
 

@@ -30,10 +30,10 @@ Vtm   tm  0 0
 * The run starts from the operating point with the clock resting in hold,
 * the state after a long hold, whose first track edge stresses the SEF most.
 * That point is found at ff_hot only with a larger gmin, 100 fA per volt
-* (10 fA per volt lost it once the loads and output followers were enlarged),
-* and on the whole drawn macro at ss_cold only with a 1 Tohm shunt on every
-* node as well, which draws picoamperes.
-.option gmin=1e-13 rshunt=1e12
+* (10 fA per volt lost it once the loads and output followers were enlarged);
+* on the whole drawn macro at ss_cold it also needs the 1 Tohm shunt that
+* every bench has.
+.option gmin=1e-13
 
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
