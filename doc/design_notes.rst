@@ -1109,6 +1109,58 @@ spent about 10 CPU minutes on the operating point of clock_window at
 ff_cold alone, which takes the slow true-gmin path. The CPU row stays on the
 pending list with 130 minutes.
 
+5.19 Pivot order of the sparse solver
+-------------------------------------
+
+After the run of section 5.18, ngspice's own account (rusage) of single
+runs, taken in the sign-off's set-up from the decks of the CI run of commit
+72fc8db, showed where the time went. The clock window bench at ff_cold took
+512 s, of which 415 s went to factoring the matrix and 56 s to loading the
+devices; at tt it took 165 s with 58 s of factoring. A 20 ns cut of the sfdr
+deck took 32 s at tt with 5.6 s of factoring, and 66 s at ss_cold mismatch
+sample 4 with 22.5 s of factoring, for the same number of time points and
+iterations. The slow runs were those whose operating point had taken true
+gmin stepping: the sparse solver (Sparse 1.3) keeps the pivot order that it
+chose then, and that order fills the factors several times over for the
+whole transient.
+
+The KLU solver factored the clock window's matrix in 6 s at ff_cold (52 s
+for the whole run) and gave the same figures at all five corners; for the
+sfdr cut at tt it saved 13 % and gave the same SFDR (70.174 dB). It was
+then tried for every bench (a sign-off run of track_hold.toml): ngspice
+can't run a noise analysis with KLU, and KLU lost the operating points of
+function, hold_gain and one input_buffer run at tt, because it has no
+absolute pivot tolerance and so meets more singular matrices in gmin
+stepping. KLU is kept for the clock window bench alone, whose operating
+point at ss_cold then also needs the shunt below.
+
+A 1 Tohm shunt on every node (rshunt, picoamperes at the macro's voltages)
+lets the operating point of sample 4 solve by dynamic gmin stepping, and
+its 20 ns cut then took 42 s with 5.5 s of factoring. Every configuration
+now has the shunt in its options, and the overdrive bench no longer sets it
+on its own. A sign-off run of track_hold.toml at commit b6519ad passed all
+37 rows and the three faults in 5498 CPU s (14 minutes on eight cores); its
+runs took 5348 s in all, against 7218 s for the same runs in the CI run of
+commit 72fc8db (each run's time read from its files). The SFDR at the five
+corners and the tt samples moved by up to 0.2 dB (70.17 to 70.26 dB at tt),
+gains and held-sample errors by less than 0.001 %. The
+ss_cold mismatch samples, at 73 to 76 dB, moved by up to 1.2 dB (sample 2,
+76.57 to 75.37 dB), and hold_leak at ss_cold from 2.13 to 2.40 dB. Sample 2
+rerun with reltol = 1e-5 read 75.46 dB, so the new figure is within 0.1 dB
+of the tighter run and the old one was not (one run each, outside CI).
+
+5.20 Layout runs side by side
+-----------------------------
+
+The landing's CI run of commit 543cd8e failed: the other_l_under_ce fault's
+build stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'"
+from the kit's PCell library. The sign-off builds the three planted faults
+at once, each with `make layout`, and the library writes each PCell module,
+preprocessed, under a fixed name in the temporary folder, loads it and
+deletes it, so one run deleted the other's file. `make layout` and
+`make picture` now give each run a temporary folder of its own (TMPDIR), and
+the sign-off run above built the three faults side by side without error.
+
 6 Error model
 =============
 
