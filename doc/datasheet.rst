@@ -22,7 +22,7 @@ track mode whatever the clock does, so that a tester at DC can measure gain
 and offset through the whole path.
 
 Every figure below names its run and its kind. Sections 4 and 9 give the CI
-run of commit 72fc8db on 2026-12-21 (``.ci/run`` in a clean clone), whose
+run of commit 96b3b8c on 2026-12-21 (``.ci/run`` in a clean clone), whose
 whole-macro benches simulate the flat extraction of the whole drawn macro
 (capacitance only); there, "extracted" means that extraction. Elsewhere,
 where no other run is named, a figure is from the CI run of commit 8f76b1c
@@ -144,7 +144,7 @@ resistor, capacitor and HBT, 3.135 V, -20 and 85 C) and ff_cold and ff_hot
 ===============
 
 The rows of the specification are given in the following table, with the
-worst value over the corners of the CI run of commit 72fc8db. The whole-macro rows simulate the
+worst value over the corners of the CI run of commit 96b3b8c. The whole-macro rows simulate the
 flat extraction of the whole drawn macro (capacitance only).
 
 .. list-table::
@@ -193,12 +193,12 @@ flat extraction of the whole drawn macro (capacitance only).
      - extracted
    * - Model SFDR against transistor SFDR, 484.375 MHz
      - <= 3 dB
-     - 0.11 dB
+     - 0.20 dB
      - tt
      - model against extracted
    * - Stretch: SFDR at typical
      - >= 60 dB
-     - 70.2 dB
+     - 70.3 dB
      - tt
      - extracted
    * - Largest HBT Vce, every bench that checks it
@@ -225,15 +225,15 @@ over the 60 dB that the design aims at and 18.7 dB over the limit.
      - ff_cold
      - ff_hot
    * - SFDR (dB)
-     - 70.2
+     - 70.3
      - 74.5
-     - 70.2
-     - 71.5
+     - 70.3
+     - 71.6
      - 68.7
 
 At tt the figure depends on the netlist, because the third harmonic is the
-sum of terms of opposite sign (design notes, section 1.11): 70.2 dB on the
-extracted macro in the CI run of commit 72fc8db, 70.8 dB with the core alone
+sum of terms of opposite sign (design notes, section 1.11): 70.3 dB on the
+extracted macro in the CI run of commit 96b3b8c, 70.8 dB with the core alone
 extracted in the CI run, 71.5 dB on the schematic (signoff sim with
 --schematic at commit 5b9f02e, outside CI).
 The input common mode may sit anywhere in its window. At ss_cold the
@@ -638,13 +638,14 @@ benches simulate the flat extraction of the top cell.
 =======================
 
 Every binding row of the specification is met in the CI run of commit
-72fc8db. What is still open
+96b3b8c. What is still open
 is the following.
 
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.
-- The whole CI run of the drawn macro takes 130 CPU minutes, over the 120
-  that a landing allows (design notes, section 5.18).
+- The whole CI run takes 96 CPU minutes, so a machine of two cores needs
+  at least 48 minutes of wall time, over the 30 that the specification aims
+  at (design notes, sections 5.18 and 5.19).
 - The supply rails inside the input buffer, the switch and the clock buffer
   carry more than the kit's 1 mA per um of Metal1 (design notes, section
   5.17). The top cell's straps are sized for the macro's current.

@@ -1105,9 +1105,10 @@ configuration passed), 116 (commit 539b913, after the two finger cuts, with
 the operating points of overdrive and clock_window lost at ss_cold), 180
 (commit 7111517, without noopiter) and 130 (commit 72fc8db, every
 configuration passed), against the 120 that a landing allows. The last run
-spent about 10 CPU minutes on the operating point of clock_window at
-ff_cold alone, which takes the slow true-gmin path. The CPU row stays on the
-pending list with 130 minutes.
+spent about 10 CPU minutes on clock_window at ff_cold alone, whose operating
+point takes the slow true-gmin path; section 5.19 found that most of that
+time goes to factoring in the transient that follows. The CPU row stayed on
+the pending list with 130 minutes until the change of that section.
 
 5.19 Pivot order of the sparse solver
 -------------------------------------

@@ -458,7 +458,7 @@ the run that covers it. The other cases concern the pair.
        decoupling moved into a cell of their own, clock_input, which the
        top cell places once, beside the channel that holds the clock buffer
      - LVS of the drawn top cell against its schematic, which places
-       clock_input once (signoff/track_hold_layout.toml, SIGNOFF PASS in the CI run of commit 72fc8db); the
+       clock_input once (signoff/track_hold_layout.toml, SIGNOFF PASS in the CI run of commit 96b3b8c); the
        clock_input_termination row, 91.5 to 108.5 ohm over the corners
    * - 30
      - With 2 um sink fingers the drawn macro could not fit the CPU that a
@@ -469,7 +469,7 @@ the run that covers it. The other cases concern the pair.
        and the clock buffer's steering devices from six to two; the two
        pedestal faults rerun their short bench at tt alone
      - The flat extraction holds 75 hv NMOS and 20 hv PMOS devices
-       (signoff extract); the CI run of commit 72fc8db took 130 CPU minutes (7808 s, 1605 s on eight cores)
+       (signoff extract); the CI run of commit 96b3b8c took 96 CPU minutes (5794 s, 997 s on eight cores), with the sparse solver's pivot order mended (design notes, section 5.19)
    * - 31
      - The supply straps were sized for 21 mA, while the macro draws 24 mA at
        ff_cold
@@ -479,7 +479,7 @@ the run that covers it. The other cases concern the pair.
        with the rule in a comment of the layout script. The pair's single
        TM input cell and its power belong to the pair, which is not built
      - Datasheet section 9; the top cell's LVS and drc in the CI run of
-       commit 72fc8db
+       commit 96b3b8c
 
 9 Not checked
 =============
