@@ -1121,19 +1121,20 @@ devices; at tt it took 165 s with 58 s of factoring. A 20 ns cut of the sfdr
 deck took 32 s at tt with 5.6 s of factoring, and 66 s at ss_cold mismatch
 sample 4 with 22.5 s of factoring, for the same number of time points and
 iterations. The slow runs were those whose operating point had taken true
-gmin stepping: the sparse solver (Sparse 1.3) keeps the pivot order that it
-chose then, and that order fills the factors several times over for the
-whole transient.
+gmin stepping, which points to a pivot order that the sparse solver (Sparse
+1.3) chose then and kept through the transient, with several times the
+fill of the factors.
 
 The KLU solver factored the clock window's matrix in 6 s at ff_cold (52 s
-for the whole run) and gave the same figures at all five corners; for the
-sfdr cut at tt it saved 13 % and gave the same SFDR (70.174 dB). It was
-then tried for every bench (a sign-off run of track_hold.toml): ngspice
-can't run a noise analysis with KLU, and KLU lost the operating points of
-function, hold_gain and one input_buffer run at tt, because it has no
-absolute pivot tolerance and so meets more singular matrices in gmin
-stepping. KLU is kept for the clock window bench alone, whose operating
-point at ss_cold then also needs the shunt below.
+for the whole run) and gave the same least swing and largest Vce at all
+five corners. It saved 13 % of the 20 ns sfdr cut at tt, and the sfdr bench
+at tt read the same SFDR with it (70.174 dB). It was then tried for every
+bench (a sign-off run of track_hold.toml): ngspice can't run a noise
+analysis with KLU, and KLU lost the operating points of function, hold_gain
+and one input_buffer run at tt, because it has no absolute pivot tolerance
+and so meets more singular matrices in gmin stepping. KLU is kept for the
+clock window bench alone, whose operating point at ss_cold then also needs
+the shunt below.
 
 A 1 Tohm shunt on every node (rshunt, picoamperes at the macro's voltages)
 lets the operating point of sample 4 solve by dynamic gmin stepping, and
@@ -1148,7 +1149,9 @@ gains and held-sample errors by less than 0.001 %. The
 ss_cold mismatch samples, at 73 to 76 dB, moved by up to 1.2 dB (sample 2,
 76.57 to 75.37 dB), and hold_leak at ss_cold from 2.13 to 2.40 dB. Sample 2
 rerun with reltol = 1e-5 read 75.46 dB, so the new figure is within 0.1 dB
-of the tighter run and the old one was not (one run each, outside CI).
+of the tighter run and the old one was not (one run each, outside CI). The
+CI run of commit 96b3b8c took 96 CPU minutes (5794 s, 997 s on eight
+cores).
 
 5.20 Layout runs side by side
 -----------------------------
