@@ -13,9 +13,9 @@ PDK_ROOT ?= /opt/pdk
 # The kit's PCell library writes its preprocessed modules under fixed names
 # in the temporary folder and deletes them after loading, so two layout runs
 # at once (the planted faults build side by side) would take each other's
-# files. Each run gets a temporary folder of its own.
-KLAYOUT  = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-KLAYOUT_END = ; status=$$?; rm -rf $$tmp; exit $$status
+# files. Each run gets a temporary folder of its own: $(call KLAYOUT,SCRIPT).
+KLAYOUT  = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+           -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 SWEEPS   := build/sweeps
 JOBS     ?= 4
 
@@ -45,10 +45,10 @@ probes: extract
 
 # Every block, the channel, the top cell and its LEF
 layout:
-	$(KLAYOUT) -r layout/track_hold.py $(KLAYOUT_END)
+	$(call KLAYOUT,layout/track_hold.py)
 
 picture: layout
-	$(KLAYOUT) -r layout/picture.py $(KLAYOUT_END)
+	$(call KLAYOUT,layout/picture.py)
 
 # ------------------------------------------------------------------------------
 # Benches, one corner at a time

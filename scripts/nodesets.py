@@ -32,14 +32,19 @@ HEADER = """\
 """
 
 
+def case_nodes():
+    """Thermal nodes of the six clock buffers, from one read of the block's extraction."""
+    inner = sorted(device.path.split(".", 1)[1] for device in hbts([CASE_SOURCE], CASE_TOP, "case"))
+    return [f"{case}.{path}.t" for case in CASES for path in inner]
+
+
 def nodesets_text(sources, top, instance, nets):
     devices = hbts(sources, top, instance, nets)
     if not devices:
         raise MeasureError(f"no npn13G2 under {top}")
     nodes = sorted(f"{device.path}.t" for device in devices)
     if top == TOP:
-        for case in CASES:
-            nodes += sorted(f"{device.path}.t" for device in hbts([CASE_SOURCE], CASE_TOP, case))
+        nodes += case_nodes()
     return HEADER + "\n" + "".join(f".nodeset v({node})=0\n" for node in nodes)
 
 
