@@ -217,7 +217,7 @@ def draw():
         (-12.0, 1, 26.0, "vcc", "vclamp_low"),
         (-16.0, 2, 32.6, "vcc", "zcl"),
         (-19.0, 1, 8.0,  "zcl", "ycl"),
-        (8.0,   1, 22.1, "vcc", "vstop_low"),
+        (8.0,   1, 21.0, "vcc", "vstop_low"),
         (11.0,  1, EIGHTH_L, "vss", "sst1"),
         (14.0,  1, EIGHTH_L, "vss", "sst2"),
         (17.0,  1, EIGHTH_L, "vss", "sst3"),
@@ -253,8 +253,8 @@ def draw():
     via(cell, *sources[0], "Metal2", "Metal4", 2, 2)
     tap("scz", *sources[0], "Metal4")
 
-    # Stop sinks, two PTAT eighths and one constant eighth
-    for k, (x, gate_net) in enumerate(((28.0, "vbn_ptat"), (32.0, "vbn_ptat"), (36.0, "vbn")), start=1):
+    # Stop sinks, one PTAT eighth and two constant eighths
+    for k, (x, gate_net) in enumerate(((28.0, "vbn_ptat"), (32.0, "vbn"), (36.0, "vbn")), start=1):
         frame = pya.DCplxTrans(1, 0, False, x, LEVEL_TOP - 5)
         gate, sources, drains = strapped_sink(cell, frame, 1, 5, 1)
         tap(gate_net, *gate, "Metal2")

@@ -220,22 +220,43 @@ def offset(folder):
 
 
 def hold(folder):
-    # Four tone periods from 2 ns after the clock stops in hold at 2 ns
-    start = 4e-9
+    """Feedthrough with the clock resting in hold: the worst of four reads.
+
+    The full-scale tone from the resting operating point is read over four
+    tone periods from 2 ns, and AC runs about the resting operating point
+    read the clock held by the generator, balanced and with its pins open.
+    Each is the output at the tone over the input at the pins, referred to
+    the track-mode gain at the same frequency.
+    """
+    start = 2e-9
     stop = start + 4 / NYQUIST_TONE
     log = (folder / "run.log").read_text()
     track_gain = figure_from_log(log, "track_gain")
+    if not track_gain > 0:
+        raise MeasureError(f"track gain is {track_gain}")
 
     names, table = read_table(folder / "hold_tran.dat")
     time = table[:, 0]
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 20:
+    if time[-1] < stop:
         raise MeasureError("hold record does not cover the feedthrough window")
+    window = (time >= start) & (time <= stop)
     output = fit_sine(time[window], differential(names, table, "outp", "outn")[window], NYQUIST_TONE)[0]
     applied = fit_sine(time[window], differential(names, table, "inp", "inn")[window], NYQUIST_TONE)[0]
 
+    def decibels(gain):
+        if not gain > 0:
+            raise MeasureError(f"held gain is {gain}")
+        return 20 * np.log10(gain / track_gain)
+
+    reads = {
+        "feedthrough_tran_db":     decibels(output / applied),
+        "feedthrough_ac_db":       decibels(figure_from_log(log, "held_gain")),
+        "feedthrough_balanced_db": decibels(figure_from_log(log, "balanced_gain")),
+        "feedthrough_open_db":     decibels(figure_from_log(log, "open_gain")),
+    }
     return {
-        "feedthrough_db": 20 * np.log10(output / (applied * track_gain)),
+        "feedthrough_db": max(reads.values()),
+        **reads,
         "bias_ua":        bias_ua(names, table),
     }
 

@@ -80,13 +80,18 @@ XRCZ  vcc   zcl    vss rppd w=2u l=32.6u             ; 4.3 kohm, 0.78 V at 183 u
 XMCZ  zcl   vbn    scz vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; half a unit, 183 uA
 XRCS  scz   vss    vss rppd w=1u l=1.83u             ; 2 unit resistors
 
-* Stop level, VCC - 0.75 V at -20 C to VCC - 0.95 V at 85 C, from two PTAT
-* eighths and one constant eighth of a unit
-XRST  vcc   vstop  vss rppd w=1u l=22.1u             ; 5.8 kohm
+* Stop level, VCC - 0.76 to 0.82 V at -20 C and VCC - 0.81 to 0.90 V at
+* 85 C over process and supply, from one PTAT eighth and two constant
+* eighths of a unit. In a resting hold the stop carries the output buffer's
+* base current, and the SEF, with L clamped, takes 8 exp((L - vstop)/V_T)
+* times the stop's current, so the stop must sit several V_T above L at
+* 85 C. It must also stay off at the lowest held value of a clocked hold,
+* so a higher level or a larger PTAT share costs hold leak at ss_hot.
+XRST  vcc   vstop  vss rppd w=1u l=21u               ; 5.5 kohm
 XCST  vcc   vstop  cap_cmim w=18.3u l=18.3u          ; 0.5 pF
 XMST1 vstop vbn_ptat sst1 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; PTAT eighth
 XRSS1 sst1  vss    vss rppd w=1u l=8.16u             ; 8 unit resistors
-XMST2 vstop vbn_ptat sst2 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; PTAT eighth
+XMST2 vstop vbn sst2 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; constant eighth
 XRSS2 sst2  vss    vss rppd w=1u l=8.16u             ; 8 unit resistors
 XMST3 vstop vbn sst3 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; constant eighth
 XRSS3 sst3  vss    vss rppd w=1u l=8.16u             ; 8 unit resistors

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.benches import (BIAS_NODE, UNIT_OHM, analysis_temperature, figure_from_log, hold_gain, load_noise_nv, load_resistor,
-                             offset, sampled_density, sampling_devices)
+from measure.benches import (BIAS_NODE, NYQUIST_TONE, UNIT_OHM, analysis_temperature, figure_from_log, hold, hold_gain,
+                             load_noise_nv, load_resistor, offset, sampled_density, sampling_devices)
 from test_spicedata import write_raw
 
 LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
@@ -275,3 +275,54 @@ def test_hold_gain_without_a_record_or_with_one_level_fails(tmp_path):
     write_hold_gain_run(tmp_path, levels=(0.4, 0.4))
     with pytest.raises(MeasureError):
         hold_gain(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Hold bench
+# ------------------------------------------------------------------------------
+
+def write_hold_run(folder, tran=1e-3, held=5e-4, balanced=5e-4, opened=5e-4, track=0.5, end=10.5e-9):
+    """A resting hold: the output carries tran times the pin input, and the
+    AC runs print the held gains; every figure is referred to track."""
+    gains = {"track_gain": track, "held_gain": held * track, "balanced_gain": balanced * track,
+             "open_gain": opened * track}
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in gains.items()))
+    time = np.arange(0, end + 1e-12, 10e-12)
+    applied = 0.5 * np.sin(2 * np.pi * NYQUIST_TONE * time)
+    output = tran * track * applied
+    rows = np.column_stack([time, 2.2 + applied / 2, 2.2 - applied / 2, 1.3 + output / 2, 1.3 - output / 2,
+                            np.full(len(time), 367e-6 * UNIT_OHM)])
+    header = f"time v(inp) v(inn) v(outp) v(outn) v({BIAS_NODE})"
+    np.savetxt(folder / "hold_tran.dat", rows, header=header, comments="")
+
+
+def test_hold_reads_the_worst_resting_state(tmp_path):
+    write_hold_run(tmp_path)
+    figures = hold(tmp_path)
+    assert figures["feedthrough_tran_db"] == pytest.approx(-60.0, abs=1e-3)
+    assert figures["feedthrough_ac_db"] == pytest.approx(20 * np.log10(5e-4))
+    assert figures["feedthrough_db"] == pytest.approx(-60.0, abs=1e-3)
+    assert figures["bias_ua"] == pytest.approx(367.0)
+
+    for key, worse in (("held", "feedthrough_ac_db"), ("balanced", "feedthrough_balanced_db"),
+                       ("opened", "feedthrough_open_db")):
+        write_hold_run(tmp_path, **{key: 10 ** (-45 / 20)})
+        figures = hold(tmp_path)
+        assert figures["feedthrough_db"] == pytest.approx(-45.0)
+        assert figures[worse] == pytest.approx(-45.0)
+
+
+def test_hold_without_a_read_or_a_long_enough_record_fails(tmp_path):
+    write_hold_run(tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log.replace("open_gain", "opened"))
+    with pytest.raises(MeasureError):
+        hold(tmp_path)
+
+    write_hold_run(tmp_path, end=6e-9)
+    with pytest.raises(MeasureError):
+        hold(tmp_path)
+
+    write_hold_run(tmp_path, held=0.0)
+    with pytest.raises(MeasureError):
+        hold(tmp_path)
