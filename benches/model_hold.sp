@@ -27,7 +27,10 @@ Ecp   cpi ckcm ckd 0 1
 Ecn   cni ckcm ckd 0 -1
 Rcp   cpi clkp 50
 Rcn   cni clkn 50
-Vtm   tm  0 0
+* The run starts in test mode and TM falls at 0.3 ns, as in the sfdr bench:
+* with a full-scale DC input the operating point with the clock resting in
+* hold is not found at tt, while the one in track is.
+Vtm   tm  0 dc {vdd} pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
 
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
