@@ -25,6 +25,11 @@ Rcp   cpi clkp 50
 Rcn   cni clkn 50
 Vtm   tm  0 dc {vdd}
 
+* The overdrive bench's larger gmin, 100 fA per volt: at the default, one of
+* twelve mismatch samples at ss, 3.465 V and 85 C lost the operating point
+* with the clock pins open.
+.option gmin=1e-13
+
 Xdut  vcc 0 inp inn clkp clkn tm outp outn track_hold
 Cop   outp 0 150f
 Con   outn 0 150f
