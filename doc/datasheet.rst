@@ -22,7 +22,7 @@ track mode whatever the clock does, so that a tester at DC can measure gain
 and offset through the whole path.
 
 Every figure below names its run and its kind. Sections 4 and 9 give the CI
-run of commit 96b3b8c on 2026-12-21 (``.ci/run`` in a clean clone), whose
+run of commit 03147b4 on 2026-12-21 (``.ci/run`` in a clean clone), whose
 whole-macro benches simulate the flat extraction of the whole drawn macro
 (capacitance only); there, "extracted" means that extraction. Elsewhere,
 where no other run is named, a figure is from the CI run of commit 8f76b1c
@@ -144,7 +144,7 @@ resistor, capacitor and HBT, 3.135 V, -20 and 85 C) and ff_cold and ff_hot
 ===============
 
 The rows of the specification are given in the following table, with the
-worst value over the corners of the CI run of commit 96b3b8c. The whole-macro rows simulate the
+worst value over the corners of the CI run of commit 03147b4. The whole-macro rows simulate the
 flat extraction of the whole drawn macro (capacitance only).
 
 .. list-table::
@@ -158,12 +158,12 @@ flat extraction of the whole drawn macro (capacitance only).
      - Kind
    * - SFDR, 484.375 MHz, full scale, 64 held samples
      - >= 50 dB
-     - 68.7 dB
+     - 68.6 dB
      - ff_hot
      - extracted
    * - SFDR with five mismatch samples
      - >= 50 dB
-     - 70.3 dB
+     - 70.1 dB
      - tt
      - extracted
    * - Track-mode -3 dB bandwidth
@@ -171,10 +171,15 @@ flat extraction of the whole drawn macro (capacitance only).
      - 1.567 GHz
      - ss_hot
      - extracted
-   * - Hold-mode feedthrough, 484.375 MHz
+   * - Hold-mode feedthrough, 484.375 MHz, clock resting in hold
      - <= -50 dB
-     - -60.5 dB
+     - -56.7 dB
      - ss_hot
+     - extracted
+   * - The same at 3.465 V and 85 C, typical and slow transistors
+     - <= -50 dB
+     - -56.5 dB
+     - ss, 3.465 V, 85 C
      - extracted
    * - Output noise in hold at 85 C
      - <= 400 uV
@@ -183,7 +188,7 @@ flat extraction of the whole drawn macro (capacitance only).
      - extracted, estimate from .noise plus kT/C
    * - Test-mode DC gain against sampled gain
      - <= 1 %
-     - 0.48 %
+     - 0.47 %
      - ff_hot
      - extracted
    * - Power at typical
@@ -193,27 +198,35 @@ flat extraction of the whole drawn macro (capacitance only).
      - extracted
    * - Model SFDR against transistor SFDR, 484.375 MHz
      - <= 3 dB
-     - 0.20 dB
+     - 0.02 dB
      - tt
      - model against extracted
    * - Stretch: SFDR at typical
      - >= 60 dB
-     - 70.3 dB
+     - 70.0 dB
      - tt
      - extracted
    * - Largest HBT Vce, every bench that checks it
      - <= 1.5 V
-     - 1.462 V
-     - ff_cold
+     - 1.457 V
+     - ss_cold
      - extracted
 
 Every binding row is met, and so is every one of the project's own rows
 (hold leak, start-up, clock margins, doublet rows, offset and the rest, in
 the README's results table of the same run).
 
+Feedthrough is read with the clock resting in hold, once the output
+buffer's base current has discharged the hold nodes to the emitter stop:
+the worst of AC about that operating point with the clock held, with CLKP
+equal to CLKN and with the clock pins open, and of the full-scale tone run
+from it. Twelve seeded mismatch samples at ss, 3.465 V and 85 C read
+-57.6 to -54.8 dB (``signoff sim`` with ``--samples 12`` at commit 03147b4,
+outside CI).
+
 The SFDR of the CI run at each corner is given in the following table, on
-the extracted macro. The least is at ff_hot, 8.7 dB
-over the 60 dB that the design aims at and 18.7 dB over the limit.
+the extracted macro. The least is at ff_hot, 8.6 dB
+over the 60 dB that the design aims at and 18.6 dB over the limit.
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +238,18 @@ over the 60 dB that the design aims at and 18.7 dB over the limit.
      - ff_cold
      - ff_hot
    * - SFDR (dB)
-     - 70.3
-     - 74.5
-     - 70.3
-     - 71.6
-     - 68.7
+     - 70.0
+     - 74.4
+     - 70.0
+     - 71.5
+     - 68.6
 
 At tt the figure depends on the netlist, because the third harmonic is the
-sum of terms of opposite sign (design notes, section 1.11): 70.3 dB on the
-extracted macro in the CI run of commit 96b3b8c, 70.8 dB with the core alone
+sum of terms of opposite sign (design notes, section 1.11): 70.0 dB on the
+extracted macro in the CI run of commit 03147b4, 70.8 dB with the core alone
 extracted in the CI run, 71.5 dB on the schematic (signoff sim with
---schematic at commit 5b9f02e, outside CI).
+--schematic at commit 5b9f02e, outside CI, before the stop level of design
+notes section 1.12).
 The input common mode may sit anywhere in its window. At ss_cold the
 recorded sweep of the window (``make window``, doc/sweeps/window.csv) reads
 73.4, 74.6 and 75.8 dB at VCC - 1.05, 1.10 and 1.15 V (commit 5b9f02e), so
@@ -638,13 +652,13 @@ benches simulate the flat extraction of the top cell.
 =======================
 
 Every binding row of the specification is met in the CI run of commit
-96b3b8c. What is still open
+03147b4. What is still open
 is the following.
 
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.
-- The whole CI run takes 96 CPU minutes, so a machine of two cores needs
-  at least 48 minutes of wall time, over the 30 that the specification aims
+- The whole CI run takes 90 CPU minutes, so a machine of two cores needs
+  at least 45 minutes of wall time, over the 30 that the specification aims
   at (design notes, sections 5.18 and 5.19).
 - The supply rails inside the input buffer, the switch and the clock buffer
   carry more than the kit's 1 mA per um of Metal1 (design notes, section

@@ -174,6 +174,64 @@ tt fell from 74.1 to 71.5 dB. The cascode term is now the largest at L. The
 sinks' noise rose with the smaller resistors: the noise bench on the
 schematic at tt and 85 C read 331 uV at 0.2 V and 340.6 uV at 0.1 V.
 
+1.12 SEF on again in a resting hold at 85 C
+-------------------------------------------
+
+With the clock resting in hold, the output buffer's base current discharges
+the hold nodes until the stop catches the SEF emitter. The hold bench read
+feedthrough from 2 to 10 ns after the clock stopped, before that, and gave
+-60.5 dB at ss_hot. Read at rest, it gave -47.2 dB at ss, 3.465 V and 85 C.
+An operating point there printed the SEF (Nx 8) at 0.562 V and 3.2 uA and
+the stop (Nx 1) at 0.616 V and 2.2 uA. With L clamped, the SEF takes
+8 exp((L - vstop)/V_T) times the stop's current, and the stop sat only
+54 mV above L, so the conducting SEF coupled L's residual signal into the
+hold node. The stop is held off in a clocked hold by sitting below the
+lowest held value, which is 0.35 to 0.37 V below L at 85 C: the two needs leave a
+narrow range, and at 85 C the stop level lay at the bottom of it.
+
+The figures of the following paragraph are from one-off runs outside CI,
+on copies of the flat extraction of commit 4cf1351 with one resistor's
+length or one sink's gate changed as stated: resting operating points and
+AC at ss, tt and ff with 3.465 V and at ss with 3.135 V, all at 85 C, and
+the sfdr bench at ss_hot and ff_hot.
+
+- A larger stop, Nx 8 with its level V_T ln 8 deeper so that its leak in
+  a clocked hold stays the same: -48.3 dB, because the SEF's share depends
+  only on L - vstop and the deeper level moves it the wrong way.
+- A clamp level 0.09 V deeper at 85 C: -54.6 dB, but the SFDR read 200 and
+  450 ps after the edge drew 3.7 dB apart at ss_hot (the project's limit is
+  3 dB), and at rest the SEF rose to 1.43 V, because a lower L leaves the
+  clamp less current and the shared collector rises.
+- The stop level nearer VCC by the same factor at every temperature,
+  0.09 and 0.11 V at ss_hot: -56.9 to -58.4 dB and -59.4 to -59.9 dB,
+  with the two reads 2.8 and 3.2 dB apart at ss_hot. The stop's leak at
+  the lowest held value, from its exponential law at the emitter level of
+  a full-scale DC input in track, rose from 5 to 86 and 184 nA at ss_hot.
+
+The stop level now takes one PTAT eighth and two constant eighths (it was
+two and one) over 5.5 kohm (5.8 kohm). At 85 C it sits 72 to 108 mV nearer
+VCC, at 27 C and tt 40 mV, and at -20 C within 16 mV of the old level, so
+the cold Vce figures stay where they were set.
+
+In the CI run of commit 03147b4 the resting feedthrough reads -56.7 dB at
+ss_hot and -56.5 dB at ss, 3.465 V and 85 C, and twelve mismatch samples
+there read -57.6 to -54.8 dB (``signoff sim --samples 12``, outside CI).
+Operating points outside CI give the SEF's part of the base current at rest
+at 85 C: 8 % at ss_hot, 21 % at tt and 37 % at ff, both at 3.465 V, because
+the stop level sits 52 mV deeper at ff than at ss while the clamp level
+does not move. The SFDR read 200 and 450 ps after the edge lies 2.59 dB
+apart at ss_hot (2.38 dB in a rerun of the old circuit outside CI) and
+1.81 dB at ss_cold (2.40 dB in the CI run of 96b3b8c), SFDR
+fell from 70.26 to 69.97 dB at tt and from 68.71 to 68.58 dB at ff_hot,
+and the largest Vce (clock pins open, ss_cold) is 1.457 V.
+
+The model bench's hold deck started from the operating point with the
+clock resting in hold and a full-scale DC input, which was no longer found
+at tt with the new level; it now starts in test mode, as the sfdr bench
+does (4.9). The hold bench keeps the overdrive bench's gmin of 100 fA per
+volt, because at the default one of the twelve mismatch samples lost the
+operating point with the clock pins open.
+
 2 Bias cell
 ===========
 

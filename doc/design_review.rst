@@ -92,13 +92,11 @@ The following table gives the twelve findings of the first review.
      - That fault is aimed at the testmode_gain row
      - Fault cff_own_side, caught by row testmode_gain
    * - 10
-     - With the clock stopped in hold, droop turns the SEF back on after about
-       13 ns at ss_hot
+     - With the clock resting in hold, droop turns the SEF on at 85 C
      - minor
-     - Feedthrough read over four tone periods from 2 ns after the clock stops.
-       An emitter stop now also catches the SEF emitter after a long hold
-       (see design notes)
-     - Hold bench
+     - Stop level nearer VCC at 85 C, so the stop carries most of the base
+       current
+     - Hold bench at rest, both feedthrough rows
    * - 11
      - The clamp's base must sit near VCC at -20 C
      - minor
