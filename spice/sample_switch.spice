@@ -86,7 +86,7 @@ XRCS  scz   vss    vss rppd w=1u l=1.83u             ; 2 unit resistors
 * base current, and the SEF, with L clamped, takes 8 exp((L - vstop)/V_T)
 * times the stop's current, so the stop must sit several V_T above L at
 * 85 C. It must also stay off at the lowest held value of a clocked hold,
-* so a higher level or a larger PTAT share costs hold leak at ss_hot.
+* so a level nearer VCC costs hold leak at ss_hot (design notes, 1.12).
 XRST  vcc   vstop  vss rppd w=1u l=21u               ; 5.5 kohm
 XCST  vcc   vstop  cap_cmim w=18.3u l=18.3u          ; 0.5 pF
 XMST1 vstop vbn_ptat sst1 vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; PTAT eighth
