@@ -237,9 +237,9 @@ def hold(folder):
 
     names, table = read_table(folder / "hold_tran.dat")
     time = table[:, 0]
-    if time[-1] < stop:
-        raise MeasureError("hold record does not cover the feedthrough window")
     window = (time >= start) & (time <= stop)
+    if time[-1] < stop or window.sum() < 20:
+        raise MeasureError("hold record does not cover the feedthrough window")
     output = fit_sine(time[window], differential(names, table, "outp", "outn")[window], NYQUIST_TONE)[0]
     applied = fit_sine(time[window], differential(names, table, "inp", "inn")[window], NYQUIST_TONE)[0]
 
