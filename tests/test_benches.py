@@ -231,6 +231,15 @@ def test_offset_with_a_garbled_sweep_fails(tmp_path):
 # Hold gain bench
 # ------------------------------------------------------------------------------
 
+def write_tran(path, time, applied, output):
+    """A whole-macro transient record: differential input and output about
+    their common modes, and the bias cell's reference at its 367 uA."""
+    rows = np.column_stack([time, 2.2 + applied / 2, 2.2 - applied / 2, 1.3 + output / 2, 1.3 - output / 2,
+                            np.full(len(time), 367e-6 * UNIT_OHM)])
+    header = f"time v(inp) v(inn) v(outp) v(outn) v({BIAS_NODE})"
+    np.savetxt(path, rows, header=header, comments="")
+
+
 def write_hold_gain_run(folder, testmode=0.6, sampled=0.603, levels=(0.4, -0.4), step=5.45e-9):
     vin = np.array(levels)
     vout = testmode * vin
@@ -243,10 +252,7 @@ def write_hold_gain_run(folder, testmode=0.6, sampled=0.603, levels=(0.4, -0.4),
     applied = np.where(time < step, levels[0], levels[1])
     phase = (time % 1e-9) / 1e-9
     output = np.where((phase > 0.1) & (phase < 0.45), sampled * applied, 5.0)
-    rows = np.column_stack([time, 2.2 + applied / 2, 2.2 - applied / 2, 1.3 + output / 2, 1.3 - output / 2,
-                            np.full(len(time), 367e-6 * UNIT_OHM)])
-    header = f"time v(inp) v(inn) v(outp) v(outn) v({BIAS_NODE})"
-    np.savetxt(folder / "hold_gain_tran.dat", rows, header=header, comments="")
+    write_tran(folder / "hold_gain_tran.dat", time, applied, output)
 
 
 def test_hold_gain_against_test_mode_both_ways(tmp_path):
@@ -290,10 +296,7 @@ def write_hold_run(folder, tran=1e-3, held=5e-4, balanced=5e-4, opened=5e-4, tra
     time = np.arange(0, end + 1e-12, 10e-12)
     applied = 0.5 * np.sin(2 * np.pi * NYQUIST_TONE * time)
     output = tran * track * applied
-    rows = np.column_stack([time, 2.2 + applied / 2, 2.2 - applied / 2, 1.3 + output / 2, 1.3 - output / 2,
-                            np.full(len(time), 367e-6 * UNIT_OHM)])
-    header = f"time v(inp) v(inn) v(outp) v(outn) v({BIAS_NODE})"
-    np.savetxt(folder / "hold_tran.dat", rows, header=header, comments="")
+    write_tran(folder / "hold_tran.dat", time, applied, output)
 
 
 def test_hold_reads_the_worst_resting_state(tmp_path):
