@@ -624,8 +624,11 @@ left corner (the LEF's origin). Every pin is a label on metal at its edge.
 
 Every block passes DRC, LVS and extraction in its own sign-off
 configuration, and the top cell passes DRC, LVS, extraction and the LEF
-check in its own (``signoff/track_hold_layout.toml``). The whole-macro
-benches simulate the flat extraction of the top cell.
+check in its own (``signoff/track_hold_layout.toml``). No part of the N+
+diffusion outside NWell in any block or the top cell lies more than 20 um
+from a substrate tie (latch-up rule LU.b, each part measured by
+``scripts/latchup.py`` in the pytest run of CI). The whole-macro benches
+simulate the flat extraction of the top cell.
 
 .. image:: track_hold.png
    :alt: Macro layout

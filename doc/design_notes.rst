@@ -1223,6 +1223,23 @@ deletes it, so one run deleted the other's file. `make layout` and
 `make picture` now give each run a temporary folder of its own (TMPDIR), and
 the sign-off run above built the three faults side by side without error.
 
+5.21 Tail fingers out of a substrate tie's reach
+------------------------------------------------
+
+Latch-up rule LU.b of the kit asks that no part of the N+ diffusion outside
+NWell lies more than 20 um from a substrate tie. The clock buffer's four
+tails are 40 um fingers, and their only ties were on the vss rail below them
+and one beside the steering reference sink, so the middle of each finger and
+the upper half of the track side's stage 2 tail lay beyond reach. The kit's
+KLayout deck did not report them, because it passes a diffusion shape whole
+when any part of it lies within reach. A substrate tie strip now runs the
+length of the tails, one between the two stage 1 tails and one inside each
+stage 2 tail, with its Metal1 carried on down to the vss rail.
+``scripts/latchup.py`` measures every part of the diffusion: it found four
+parts beyond reach in the clock buffer as drawn before (and the same four in
+the top cell), and finds none in any block or the top cell now. A pytest
+test runs it on every drawn block and the top cell.
+
 6 Error model
 =============
 

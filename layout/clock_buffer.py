@@ -39,6 +39,7 @@ REF_TOP    = -24.0      # upper edge of the steering reference sink
 REF_X      = 7.0        # east edge of the steering reference sink
 VSS_TRUNK  = 9.0
 TM_Y       = -15.8
+TIE_X      = 20.6       # substrate strip inside each stage 2 tail, clear of its resistor
 
 # Steering devices, l = 0.5 um, two 12 um fingers
 STEER_FINGER = 12.0
@@ -97,6 +98,13 @@ def small_mos(cell, pcell, width, length, x, y, flipped=False):
     box(cell, "Cont", gate - 0.08, edge - 0.08, gate + 0.08, edge + 0.08)
     box(cell, "Metal1", gate - length / 2, edge - 0.13, gate + length / 2, edge + 0.13)
     return x + STRIP_X, x + diffusion - STRIP_X, (gate, edge)
+
+
+def substrate_strip(cell, x, top, bottom):
+    """Substrate tie from top to bottom, centred on x, with its Metal1
+    carried on down to the vss rail."""
+    place(cell, "ptap1", {"w": "0.78u", "l": f"{top - bottom:g}u"}, x - 0.39, bottom)
+    box(cell, "Metal1", x - 0.25, VSS_Y, x + 0.25, bottom + 1.0)
 
 
 def draw():
@@ -344,6 +352,14 @@ def draw():
     # rail's ties for latch-up rule LU.b
     place(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, VSS_TRUNK - 0.39, REF_TOP - 3.39)
     via(cell, VSS_TRUNK, REF_TOP - 3.0, "Metal1", "Metal4", 2, 2)
+
+    # Substrate tie strips the length of the 40 um tails, so that no part of
+    # their diffusion lies more than 20 um from a tie (latch-up rule LU.b):
+    # one between the two stage 1 tails, and one inside each stage 2 tail.
+    # Each strip's Metal1 runs on down to the vss rail, past its tail's
+    # source resistor.
+    for x in (-3.0, -TIE_X, TIE_X):
+        substrate_strip(cell, x, SINK_TOP, SINK_TOP - 40)
 
     # vss trunk from the rail up to XMD
     via(cell, VSS_TRUNK, t1_y, "Metal2", "Metal4", 2, 2)
