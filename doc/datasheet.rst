@@ -22,7 +22,7 @@ track mode whatever the clock does, so that a tester at DC can measure gain
 and offset through the whole path.
 
 Every figure below names its run and its kind. Sections 4 and 9 give the CI
-run of commit 03147b4 on 2026-12-21 (``.ci/run`` in a clean clone), whose
+run of commit a512b07 on 2026-12-24 (``.ci/run`` in a clean clone), whose
 whole-macro benches simulate the flat extraction of the whole drawn macro
 (capacitance only); there, "extracted" means that extraction. Elsewhere,
 where no other run is named, a figure is from the CI run of commit 8f76b1c
@@ -144,7 +144,7 @@ resistor, capacitor and HBT, 3.135 V, -20 and 85 C) and ff_cold and ff_hot
 ===============
 
 The rows of the specification are given in the following table, with the
-worst value over the corners of the CI run of commit 03147b4. The whole-macro rows simulate the
+worst value over the corners of the CI run of commit a512b07. The whole-macro rows simulate the
 flat extraction of the whole drawn macro (capacitance only).
 
 .. list-table::
@@ -158,12 +158,12 @@ flat extraction of the whole drawn macro (capacitance only).
      - Kind
    * - SFDR, 484.375 MHz, full scale, 64 held samples
      - >= 50 dB
-     - 68.6 dB
+     - 68.5 dB
      - ff_hot
      - extracted
    * - SFDR with five mismatch samples
      - >= 50 dB
-     - 70.1 dB
+     - 69.9 dB
      - tt
      - extracted
    * - Track-mode -3 dB bandwidth
@@ -198,12 +198,12 @@ flat extraction of the whole drawn macro (capacitance only).
      - extracted
    * - Model SFDR against transistor SFDR, 484.375 MHz
      - <= 3 dB
-     - 0.02 dB
+     - 0.59 dB
      - tt
      - model against extracted
    * - Stretch: SFDR at typical
      - >= 60 dB
-     - 70.0 dB
+     - 70.6 dB
      - tt
      - extracted
    * - Largest HBT Vce, every bench that checks it
@@ -225,8 +225,8 @@ from it. Twelve seeded mismatch samples at ss, 3.465 V and 85 C read
 outside CI).
 
 The SFDR of the CI run at each corner is given in the following table, on
-the extracted macro. The least is at ff_hot, 8.6 dB
-over the 60 dB that the design aims at and 18.6 dB over the limit.
+the extracted macro. The least is at ff_hot, 8.5 dB
+over the 60 dB that the design aims at and 18.5 dB over the limit.
 
 .. list-table::
    :header-rows: 1
@@ -238,15 +238,15 @@ over the 60 dB that the design aims at and 18.6 dB over the limit.
      - ff_cold
      - ff_hot
    * - SFDR (dB)
-     - 70.0
-     - 74.4
-     - 70.0
-     - 71.5
-     - 68.6
+     - 70.6
+     - 75.0
+     - 70.3
+     - 71.4
+     - 68.5
 
 At tt the figure depends on the netlist, because the third harmonic is the
-sum of terms of opposite sign (design notes, section 1.11): 70.0 dB on the
-extracted macro in the CI run of commit 03147b4, 70.8 dB with the core alone
+sum of terms of opposite sign (design notes, section 1.11): 70.6 dB on the
+extracted macro in the CI run of commit a512b07, 70.8 dB with the core alone
 extracted in the CI run, 71.5 dB on the schematic (signoff sim with
 --schematic at commit 5b9f02e, outside CI, before the stop level of design
 notes section 1.12).
@@ -627,7 +627,8 @@ configuration, and the top cell passes DRC, LVS, extraction and the LEF
 check in its own (``signoff/track_hold_layout.toml``). No part of the N+
 diffusion outside NWell in any block or the top cell lies more than 20 um
 from a substrate tie (latch-up rule LU.b, each part measured by
-``scripts/latchup.py`` in the pytest run of CI). The whole-macro benches
+``scripts/latchup.py`` in the pytest run of the CI run of commit
+a512b07). The whole-macro benches
 simulate the flat extraction of the top cell.
 
 .. image:: track_hold.png
@@ -655,14 +656,16 @@ simulate the flat extraction of the top cell.
 =======================
 
 Every binding row of the specification is met in the CI run of commit
-03147b4. What is still open
+a512b07. What is still open
 is the following.
 
 - A DC-coupled clock more than 0.76 V below VCC overstresses the clock
   input pair. The pin table forbids it.
-- The whole CI run takes 90 CPU minutes, so a machine of two cores needs
-  at least 45 minutes of wall time, over the 30 that the specification aims
-  at (design notes, sections 5.18 and 5.19).
+- The whole CI run of commit a512b07 took 22.5 minutes on two cores of its
+  machine (43 CPU minutes), within the 30 that the specification aims at,
+  but the machine of the CI run of commit 03147b4, which lacks only the
+  clock buffer's substrate ties, took 90 CPU minutes, so two cores of that
+  speed need at least 45 (design notes, sections 5.18 and 5.19).
 - The supply rails inside the input buffer, the switch and the clock buffer
   carry more than the kit's 1 mA per um of Metal1 (design notes, section
   5.17). The top cell's straps are sized for the macro's current.
