@@ -68,7 +68,7 @@ def out_of_reach(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Parts of N+ Activ outside NWell beyond 20 um of a substrate tie")
     parser.add_argument("gds", nargs="+", help="drawn cells, one top cell each")
     arguments = parser.parse_args()
     failed = False
