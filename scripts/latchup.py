@@ -61,14 +61,15 @@ def out_of_reach(path):
     n_plus = activ - region(PSD) - region(NSD_BLOCK)
     ties = (p_plus & substrate).merged()
     n_fet = (n_plus & substrate).merged()
-    covered = ties.minkowski_sum(reach(layout.dbu)) if not ties.is_empty() else db.Region()
+    covered = ties.minkowski_sum(reach(layout.dbu))
     far = (n_fet - covered).merged()
     return [tuple(round(v * layout.dbu, 3) for v in (b.left, b.bottom, b.right, b.top))
             for b in (polygon.bbox() for polygon in far.each())]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Parts of N+ Activ outside NWell beyond 20 um of a substrate tie")
+    parser = argparse.ArgumentParser(
+        description=f"Parts of N+ Activ outside NWell beyond {REACH_UM:g} um of a substrate tie")
     parser.add_argument("gds", nargs="+", help="drawn cells, one top cell each")
     arguments = parser.parse_args()
     failed = False
